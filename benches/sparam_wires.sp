@@ -1,0 +1,35 @@
+* S-parameters with twice the estimated wire load outside the core
+.include ../circuits/lna.spice
+
+* supplies, the logic drivers have their own
+vdd vdd 0 {vdd}
+vdl vdl 0 {vdd}
+
+* pd and fc held low through kit buffers
+vpdin pdin 0 0
+vfcin fcin 0 0
+xbpd pd pdin vdl 0 sg13g2_buf_4
+xbfc fc fcin vdl 0 sg13g2_buf_4
+
+* ports and pads
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+cpadi rfin 0 100f
+cpado rfout 0 100f
+
+xdut rfin rfout pd fc vdd 0 lna wires=2
+
+* reference impedance for the Touchstone file
+.csparam Rbase=50
+
+.control
+op
+let m1_id_ma = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] * 1e3
+let m1_gm_ms = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] * 1e3
+let m1_cgs_ff = (@n.xdut.xcore.xm1.nsg13_lv_nmos[cgs] + @n.xdut.xcore.xm1.nsg13_lv_nmos[cgsol]) * 1e15
+let m1_ft_ghz = m1_gm_ms * 1e-3 / (m1_cgs_ff * 1e-15) / (2 * pi) / 1e9
+print m1_id_ma m1_gm_ms m1_cgs_ff m1_ft_ghz
+sp lin 1191 0.1e9 12e9
+wrs2p lna.s2p
+.endc
+.end

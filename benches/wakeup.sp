@@ -1,0 +1,37 @@
+* Wake-up from power-down with a 2.44 GHz tone
+.include ../circuits/lna.spice
+
+* supplies, the logic drivers have their own
+vdd vdd 0 {vdd}
+vdl vdl 0 {vdd}
+
+* pd falls at 100 ns, fc pulsed for 300 ns from the same edge
+vpdin pdin 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+vfcin fcin 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0)
+xbpd pdcore pdin vdl 0 sg13g2_buf_4
+xbfc fc fcin vdl 0 sg13g2_buf_4
+
+* -30 dBm tone from 50 ohm, starting at the edge
+vsig sig 0 0 sin(0 20m 2.44g 100n)
+rsrc sig rfin 50
+rload rfout 0 50
+cpadi rfin 0 100f
+cpado rfout 0 100f
+
+xdut rfin rfout pdcore fc vdd 0 lna
+
+* gear integration, the trapezoidal rule rings on the coils
+.options method=gear reltol=1e-4
+
+.save v(rfout) v(pdcore) v(xdut.xcore.vcas) v(fc)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 2.2u 0 20p
+wrdata wakeup.txt v(rfout) v(pdcore)
+meas tran vcas_at_fc_fall find v(xdut.xcore.vcas) when v(fc)=0.6 fall=1
+meas tran vcas_final find v(xdut.xcore.vcas) at=2.1u
+let vcas_step_mv = abs(vcas_final - vcas_at_fc_fall) * 1000
+print vcas_step_mv
+.endc
+.end

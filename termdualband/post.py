@@ -1,0 +1,59 @@
+"""Figures of one bench run: python -m termdualband.post BENCH
+
+Reads the bench's files from the run folder $SIGNOFF_DIR (with $SIGNOFF_VDD in volts and
+$SIGNOFF_TEMP in Celsius) and prints `name = number` lines on stdout. Exits 1 with a
+message on stderr when a figure cannot be measured, 2 for an unknown bench.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import MeasureError, leak, noise, sparam, supply, tones, wakeup
+
+
+def environment(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"${name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"${name} = {text!r} is not a number") from None
+
+
+BENCHES = {
+    "sparam": lambda run: sparam.figures(run / "lna.s2p"),
+    "noise": lambda run: noise.figures(run / "noise.txt", environment("SIGNOFF_TEMP")),
+    "supply": lambda run: supply.figures(run / "supply.txt"),
+    "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
+    "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
+    "core_leak": lambda run: leak.figures(run / "leak.txt", run / "branches.txt"),
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"post: unknown bench {' '.join(argv)!r}; usage: python -m termdualband.post "
+              f"{{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("$SIGNOFF_DIR is not set")
+        run = Path(os.environ["SIGNOFF_DIR"])
+        print(f"post {bench}: reading {run}", file=sys.stderr)
+        figures = BENCHES[bench](run)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"figure {name} is {value}")
+    except MeasureError as err:
+        print(f"post {bench}: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:#.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from signals import unequal_steps
+from termdualband import MeasureError
+from termdualband import leak
+from termdualband.leak import figures, measure
+
+# mean of each source's current over the last 20 % of the record, ngspice's sign (A)
+MEANS = {"i(vvdd)": -120e-9, "i(vdrn)": -30e-9, "i(vsrc)": 40e-9,
+         "i(vgin)": -2e-9, "i(vpd)": 5e-9, "i(vfc)": -0.5e-9}
+
+
+def record(start=0.0, stop=1e-6):
+    """Each current is 1 mA until 70 % of the record, then ramps across the last 20 % by
+    +-10 % around its mean."""
+    t = unequal_steps(stop, (stop - start) / 500, start=start)
+    x = (t - start) / (stop - start)
+    cols = {"time": t}
+    for name, mean in MEANS.items():
+        cols[name] = np.where(x < 0.7, 1e-3, mean * (1 + 0.2 * (x - 0.9) / 0.2))
+    return cols
+
+
+@pytest.mark.parametrize("start", [0.0, 0.5e-6])
+def test_tail_averages_with_delivered_sign(start):
+    got = measure(record(start, start + 1e-6))
+    assert got["ipd_ua"] == pytest.approx(0.150, rel=1e-9)
+    want = {"i_vdd_na": 120, "i_drn_na": 30, "i_src_na": -40, "i_gin_na": 2, "i_pd_na": -5,
+            "i_fc_na": 0.5}
+    assert got.keys() == {"ipd_ua", *want}
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_missing_column_fails(write):
+    cols = record()
+    assert figures(write("leak.txt", cols))["i_gin_na"] == pytest.approx(2.0, rel=1e-6)
+    del cols["i(vfc)"]
+    with pytest.raises(MeasureError, match=r"no column 'i\(vfc\)'"):
+        figures(write("leak.txt", cols))
+
+
+def branch_record(values, stop=1e-6):
+    t = unequal_steps(stop, stop / 400)
+    cols = {"time": t}
+    for name, value in zip(leak.BRANCHES.values(), values):
+        cols[name] = np.where(t < 0.5 * stop, 1e-6, value)
+    return cols
+
+
+@pytest.mark.parametrize("values", [(4e-9, 0.6e-9, 3e-9, -12e-9, 2e-9),
+                                    (-12e-9, 3e-9, 0.6e-9, 2e-9, 4e-9)])
+def test_branches_take_magnitude_and_largest(values):
+    got = leak.measure_branches(branch_record(values))
+    assert got["i_branch_max_na"] == pytest.approx(12.0, rel=1e-9)
+    for key, value in zip(leak.BRANCHES, values):
+        assert got[f"i_{key}_na"] == pytest.approx(abs(value) * 1e9, rel=1e-9)
+
+
+def test_missing_branch_fails(write):
+    cols = branch_record((1e-9,) * 5)
+    del cols["@n.xcore.xmnvc.nsg13_lv_nmos[ids]"]
+    with pytest.raises(MeasureError, match="no column"):
+        figures(write("leak.txt", record()), write("branches.txt", cols))
