@@ -1,9 +1,4 @@
-"""Figures of one bench run: python -m termdualband.post BENCH
-
-Reads the bench's files from the run folder $SIGNOFF_DIR (with $SIGNOFF_VDD in volts and
-$SIGNOFF_TEMP in Celsius) and prints `name = number` lines on stdout. Exits 1 with a
-message on stderr when a figure cannot be measured, 2 for an unknown bench.
-"""
+"""Post step of the benches"""
 import math
 import os
 import sys

@@ -1,8 +1,4 @@
-"""Reader for ngspice `wrdata` files written with wr_singlescale and wr_vecnames.
-
-The first line names the columns; the first column is the scale. A complex
-vector takes two adjacent columns of the same name (real, then imaginary).
-"""
+"""Reader for ngspice wrdata files"""
 import warnings
 from pathlib import Path
 
@@ -23,7 +19,9 @@ class Columns(dict):
 
 
 def read(path):
-    """Return the vectors of a wrdata file as a Columns dict of numpy arrays."""
+    """Vectors of a file written with wr_singlescale and wr_vecnames. The first line names the
+    columns, the first column is the scale, and a complex vector takes two adjacent columns of
+    the same name (real, then imaginary)."""
     path = Path(path)
     try:
         with path.open() as stream:
