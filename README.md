@@ -71,7 +71,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner with the mismatch samples and the planted fault. A whole CI run (`.ci/run`, with the Python environment built from scratch, the tests and the sign-off) took 2 min 33 s of wall time on an 8-core machine.
+`make signoff` runs the whole sign-off, every bench at every corner with the mismatch samples and the planted fault. A whole CI run (`.ci/run`, with the Python environment built from scratch, the tests and the sign-off) took 2 min 41 s of wall time (161 s by its own clock) on a clean clone with an empty HOME on an 8-core machine, with the sign-off itself at 114 s for its rows and 3 s for the planted fault.
 
 ## Layout of the repository
 

@@ -1,16 +1,16 @@
 # Design notes
 
-Each entry is a design failure met while building the amplifier, with its cause and the fix that was kept. Figures are from ngspice on the schematic at tt unless the entry says otherwise.
+Each entry is a design failure met while building the amplifier, with its cause and the fix that was kept. Figures are from the benches run by `signoff sim signoff/lna.toml BENCH` or `signoff run signoff/lna.toml`, on the schematic, at tt unless the entry names a corner.
 
 ## Load notch above the low band gave no real drain load
 
 The first output network placed the load notch (Lo parallel Co) near 3.2 GHz with only the transistor's drain capacitance at drn. With the series notch inductive at 2.44 GHz (+80 ohm) and capacitive at 5.25 GHz (-80 ohm), the drain must see a capacitive shunt at 2.44 GHz and an inductive one at 5.25 GHz. The drain branch with a notch above the low band is inductive at 2.44 GHz, so the design equations returned negative coils, and the tuned circuit reached only 2 dB of S21 at 5.25 GHz.
 
-Fix: the drain branch is solved together with the series notch and its 50 ohm load, and the values were then tuned in ngspice by a Nelder-Mead search over the nine coils and capacitors. The search moved the load notch down to 2.45 GHz, where the drain branch is open in the low band and the drain sees the transformed load alone, and it pushed a trial MIM at drn to its lower bound in every run, so that MIM was removed. The series notch at 3.65 GHz then sets both the band shaping and the 46 dB of rejection at 3.7 GHz.
+Fix: the drain branch is solved together with the series notch and its 50 ohm load, and the values were then tuned in ngspice by a Nelder-Mead search over the nine coils and capacitors. The search ran on scratch copies of the netlists and is not part of the project; its results were typed into `circuits/` and rounded. The search moved the load notch down to 2.45 GHz, where the drain branch is open in the low band and the drain sees the transformed load alone, and it pushed a trial MIM at drn to its lower bound in every run, so that MIM was removed. The series notch at 3.65 GHz then sets both the band shaping and the 46 dB of rejection at 3.7 GHz.
 
 ## Wide input device lost half its fT to Miller capacitance
 
-M1 at 384 um (96 fingers) reached gm/(Cgs + Cgs,ov) of 2 pi 43.7 GHz at 8.0 mA, but the pre-layout gate-drain overlap (0.16 pF) is multiplied by about 2.3 through the cascode node, so the gate saw 0.67 pF and the effective fT was near 2 pi 20 GHz. S21 at 5.25 GHz stopped at 11.7 dB after tuning.
+M1 at 384 um (96 fingers) reached gm/(Cgs + Cgs,ov) of 2 pi 43.7 GHz at 8.0 mA, but its pre-layout gate-drain overlap is 0.16 pF, and the cascode node multiplies it by about 2.3 (gm1/gm2 + 1 from the operating point). By that estimate the gate sees 0.67 pF and the effective fT is near 2 pi 20 GHz. S21 at 5.25 GHz stopped at 11.7 dB after tuning.
 
 Fix: M1 and M2 at 192 um (48 fingers of 4 um) at the same current. The effective fT doubles, the input coils grow (Lg plus Ln still under 6 nH each), and S21 at 5.25 GHz rose above 15 dB at tt.
 
@@ -18,7 +18,7 @@ Fix: M1 and M2 at 192 um (48 fingers of 4 um) at the same current. The effective
 
 The trapezoidal rule rang on the coils after the power-down edge, and i(vdd) alternated between +6.2 and -6.2 uA on every time step, so the average power-down current came out as -13 nA at tt.
 
-Fix: every transient bench uses Gear integration (method=gear, reltol=1e-4). The power-down current at tt is then 0.8 nA, steady.
+Fix: every transient bench uses Gear integration (method=gear, reltol=1e-4). The power-down current at tt is then about 1 nA, steady.
 
 ## Touchstone writer needs the reference resistance
 
