@@ -1,4 +1,4 @@
-* Core leakage in power-down, each branch on its own source
+* Core leakage in power-down, each supply on its own source
 .include ../circuits/lna.spice
 
 * core supply and drain at the same potential, measured apart
@@ -24,13 +24,10 @@ xcore gin src drn pdcore fccore vdd 0 lna_core
 .options method=gear reltol=1e-4
 
 .save i(vvdd) i(vdrn) i(vsrc) i(vgin) i(vpd) i(vfc)
-.save @n.xcore.xmnvb.nsg13_lv_nmos[ids] @n.xcore.xmng1.nsg13_lv_nmos[ids] @n.xcore.xmnvc.nsg13_lv_nmos[ids]
-.save @n.xcore.xmpdiv.nsg13_lv_pmos[ids] @n.xcore.xmpref.nsg13_lv_pmos[ids]
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 2u 0 10n
 wrdata leak.txt i(vvdd) i(vdrn) i(vsrc) i(vgin) i(vpd) i(vfc)
-wrdata branches.txt @n.xcore.xmnvb.nsg13_lv_nmos[ids] @n.xcore.xmng1.nsg13_lv_nmos[ids] @n.xcore.xmnvc.nsg13_lv_nmos[ids] @n.xcore.xmpdiv.nsg13_lv_pmos[ids] @n.xcore.xmpref.nsg13_lv_pmos[ids]
 .endc
 .end

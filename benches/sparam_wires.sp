@@ -23,12 +23,6 @@ xdut rfin rfout pd fc vdd 0 lna wires=2
 .csparam Rbase=50
 
 .control
-op
-let m1_id_ma = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] * 1e3
-let m1_gm_ms = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] * 1e3
-let m1_cgs_ff = (@n.xdut.xcore.xm1.nsg13_lv_nmos[cgs] + @n.xdut.xcore.xm1.nsg13_lv_nmos[cgsol]) * 1e15
-let m1_ft_ghz = m1_gm_ms * 1e-3 / (m1_cgs_ff * 1e-15) / (2 * pi) / 1e9
-print m1_id_ma m1_gm_ms m1_cgs_ff m1_ft_ghz
 sp lin 1191 0.1e9 12e9
 wrs2p lna.s2p
 .endc

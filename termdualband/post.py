@@ -23,7 +23,7 @@ BENCHES = {
     "supply": lambda run: supply.figures(run / "supply.txt"),
     "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
     "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
-    "core_leak": lambda run: leak.figures(run / "leak.txt", run / "branches.txt"),
+    "core_leak": lambda run: leak.figures(run / "leak.txt"),
 }
 
 
