@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIM := build/signoff
 TYPICAL := build/typical
 
-.PHONY: all venv test typical signoff pending clean
+.PHONY: all venv test typical signoff pending clean tune crossings montecarlo
 
 all: test typical
 
@@ -29,6 +29,22 @@ typical: venv
 
 signoff: venv
 	signoff run signoff/lna.toml
+
+# Matching search over the corners, outside CI; prints the values to type into circuits/
+tune: venv
+	$(PY) -m termdualband.tune
+
+# Crossings of the supply, temperature and passives ranges, outside CI
+crossings: venv
+	signoff run crossings/lna_crossings.toml || true
+	$(PY) -m termdualband.tables crossings build/signoff/lna_crossings/spec/values.csv \
+		crossings/lna_crossings.toml doc/crossings.md
+
+# Mismatch yield over 200 fixed-seed samples at tt, outside CI
+montecarlo: venv
+	signoff run montecarlo/lna_montecarlo.toml || true
+	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
+		montecarlo/lna_montecarlo.toml doc/montecarlo.md
 
 pending:
 	@cat signoff/pending

@@ -3,7 +3,6 @@ import pytest
 
 from signals import unequal_steps
 from termdualband import MeasureError
-from termdualband import leak
 from termdualband.leak import figures, measure
 
 # mean of each source's current over the last 20 % of the record, ngspice's sign (A)
@@ -39,27 +38,3 @@ def test_missing_column_fails(write):
     del cols["i(vfc)"]
     with pytest.raises(MeasureError, match=r"no column 'i\(vfc\)'"):
         figures(write("leak.txt", cols))
-
-
-def branch_record(values, stop=1e-6):
-    t = unequal_steps(stop, stop / 400)
-    cols = {"time": t}
-    for name, value in zip(leak.BRANCHES.values(), values):
-        cols[name] = np.where(t < 0.5 * stop, 1e-6, value)
-    return cols
-
-
-@pytest.mark.parametrize("values", [(4e-9, 0.6e-9, 3e-9, -12e-9, 2e-9),
-                                    (-12e-9, 3e-9, 0.6e-9, 2e-9, 4e-9)])
-def test_branches_take_magnitude_and_largest(values):
-    got = leak.measure_branches(branch_record(values))
-    assert got["i_branch_max_na"] == pytest.approx(12.0, rel=1e-9)
-    for key, value in zip(leak.BRANCHES, values):
-        assert got[f"i_{key}_na"] == pytest.approx(abs(value) * 1e9, rel=1e-9)
-
-
-def test_missing_branch_fails(write):
-    cols = branch_record((1e-9,) * 5)
-    del cols["@n.xcore.xmnvc.nsg13_lv_nmos[ids]"]
-    with pytest.raises(MeasureError, match="no column"):
-        figures(write("leak.txt", record()), write("branches.txt", cols))

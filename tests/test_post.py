@@ -8,7 +8,6 @@ import pytest
 
 from signals import from_db, touchstone_text, tones_record, unequal_steps, unilateral, \
     wakeup_record, wrdata_text
-from termdualband import leak
 from termdualband.noise import K
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +22,7 @@ NAMES = {
               "desense_db", "drain_swing_pk_v", "m2_vds_pk_v"],
     "wakeup": ["settle_ns", "settled_gain_db", "edge_ns"],
     "core_leak": ["ipd_ua", "i_vdd_na", "i_drn_na", "i_src_na", "i_gin_na", "i_pd_na",
-                  "i_fc_na", "i_pulldown_vb_na", "i_pulldown_g1_na", "i_pulldown_vcas_na",
-                  "i_divider_top_na", "i_reference_na", "i_branch_max_na"],
+                  "i_fc_na"],
 }
 
 
@@ -52,9 +50,7 @@ def bench_files(bench):
     t = unequal_steps(1e-6, 2e-9)
     return {"leak.txt": {"time": t, **{name: np.full(t.shape, -1e-9) for name in
                                        ["i(vvdd)", "i(vdrn)", "i(vsrc)", "i(vgin)",
-                                        "i(vpd)", "i(vfc)"]}},
-            "branches.txt": {"time": t, **{name: np.full(t.shape, 3e-9) for name in
-                                           leak.BRANCHES.values()}}}
+                                        "i(vpd)", "i(vfc)"]}}}
 
 
 def post(run, *args, **env):

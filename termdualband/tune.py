@@ -1,0 +1,208 @@
+"""Matching search over the corners: python -m termdualband.tune [--evaluations N]"""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, noise, sparam
+from .bands import BANDS
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "tune"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNER_TEMPS = {"tt": 27, "ss_cold": -20, "ss_hot": 85, "ff_cold": -20, "ff_hot": 85}
+
+# Values searched: name, file, instance, kind (coil in nH, MIM side in um), lower and upper bound
+VALUES = (
+    ("lg", "match_in.spice", "xlg", "coil", 1.0, 6.0),
+    ("ln", "match_in.spice", "xln", "coil", 1.0, 6.0),
+    ("cn", "match_in.spice", "xcn", "mim", 8.0, 60.0),
+    ("ld", "match_out.spice", "xld", "coil", 1.0, 6.0),
+    ("lo", "match_out.spice", "xlo", "coil", 1.0, 6.0),
+    ("co", "match_out.spice", "xco", "mim", 8.0, 60.0),
+    ("lx", "match_out.spice", "xlx", "coil", 1.0, 6.0),
+    ("cx", "match_out.spice", "xcx", "mim", 8.0, 60.0),
+    ("ls", "lna.spice", "xls", "coil", 0.02, 0.4),
+    ("cex", "lna.spice", "xcex", "mim", 4.0, 20.0),
+)
+
+# Objective targets at the worst corner, held with room for the extracted core
+S11_TARGET_DB = -10.5
+NF_TARGET_DB = 3.8
+MU_TARGET = 1.1
+PENALTY = 5.0
+
+CONFIG = """kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "matching search, S-parameters and noise only"
+{corners}
+[[cell]]
+name = "lna_core"
+schematic = "{schematic}"
+{layout}
+[[bench]]
+name = "sparam"
+deck = "{folder}/benches/sparam.sp"
+post = ".venv/bin/python -m termdualband.post sparam"
+
+[[bench]]
+name = "noise"
+deck = "{folder}/benches/noise.sp"
+post = ".venv/bin/python -m termdualband.post noise"
+"""
+
+
+def pattern(instance, kind):
+    """Regex of an instance line whose value groups are replaced."""
+    if kind == "coil":
+        return re.compile(rf"^({instance}\s+\S+\s+\S+\s+coil\s+l=)([0-9.]+)n", re.M)
+    return re.compile(rf"^({instance}\s+\S+\s+\S+\s+cap_cmim\s+w=)([0-9.]+)u(\s+l=)([0-9.]+)u", re.M)
+
+
+def read_values(circuits=ROOT / "circuits"):
+    """Start point: the values now in circuits/."""
+    values = []
+    for name, file, instance, kind, _, _ in VALUES:
+        found = pattern(instance, kind).search((circuits / file).read_text())
+        if not found:
+            raise MeasureError(f"{file}: no {kind} line for {instance}")
+        values.append(float(found.group(2)))
+    return np.array(values)
+
+
+def write_values(values, circuits):
+    """Type the values into the copies of the circuits in the worker's folder."""
+    for value, (name, file, instance, kind, _, _) in zip(values, VALUES):
+        path = circuits / file
+        text = path.read_text()
+        if kind == "coil":
+            text, count = pattern(instance, kind).subn(rf"\g<1>{value:.3f}n", text)
+        else:
+            text, count = pattern(instance, kind).subn(rf"\g<1>{value:.2f}u\g<3>{value:.2f}u", text)
+        if count != 1:
+            raise MeasureError(f"{file}: {count} lines for {instance}")
+        path.write_text(text)
+
+
+def corner_blocks(limits):
+    """The [[corner]] tables of the locked limits, typed into the search's own configuration."""
+    text = limits.read_text()
+    blocks = re.findall(r"^\[\[corner\]\]\n(?:[a-z]+ = .*\n)+", text, re.M)
+    if len(blocks) != len(CORNERS):
+        raise MeasureError(f"{limits}: {len(blocks)} corners, expected {len(CORNERS)}")
+    return "\n" + "\n".join(blocks)
+
+
+def prepare(worker, layout=""):
+    """A worker's own folder with copies of the circuits and benches and its configuration."""
+    folder = FOLDER / f"w{worker}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(ROOT / "circuits", folder / "circuits")
+    (folder / "benches").mkdir(parents=True)
+    for bench in ("sparam.sp", "noise.sp"):
+        shutil.copy(ROOT / "benches" / bench, folder / "benches" / bench)
+    config = folder / f"tune{worker}.toml"
+    config.write_text(CONFIG.format(
+        corners=corner_blocks(ROOT / "signoff" / "lna.limits.toml"),
+        schematic="circuits/lna_core.spice",
+        layout=f'layout = "{layout}"\n' if layout else "",
+        folder=folder.relative_to(ROOT)))
+    return folder, config
+
+
+def simulate(config, bench):
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--samples", "0"],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"signoff sim {bench} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def corner_figures(config):
+    """S21, S11, mu and noise figure at every corner from the files the benches wrote."""
+    simulate(config, "sparam")
+    simulate(config, "noise")
+    runs = ROOT / "build" / "signoff"
+    figures = {}
+    for corner in CORNERS:
+        s2p = runs / f"{config.stem}.sim.sparam" / "spec" / "sparam" / corner / "lna.s2p"
+        noise_txt = runs / f"{config.stem}.sim.noise" / "spec" / "noise" / corner / "noise.txt"
+        two_port = sparam.figures(s2p)
+        figures[corner] = {"s21": two_port["s21_min_db"], "s11": two_port["s11_max_db"],
+                           "mu": two_port["mu_min"],
+                           "nf": noise.figures(noise_txt, CORNER_TEMPS[corner])["nf_max_db"]}
+    return figures
+
+
+def objective(figures):
+    """Lowest S21 over both bands and corners, less penalties for S11, NF and mu past their
+    targets at the worst corner (minimised)."""
+    s21 = min(f["s21"] for f in figures.values())
+    s11 = max(f["s11"] for f in figures.values())
+    nf = max(f["nf"] for f in figures.values())
+    mu = min(f["mu"] for f in figures.values())
+    return (-s21 + PENALTY * max(0.0, s11 - S11_TARGET_DB) + PENALTY * max(0.0, nf - NF_TARGET_DB)
+            + 10 * PENALTY * max(0.0, MU_TARGET - mu))
+
+
+def summary(figures):
+    return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}"
+                     for corner, f in figures.items())
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--evaluations", type=int, default=300)
+    parser.add_argument("--layout", default="", help="the core's GDS, to tune on the extracted core")
+    args = parser.parse_args(argv)
+
+    # Set up the worker and the start point
+    folder, config = prepare(0, args.layout)
+    start = read_values()
+    lower = np.array([v[4] for v in VALUES])
+    upper = np.array([v[5] for v in VALUES])
+    print(f"tune: start {dict(zip((v[0] for v in VALUES), start))}", flush=True)
+
+    # Search in values scaled to the start point
+    from scipy.optimize import minimize
+
+    history = []
+
+    def cost(scaled):
+        values = np.clip(scaled * start, lower, upper)
+        write_values(values, folder / "circuits")
+        try:
+            figures = corner_figures(config)
+        except MeasureError as err:
+            print(f"tune: evaluation failed: {err}", flush=True)
+            return 1e3
+        value = objective(figures)
+        history.append((value, values, figures))
+        print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
+        return value
+
+    result = minimize(cost, np.ones(len(start)), method="Nelder-Mead",
+                      options={"maxfev": args.evaluations, "xatol": 2e-3, "fatol": 1e-3,
+                               "initial_simplex": None})
+    if not history:
+        print("tune: error: no evaluation succeeded", file=sys.stderr)
+        return 1
+    best, values, figures = min(history, key=lambda entry: entry[0])
+
+    # Print what to type into circuits/
+    print(f"tune: {result.message} after {len(history)} evaluations, objective {best:.3f}")
+    print(f"tune: per corner S21 / S11 / NF (dB) / mu: {summary(figures)}")
+    for value, (name, file, instance, kind, _, _) in zip(values, VALUES):
+        shown = f"l={value:.3f}n" if kind == "coil" else f"w={value:.2f}u l={value:.2f}u"
+        print(f"circuits/{file}: {instance} {shown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
