@@ -46,6 +46,17 @@ montecarlo: venv
 	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
 		montecarlo/lna_montecarlo.toml doc/montecarlo.md
 
+# Drawn core: GDS from the kit's PCells, and its plot for the documents
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout layout-png
+layout: build/layout/lna_core.gds
+build/layout/lna_core.gds: layout/lna_core.py
+	$(KLAYOUT_PYTHON) layout/lna_core.py $@
+
+layout-png: layout
+	klayout -zz -r layout/lna_core_plot.py \
+		-rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+
 pending:
 	@cat signoff/pending
 

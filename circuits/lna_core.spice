@@ -7,7 +7,7 @@ xm1 mid g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48 pre_layout=0    ; 4 um fing
 xm2 drn vcas mid vss sg13_lv_nmos w=192u l=0.13u ng=48 pre_layout=0  ; as wide as M1, halves the Miller gain on M1's overlap
 
 * input DC block and gate feed
-xcdc gin g1 cap_cmim w=40u l=40u                        ; 2.4 pF, ten times the gate capacitance
+xcdc g1 gin cap_cmim w=40u l=40u                        ; 2.4 pF, ten times the gate capacitance; bottom plate on gin
 xrg vb g1 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, isolates the gate from the mirror
 
 * bias mirror, reference opened at vdd in power-down

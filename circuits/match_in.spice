@@ -3,11 +3,11 @@
 .subckt match_in rfin gin vss
 
 * gate coil
-xlg rfin n1 coil l=4.35n
+xlg rfin n1 coil l=4.44n
 
 * notch at 3.2 GHz, inductive in the low band and capacitive in the high band
-xln n1 gin coil l=3.05n
-xcn n1 gin cap_cmim w=23.5u l=23.5u                     ; 0.83 pF
+xln n1 gin coil l=3.27n
+xcn n1 gin cap_cmim w=22.1u l=22.1u                     ; 0.83 pF
 
 * estimated wire load between gate coil and notch
 xw1 n1 vss cparasitic c=10f

@@ -3,13 +3,13 @@
 .subckt match_out drn rfout vdd vss
 
 * drain coil and load notch at 2.45 GHz
-xld vdd n1 coil l=3.20n
-xlo n1 drn coil l=3.61n
-xco n1 drn cap_cmim w=27.8u l=27.8u                     ; 1.17 pF
+xld vdd n1 coil l=3.57n
+xlo n1 drn coil l=3.54n
+xco n1 drn cap_cmim w=29.9u l=29.9u                     ; 1.17 pF
 
 * series notch at 3.6 GHz, inductive in the low band and capacitive in the high band
-xlx drn n2 coil l=3.72n
-xcx drn n2 cap_cmim w=18.4u l=18.4u                     ; 0.51 pF
+xlx drn n2 coil l=3.43n
+xcx drn n2 cap_cmim w=20.3u l=20.3u                     ; 0.51 pF
 
 * DC block
 xcblk n2 rfout cap_cmim w=58u l=58u                     ; 5 pF

@@ -185,6 +185,9 @@ def main(argv):
         value = objective(figures)
         history.append((value, values, figures))
         print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
+        if value <= min(entry[0] for entry in history):
+            print("  best so far: " + " ".join(f"{v[0]}={x:.3f}" for v, x in zip(VALUES, values)),
+                  flush=True)
         return value
 
     result = minimize(cost, np.ones(len(start)), method="Nelder-Mead",
