@@ -30,9 +30,10 @@ typical: venv
 signoff: venv
 	signoff run signoff/lna.toml
 
-# Matching search over the corners, outside CI; prints the values to type into circuits/
-tune: venv
-	$(PY) -m termdualband.tune
+# Matching search over the corners on the extracted core, outside CI; prints the values to
+# type into circuits/
+tune: venv layout
+	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds
 
 # Crossings of the supply, temperature and passives ranges, outside CI
 crossings: venv

@@ -2,14 +2,14 @@
 
 .subckt match_out drn rfout vdd vss
 
-* drain coil and load notch at 2.45 GHz
-xld vdd n1 coil l=3.57n
-xlo n1 drn coil l=3.54n
-xco n1 drn cap_cmim w=29.9u l=29.9u                     ; 1.17 pF
+* drain coil and load notch at 2.2 GHz, below the low band
+xld vdd n1 coil l=3.143n
+xlo n1 drn coil l=4.157n
+xco n1 drn cap_cmim w=29.06u l=29.06u                   ; 1.26 pF
 
-* series notch at 3.6 GHz, inductive in the low band and capacitive in the high band
-xlx drn n2 coil l=3.43n
-xcx drn n2 cap_cmim w=20.3u l=20.3u                     ; 0.51 pF
+* series notch at 3.7 GHz, inductive in the low band and capacitive in the high band
+xlx drn n2 coil l=4.055n
+xcx drn n2 cap_cmim w=17.51u l=17.51u                   ; 0.46 pF
 
 * DC block
 xcblk n2 rfout cap_cmim w=58u l=58u                     ; 5 pF

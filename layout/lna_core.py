@@ -43,7 +43,7 @@ FINGER = 4.0                         # finger width of M1, M2 and MB
 # resistors: kind, x of the right end, w, l, net at the left end, net at the right end
 RESISTORS = {
     "rg": ("rhigh", 49.0, 0.5, 3.6, "g1", "vb"),
-    "rref": ("rppd", 59.6, 1.0, 8.2, "vb", "ref"),
+    "rref": ("rppd", 59.6, 1.04, 8.2, "vb", "ref"),
     "rc": ("rhigh", 65.4, 0.5, 3.6, "vdiv", "vcas"),
     "rtop": ("rhigh", 69.6, 0.5, 2.0, "divp", "vdiv"),
     "rbot": ("rhigh", 84.3, 0.5, 12.5, "vss", "vdiv"),

@@ -27,12 +27,13 @@ VALUES = (
     ("lx", "match_out.spice", "xlx", "coil", 1.0, 6.0),
     ("cx", "match_out.spice", "xcx", "mim", 8.0, 60.0),
     ("ls", "lna.spice", "xls", "coil", 0.02, 0.4),
-    ("cex", "lna.spice", "xcex", "mim", 4.0, 20.0),
+    ("cex", "lna.spice", "xcex", "mim", 1.5, 20.0),
 )
 
 # Objective targets at the worst corner, held with room for the extracted core
-S11_TARGET_DB = -10.5
-NF_TARGET_DB = 3.8
+S11_TARGET_DB = -9.3
+WIRES_S11_TARGET_DB = -8.6
+NF_TARGET_DB = 3.9
 MU_TARGET = 1.1
 PENALTY = 5.0
 
@@ -55,6 +56,11 @@ post = ".venv/bin/python -m termdualband.post sparam"
 name = "noise"
 deck = "{folder}/benches/noise.sp"
 post = ".venv/bin/python -m termdualband.post noise"
+
+[[bench]]
+name = "sparam_wires"
+deck = "{folder}/benches/sparam_wires.sp"
+post = ".venv/bin/python -m termdualband.post sparam"
 """
 
 
@@ -106,7 +112,7 @@ def prepare(worker, layout=""):
         shutil.rmtree(folder)
     shutil.copytree(ROOT / "circuits", folder / "circuits")
     (folder / "benches").mkdir(parents=True)
-    for bench in ("sparam.sp", "noise.sp"):
+    for bench in ("sparam.sp", "noise.sp", "sparam_wires.sp"):
         shutil.copy(ROOT / "benches" / bench, folder / "benches" / bench)
     config = folder / f"tune{worker}.toml"
     config.write_text(CONFIG.format(
@@ -125,34 +131,38 @@ def simulate(config, bench):
 
 
 def corner_figures(config):
-    """S21, S11, mu and noise figure at every corner from the files the benches wrote."""
-    simulate(config, "sparam")
-    simulate(config, "noise")
+    """S21, S11, mu, noise figure and S11 with doubled route wires at every corner, from the
+    files the benches wrote."""
+    for bench in ("sparam", "noise", "sparam_wires"):
+        simulate(config, bench)
     runs = ROOT / "build" / "signoff"
     figures = {}
     for corner in CORNERS:
         s2p = runs / f"{config.stem}.sim.sparam" / "spec" / "sparam" / corner / "lna.s2p"
         noise_txt = runs / f"{config.stem}.sim.noise" / "spec" / "noise" / corner / "noise.txt"
+        wires = runs / f"{config.stem}.sim.sparam_wires" / "spec" / "sparam_wires" / corner / "lna.s2p"
         two_port = sparam.figures(s2p)
         figures[corner] = {"s21": two_port["s21_min_db"], "s11": two_port["s11_max_db"],
-                           "mu": two_port["mu_min"],
+                           "mu": two_port["mu_min"], "s11w": sparam.figures(wires)["s11_max_db"],
                            "nf": noise.figures(noise_txt, CORNER_TEMPS[corner])["nf_max_db"]}
     return figures
 
 
 def objective(figures):
-    """Lowest S21 over both bands and corners, less penalties for S11, NF and mu past their
-    targets at the worst corner (minimised)."""
+    """Lowest S21 over both bands and corners, less penalties for S11 (also with doubled route
+    wires), NF and mu past their targets at the worst corner (minimised)."""
     s21 = min(f["s21"] for f in figures.values())
     s11 = max(f["s11"] for f in figures.values())
+    s11_wires = max(f["s11w"] for f in figures.values())
     nf = max(f["nf"] for f in figures.values())
     mu = min(f["mu"] for f in figures.values())
     return (-s21 + PENALTY * max(0.0, s11 - S11_TARGET_DB) + PENALTY * max(0.0, nf - NF_TARGET_DB)
+            + PENALTY * max(0.0, s11_wires - WIRES_S11_TARGET_DB)
             + 10 * PENALTY * max(0.0, MU_TARGET - mu))
 
 
 def summary(figures):
-    return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}"
+    return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}/{f['s11w']:.2f}"
                      for corner, f in figures.items())
 
 
@@ -200,7 +210,7 @@ def main(argv):
 
     # Print what to type into circuits/
     print(f"tune: {result.message} after {len(history)} evaluations, objective {best:.3f}")
-    print(f"tune: per corner S21 / S11 / NF (dB) / mu: {summary(figures)}")
+    print(f"tune: per corner S21 / S11 / NF (dB) / mu / S11 with doubled wires (dB): {summary(figures)}")
     for value, (name, file, instance, kind, _, _) in zip(values, VALUES):
         shown = f"l={value:.3f}n" if kind == "coil" else f"w={value:.2f}u l={value:.2f}u"
         print(f"circuits/{file}: {instance} {shown}")

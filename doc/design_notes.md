@@ -45,3 +45,45 @@ Fix: both PMOS switches at the vdd ends are 0.25 um long. The largest branch is 
 ## The drain swing is above its budget at tt
 
 With -30 dBm at 2.44 and 5.25 GHz together, the drain swings 0.37 V peak at tt, against a 0.3 V budget, because the 2.44 GHz gain is 3.8 dB above the 5.25 GHz gain. M2 keeps 1.15 V of peak VDS and the 5.25 GHz gain moves by only 0.13 dB, so no row is at risk. This stays open until the low-band gain is brought down towards the high band.
+
+## The reference switch set half the bias current
+
+The PMOS that opens the reference in power-down dropped 0.26 V of the 0.51 V between vdd and vb at tt (8 um, 0.25 um, 0.43 mA), so its on-resistance, and with it the PMOS corner and temperature, set about half of the bias current. Widening it in several fingers did not work. The leakage of this device at ff_hot grows with the width of each finger and with the number of fingers, and 48 um in six fingers leaked 24 nA, over the 10 nA allowed for a branch.
+
+Fix: MB is one 4 um finger, so the mirror ratio is 1/48 and the reference carries 0.19 mA. The switch is a single 40 um finger, 0.25 um long. It drops 36 mV at tt (`sparam`, row `ref_switch_drop`), and the kit's model gives one wide finger a higher threshold than narrow ones, so it leaks 0.38 nA at ff_hot where two 20 um fingers leak 3.6 nA. Rref is an rppd of 8.2 um by 1.04 um. The supply current at the five corners, from the `supply` bench on the schematic, moved as follows.
+
+| Corner | Before (mA) | After (mA) |
+|---|---|---|
+| tt | 8.95 | 8.77 |
+| ss_cold | 5.36 | 5.25 |
+| ss_hot | 5.39 | 5.64 |
+| ff_cold | 13.87 | 12.85 |
+| ff_hot | 13.56 | 13.30 |
+
+The spread that is left comes from (vdd - VGS)/R, with the supply and the resistor each moving by 10%. The "after" column is for the 8.2 um by 1 um resistor. Rref was later widened to 1.04 um, which brings tt to 8.98 mA.
+
+## Gate overlap of the extracted devices detuned the input match
+
+Signoff simulates extracted MOS with pre_layout=0, whose smaller gate overlap takes M1's gate-source capacitance with overlap from 164 fF to 111 fF. With the first release's network, S11 at tt rose to -4.1 dB. The core's MOS now take pre_layout=0 in the schematic too, so schematic and layout are on the same footing.
+
+Fix: a 0.1 pF gate-source MIM (Cex, from gin to src, beside Ls) sets the loop capacitance apart from M1's overlap, so the coils stay under 6 nH, and `make tune` retuned the network over the five corners with estimated wire loads at g1 and mid. On the schematic the worst corner then gave 12.26 dB of S21 (ss_hot), -10.53 dB of S11 (ss_cold) and 3.81 dB of noise figure (ss_hot).
+
+## The extracted input device has a third more gate capacitance
+
+Magic's netlist gives M1 as 48 single-finger devices. The kit's model adds a fixed overlap and fringe charge to each device, so 48 devices of one finger carry 148 fF of gate-source capacitance with overlap, where one device of 48 fingers carries 111 fF (`devices` bench at tt). M1's transit frequency falls from 94 to 70 GHz, and with the schematic's values the extracted core gave 12.6 dB of S21 and -6.7 dB of S11 at tt. A schematic copy with M1 and M2 written as 48 single-finger devices reproduced the loss, so it comes from the device split and not from the wiring.
+
+Fix: `make tune` was run again on the extracted core, which shrank Cex to 46 fF. The gain lost to the lower transit frequency cannot be tuned back, and the notes under the README's table give what is left of each margin.
+
+## Cdc was drawn with its bottom plate on the gate
+
+The schematic listed Cdc as `gin g1`, and LVS takes the first terminal as the MIM's top plate, so the first layout put the bottom plate and its 30 fF to the substrate on g1, the high-impedance side.
+
+Fix: the schematic lists Cdc as `g1 gin`, and the layout brings the bottom plate out to the gin pin under the capacitor's corner, so the substrate capacitance sits on gin, where the input network absorbs it.
+
+## Input and cascode devices keep the plain model
+
+The kit's RF variant of sg13_lv_nmos (rfmode=1) adds gate resistance and a non-quasi-static charge, and it changes the device length by a term that applies only to devices of fewer than three fingers. The extracted core gives M1 and M2 as single-finger devices, so with rfmode=1 the extracted devices would carry a different gate charge from the 48-finger schematic devices. M1 and M2 therefore keep rfmode=0, so that the schematic and the extracted core use the same model. This is a risk that stays open. A scratch run at tt on the schematic core, with rfmode=1 on M1 and M2 alone and the network tuned for the extracted core, gave a noise figure of 4.13 dB against 2.44 dB and 2.5 dB less S21 at 5.25 GHz. Every figure of this project uses the plain model and says so, and the noise figure at ss_hot would not keep its margin under the RF model.
+
+## Rollett mu keeps falling above 12 GHz
+
+The mu budget of 1.2 from 1 to 12 GHz is missed, and mu keeps falling above 12 GHz. With the sparam bench's sweep extended to 40 GHz and run once at the five corners outside the project, mu on the extracted core is about 1.10 to 1.13 at 12 GHz, 1.04 to 1.06 at 20 GHz and 1.007 to 1.012 at 40 GHz. The lumped coils have no self-resonance, so above about 12 GHz the figure is only as good as the coil model, and the coils' own resonances must be checked against it once they are drawn.
