@@ -48,11 +48,14 @@ montecarlo: venv
 		montecarlo/lna_montecarlo.toml doc/montecarlo.md
 
 # Drawn core: GDS from the kit's PCells, and its plot for the documents
+# The PCell library writes its preprocessed modules to a fixed name in TMPDIR, so each build
+# takes its own to avoid a race between fault copies built at the same time.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-png
 layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.py
-	$(KLAYOUT_PYTHON) layout/lna_core.py $@
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) -B layout/lna_core.py $@
 
 layout-png: layout
 	klayout -zz -r layout/lna_core_plot.py \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand arithmetic and small nodal calculations, with no circuit simulation. Each finding below keeps its number and is covered by the test or run named in its row. Results are from ``signoff run signoff/lna.toml`` on the schematic with estimated wire loads, with 20 mismatch samples at tt where a row asks for them. Findings whose part belongs to a later release say so.
+The plan was reviewed before design work by hand arithmetic and small nodal calculations, with no circuit simulation. Each finding below keeps its number and is covered by the test or run named in its row. Results are from ``signoff run signoff/lna.toml`` with ``lna_core`` as its extracted layout (capacitance only) and the rest of the amplifier as its schematic, with 20 mismatch samples at tt where a row asks for them, unless the row names another run. Findings whose part belongs to a later release say so.
 
 .. list-table::
    :header-rows: 1
@@ -17,14 +17,14 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - At ff_hot with pd high, the vcas divider conducts from vdd through its top leg and RC into the vcas pull-down, 142 uA against the 2 uA row.
      - high
      - The divider and the reference are opened at their vdd ends by PMOS switches gated by pd. Both switches are 0.25 um long, because the 0.13 um reference switch alone leaked 28 nA at ff_hot.
-     - ``core_leak`` at ff_hot prints each pull-down, the divider's top leg and the reference switch. Project row ``powerdown_branches``, at most 10 nA. Locked row ``powerdown_current``.
-     - Largest branch 4.3 nA (vb pull-down), divider top leg 1.2 nA. Core alone 0.11 uA. Whole amplifier 0.11 uA at ff_hot.
+     - ``devices`` at ff_hot prints each pull-down, the divider's top leg and the reference switch, summed over their fingers. Project row ``powerdown_branches``, at most 10 nA. Locked rows ``powerdown_current`` and ``core_powerdown_current``.
+     - Largest branch 2.52 nA (vcas pull-down), divider top leg 1.15 nA, reference switch 0.38 nA. Core alone 0.107 uA (``signoff run signoff/lna_core.toml``). Whole amplifier 0.107 uA at ff_hot.
    * - R2
      - At ss_cold an NMOS fast-charge switch passes only about 0.49 V, so vcas (0.85 to 0.95 V) finishes charging through RC and settles in 0.8 to 1.1 us.
      - high
      - Transmission gates across RG and RC, driven by the local fc inverter. A PMOS alone across RC was tried first and left vcas 43 mV short at ss_cold, because the PMOS is off while vcas is still low. The divider was also made twice as stiff (5.6 and 34 kohm).
      - ``wakeup`` at every corner prints the step of vcas after fc falls. Project row ``vcas_at_fc_release``, at most 20 mV.
-     - 6.4 to 9.8 mV over the five corners. Wake-up 300 ns at every corner.
+     - 3.9 to 11.0 mV over the five corners. Wake-up 300 to 302 ns at every corner.
    * - R3
      - With count 15, a dropout of wake from 240 to 300 ns re-enables with only 5 cycles (156 ns) of fast charge.
      - medium
@@ -48,31 +48,31 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - high
      - Series notch Lx parallel Cx at 3.65 GHz with a 5 pF DC block.
      - ``tones`` at every corner prints the drain swing, M2's peak VDS and the 5.25 GHz gain with and without the 2.44 GHz tone. Project row ``desense``, within 0.5 dB.
-     - Desense 0.13 dB at tt and 0.17 dB at ss_cold. M2 VDS peaks at 1.15 V. The drain swing is 0.37 V at tt, above the 0.3 V budget, because the 2.44 GHz gain is 3.8 dB above the 5.25 GHz gain. It is 0.28 V at ss_cold.
+     - Desense 0.11 dB at tt and 0.14 dB at ss_cold. M2 VDS peaks at 1.15 V. The drain swing is 0.37 V at tt, above the 0.3 V budget, because the 2.44 GHz gain is above the 5.25 GHz gain. It is 0.25 V at ss_cold.
    * - R7
      - With Q = 10 drain coils, the 5.25 GHz gain was estimated at 9.4 to 12.9 dB at tt and 8.2 to 8.7 dB at the slow corners.
      - high
      - M1 and M2 at 192 um each, 8.5 mA, and an output network tuned in ngspice over four corners. M1 was first drawn at 384 um, where the Miller multiplied gate-drain overlap held S21 at 5.25 GHz to 11.7 dB.
-     - ``sparam`` at every corner prints S21 at 5.15, 5.25 and 5.35 GHz and M1's gm and Cgs. Project row ``m1_ft``, at least 30 GHz at tt.
-     - M1 reaches 63 GHz at tt. S21 at 5.35 GHz is 15.4 dB at tt, 13.5 dB at ss_cold and 12.8 dB at ss_hot.
+     - ``sparam`` at every corner prints S21 at 5.15, 5.25 and 5.35 GHz, and ``devices`` prints M1's gm and Cgs. Project row ``m1_ft``, at least 30 GHz at tt.
+     - M1 reaches 70.7 GHz at tt on the extracted core (94 GHz on the schematic). The lowest S21 is 13.92 dB at tt and 11.76 dB at ss_hot.
    * - R8
      - At 0.1 GHz rfout sees a series capacitor into a few ohms of coil loss, so mu sits at 1.00001.
      - medium
      - 1 kohm rppd from rfout to vss.
      - ``sparam`` prints mu_min and its frequency at every corner.
-     - mu_min is 1.119 at tt (at 0.1 GHz) and 1.120 at ff_cold (at 1.54 GHz). The lowest is 1.110 at ss_hot.
+     - mu_min is 1.120 at tt and 1.107 at ff_cold. The lowest is 1.105 at ss_cold. The budget of 1.2 from 1 to 12 GHz is missed, and the design notes say how mu behaves above 12 GHz.
    * - R9
      - The resistor reference moves the current to about 1.54 times typical at ff_hot and 0.6 times at ss_cold.
      - medium
      - Gain at the slow corners is budgeted at 0.6 of the current. The typical total is held under 9.0 mA so that 20 mismatch samples stay under 10 mA.
      - ``supply`` at all five corners, and the row ``supply_current_mismatch`` with 20 samples.
-     - 8.95 mA at tt, 5.36 mA at ss_cold, 13.87 mA at ff_cold. The highest mismatch sample is 9.28 mA.
+     - 8.98 mA at tt. The highest mismatch sample is 9.38 mA. The five corners before and after the fix of R13 are in the design notes.
    * - R10
      - At ss_hot, 5.35 GHz and 25% less gm, the noise figure was estimated at 4.86 dB against the 4.6 dB budget.
      - medium
      - The higher gm of R7.
      - ``noise`` at every corner prints NF at 2.40, 2.48, 5.15 and 5.35 GHz.
-     - At ss_hot the worst is 4.00 dB, at the 2.48 GHz band edge. At 5.35 GHz it is 2.73 dB.
+     - At ss_hot the worst is 3.50 dB.
    * - R11
      - The plan counted about 50 CI runs where about 250 are made.
      - low
@@ -82,6 +82,42 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
    * - R12
      - Once the core is extracted, the only wire estimate (the core's own ports) goes, so the wires from gin, src and drn to the coils and the nodes inside both matching networks carry no capacitance. 50 fF at gin moves S11 at 5.25 GHz from -9 dB to about -7 dB.
      - medium
-     - The estimate is split. ``core_wires`` covers the wires inside the core and goes when the core is extracted. ``route_wires`` covers the wires from the core's ports to the coils and stays, and both matching networks carry their own estimates on their inner nodes.
+     - The estimate is split. ``core_wires`` covered the wires inside the core, with estimates at g1 and mid added before drawing, and left the benches once the core was extracted. ``route_wires`` covers the wires from the core's ports to the coils and stays, and both matching networks carry their own estimates on their inner nodes.
      - Bench ``sparam_wires`` doubles ``route_wires``. Project row ``input_match_wire_margin``, at most -8 dB at every corner.
-     - Worst -9.05 dB at ss_cold (-10.83 dB there with the estimate as drawn). At tt, -11.29 dB against -12.23 dB.
+     - Worst -8.88 dB at ss_cold (-10.06 dB there with the estimate as drawn). The first extracted network gave -7.85 dB, so the matching search now holds this case to -8.6 dB.
+   * - R13
+     - At tt the reference's power-down PMOS drops 0.26 V of the 0.51 V between vdd and vb, so its on-resistance sets about half the bias current.
+     - medium
+     - The mirror ratio is 1/48 (MB is one of M1's fingers), so the reference carries 0.19 mA, and the switch is one 40 um finger of 0.25 um. Wider switches in several fingers leaked over 10 nA at ff_hot.
+     - ``sparam`` prints ``ref_switch_drop_mv`` from net voltages. Project row ``ref_switch_drop``, at most 50 mV at tt. ``supply`` at the five corners before and after.
+     - 37.4 mV at tt. Branch row met (R1). The supply currents before and after are in the design notes.
+   * - R14
+     - With the layout key set, the extracted core renumbers its devices and splits M1 into 48 fingers, so device probes in plain decks name nothing and void every run.
+     - high
+     - Plain decks probe nets and ports only. The command bench ``devices`` finds M1 and the power-down switches in ``$SIGNOFF_NETLIST`` by their terminal nets and sums their fingers.
+     - ``devices`` at every corner, rows ``m1_ft`` and ``powerdown_branches``. Tests of the finder on a schematic and an extracted-style netlist.
+     - On the extracted core it finds M1's 48 fingers. ``m1_ft`` 70.7 GHz at tt, ``powerdown_branches`` 2.52 nA at ff_hot.
+   * - R15
+     - Extracted MOS take pre_layout=0, whose smaller overlap takes M1's gate capacitance from 164 to 111 fF and S11 at tt to -4.2 dB.
+     - high
+     - The core's MOS take pre_layout=0 in the schematic. A 24 fF gate-source MIM beside Ls trims the loop capacitance, and ``make tune`` retuned the networks over the five corners, first on the schematic with estimates at g1 and mid, then on the extracted core. The extracted core's single-finger devices add another 37 fF to M1, which the design notes describe.
+     - ``sparam`` and ``noise`` at the five corners, schematic and extracted, recorded side by side in the design notes.
+     - Extracted core: worst S21 11.76 dB, S11 -9.43 dB, noise figure 3.50 dB. The first release's margin on S21 (2.8 dB) is not kept (1.76 dB left), and the three attempts are in the design notes.
+   * - R16
+     - A tie ring left open cannot be caught, because the whole cascode lies within 14 um of the remaining sides.
+     - medium
+     - The planted layout fault draws the wide src strap 0.20 um from the vss Metal2 strap beside it over 4.7 um of run.
+     - Faults ``src_strap_near_vss_rules`` (row ``wide_line_spacing``) and ``src_strap_near_vss_drc`` (kit DRC) in ``signoff/lna_core.toml``.
+     - Both caught. The clean core has no wide-spacing violation and its farthest N+ point is 5.4 um from a tie.
+   * - R17
+     - A model that leaves out M2's capacitance at the drain is 1.0 to 3.2 dB off at 5.25 GHz.
+     - medium
+     - The model takes every capacitance at gin, g1, mid and drn.
+     - ``model`` at the five corners.
+     - The model belongs to the third release.
+   * - R18
+     - A model-moving fault planted in the drawn core changes nothing once the core is extracted.
+     - medium
+     - The circuit faults lie in blocks that stay schematic. The present one puts Cn across Lg in ``match_in``.
+     - The faults of ``signoff/lna.toml``.
+     - The match_in fault is caught by ``input_match``. The fault that moves a figure of the model belongs to the third release.

@@ -10,7 +10,7 @@ from .bands import BANDS
 from .wrdata import read
 
 
-def plot(s2p, noise_txt, folder, temp_c=27.0, title="tt, 1.2 V, 27 C, schematic"):
+def plot(s2p, noise_txt, folder, temp_c=27.0, title="tt, 1.2 V, 27 C, extracted core"):
     f, s = sparam.read(s2p)
     cols = read(noise_txt)
     nf = 10 * np.log10(noise.noise_factor(cols["inoise_spectrum"], temp_c + 273.15))

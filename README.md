@@ -34,30 +34,35 @@ The bias is a plain current mirror with an rppd reference, fed to both gates thr
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lna.toml` on the schematic, with estimated wire loads and the kit's pre-layout device models. The core is not drawn yet, so no figure comes from an extracted layout. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only, and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Lowest S21 over both bands | 14.95 dB | 12.78 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 and 5.25 GHz | 19.05 and 15.31 dB | | |
-| Highest S11 over both bands | -12.23 dB | -9.09 dB (ff_hot) | at most -8 dB |
-| Highest noise figure over both bands | 2.86 dB | 4.00 dB (ss_hot) | at most 5.0 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.119 | 1.110 (ss_hot) | above 1 |
-| Wake-up from the enable edge | 300 ns | 300 ns | at most 1000 ns |
-| Supply current | 8.95 mA | 9.28 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
-| Power-down current | 1.2 nA | 0.11 uA (ff_hot) | at most 2 uA |
-| Gain of two -30 dBm tones, lower of the two | 15.14 dB | 12.78 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 GHz less S21 at 3.7 GHz | 46.3 dB | | at least 10 dB (stretch) |
+| Lowest S21 over both bands | 13.92 dB | 11.76 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 18.64 and 14.29 dB | | |
+| Highest S11 over both bands | -11.96 dB | -9.43 dB (ff_hot) | at most -8 dB |
+| Highest noise figure over both bands | 2.51 dB | 3.50 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.120 | 1.105 (ss_cold) | above 1 |
+| Wake-up from the enable edge | 300 ns | 302 ns (ff_hot) | at most 1000 ns |
+| Supply current | 8.98 mA | 9.38 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
+| Power-down current | 0.7 nA | 0.11 uA (ff_hot) | at most 2 uA |
+| Power-down current, core alone | 1.8 nA | 0.11 uA (ff_hot) | at most 2 uA |
+| Gain of two -30 dBm tones, lower of the two | 14.14 dB | 11.83 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 GHz less S21 at 3.7 GHz | 46.6 dB | | at least 10 dB (stretch) |
 
-The budgets at tt (13 dB of S21, -12 dB of S11, 4.0 dB of noise figure and 9.0 mA) are met. The one budget missed is the drain swing with both tones applied, 0.37 V peak against 0.3 V, which `doc/design_notes.md` explains.
+The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
+
+The budgets at tt are met except S11 (-11.96 dB against -12 dB). The drain swing with both tones applied is 0.37 V peak against 0.3 V, and Rollett mu stays between 1.10 and 1.12 from 1 to 12 GHz against a budget of 1.2. The first release's margin on S21 at the worst corner (2.8 dB) shrank to 1.76 dB on the extracted core, and the design notes give the cause and the attempts. Two crossings of the specification's ranges at 1.08 V and 85 C with low-side passives miss the gain row (`doc/crossings.md`), and `signoff/pending` lists them. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
 
 ![S21, S11, S22 and noise figure at tt](doc/lna_tt.png)
 
-The plot is made by `make typical` on the schematic at tt. The behavioural model, the wake-up sequencer, the drawn core and the datasheet are not built yet. `signoff/pending` lists them and every row that they carry.
+![Layout of lna_core](doc/lna_core_layout.png)
+
+The first plot is made by `make typical` on the extracted core at tt, and the layout plot by `make layout-png` from the GDS that `make layout` builds. The behavioural model, the wake-up sequencer and the datasheet are not built yet. `signoff/pending` lists them and every row that they carry.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with venv, and the sign-off command `signoff`, which this project needs and does not contain. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, KLayout's Python module in `$PYTHON_EXE`, GNU make, Python 3 with venv, and the sign-off command `signoff`, which this project needs and does not contain. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the main job at the typical corner. It writes the Touchstone file `build/typical/lna_tt.s2p` and the plot `build/typical/lna_tt.png`:
 
@@ -71,7 +76,17 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner with the mismatch samples and the planted fault. A whole CI run (`.ci/run`, with the Python environment built from scratch, the tests and the sign-off) took 2 min 41 s of wall time (161 s by its own clock) on a clean clone with an empty HOME on an 8-core machine, with the sign-off itself at 114 s for its rows and 3 s for the planted fault.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted fault. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`.
+
+These targets run outside CI, and their results are committed:
+
+| Target | What it does |
+|---|---|
+| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners, and prints the values to type into `circuits/` |
+| `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
+| `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
+
+CI_TIME_PLACEHOLDER
 
 ## Layout of the repository
 
@@ -80,8 +95,10 @@ make test
 | `circuits/` | one hand-written SPICE subcircuit for each block |
 | `benches/` | ngspice testbenches, one for each group of figures |
 | `termdualband/` | design equations, measurements of each bench, plots |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted fault |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the script that draws `lna_core`, its plot and the project's own rule measures |
+| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `crossings/`, `montecarlo/` | configurations of the runs kept out of CI |
 | `doc/` | the design review, the design notes and the plots |
 
 The design review and what covers each of its findings are in `doc/design_review.rst`. Every design failure met so far, with its cause and fix, is in `doc/design_notes.md`.

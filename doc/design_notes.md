@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the amplifier, with its cause and the fix that was kept. Figures are from the benches run by `signoff sim signoff/lna.toml BENCH` or `signoff run signoff/lna.toml`, on the schematic, at tt unless the entry names a corner.
+Each entry is a design failure met while building the amplifier, with its cause and the fix that was kept. Figures are from the benches run by `signoff sim signoff/lna.toml BENCH` or `signoff run signoff/lna.toml`, at tt unless the entry names a corner, on the schematic for the entries met before the core was drawn and on the extracted core for the later ones.
 
 ## Load notch above the low band gave no real drain load
 
@@ -72,7 +72,38 @@ Fix: a 0.1 pF gate-source MIM (Cex, from gin to src, beside Ls) sets the loop ca
 
 Magic's netlist gives M1 as 48 single-finger devices. The kit's model adds a fixed overlap and fringe charge to each device, so 48 devices of one finger carry 148 fF of gate-source capacitance with overlap, where one device of 48 fingers carries 111 fF (`devices` bench at tt). M1's transit frequency falls from 94 to 70 GHz, and with the schematic's values the extracted core gave 12.6 dB of S21 and -6.7 dB of S11 at tt. A schematic copy with M1 and M2 written as 48 single-finger devices reproduced the loss, so it comes from the device split and not from the wiring.
 
-Fix: `make tune` was run again on the extracted core, which shrank Cex to 46 fF. The gain lost to the lower transit frequency cannot be tuned back, and the notes under the README's table give what is left of each margin.
+Fix: `make tune` was run again on the extracted core, which shrank Cex to 24 fF. The gain lost to the lower transit frequency could not be tuned back, so the first release's 2.8 dB of S21 margin at the worst corner is not kept. Three recorded attempts on the extracted core, each a run of `make tune`, gave the following lowest S21 (at ss_hot).
+
+| Attempt | Change | Lowest S21 |
+|---|---|---|
+| 1 | network retuned, S11 held to -9.8 dB at every corner | 11.01 dB |
+| 2 | bias current raised by 2.5% (8.98 mA at tt, the 9.0 mA budget) and S11 held to -9.3 dB | 11.82 dB |
+| 3 | Cex allowed down to 1.5 um a side | 11.79 dB, with Cex staying at 4.1 um, so the loop capacitance is not the limit |
+
+The kept network adds a hold on S11 with doubled route wires (below), which costs 0.06 dB. The margins left at the worst corner are 1.76 dB of S21, 1.43 dB of S11 and 1.50 dB of noise figure. The S21 margin stays short of the first release's, because the slow corners carry 5.6 mA (R9) and the extracted device has a transit frequency of 70 GHz.
+
+The side-by-side figures at the five corners follow. "Schematic, own network" is the schematic core with the network tuned for it before drawing (`signoff sim signoff/lna.toml sparam` and `noise` without the layout key, inner wire estimates in place). "Schematic, kept network" is the schematic core with the network as kept (`signoff sim ... --schematic`, no inner wire estimates). "Extracted" is `signoff run signoff/lna.toml` on the drawn core.
+
+| Corner | Schematic, own network: S21 / S11 / NF (dB) | Schematic, kept network | Extracted, kept network |
+|---|---|---|---|
+| tt | 15.65 / -13.61 / 2.73 | 15.32 / -4.33 / 2.51 | 13.92 / -11.96 / 2.51 |
+| ss_cold | 12.95 / -10.53 / 2.93 | 15.46 / -5.37 / 2.55 | 12.49 / -10.06 / 2.65 |
+| ss_hot | 12.26 / -10.80 / 3.81 | 14.73 / -4.88 / 3.38 | 11.76 / -10.24 / 3.50 |
+| ff_cold | 17.85 / -11.29 / 2.05 | 13.47 / -3.75 / 1.94 | 12.89 / -9.79 / 2.09 |
+| ff_hot | 16.91 / -10.69 / 2.76 | 12.62 / -3.39 / 2.67 | 11.99 / -9.43 / 2.89 |
+
+The schematic with 48-finger devices no longer predicts the input match of the drawn core, so the extracted core is the one that the rows judge.
+
+## Doubled route wires took the input match past its row
+
+With the first network tuned on the extracted core, the `sparam_wires` bench, which doubles the wire estimate between the core's ports and the coils, gave -7.85 dB of S11 at ss_cold against the -8 dB of the project row `input_match_wire_margin`.
+
+Fix: `make tune` also runs `sparam_wires` and holds its S11 to -8.6 dB at every corner. The row now reads -8.88 dB at ss_cold.
+
+## The crossings at low supply and hot miss the gain row
+
+`make crossings` runs the shortest benches at four crossings of the specification's ranges on the extracted core. Two of them miss the 10 dB gain row: ss MOS with bcs passives at 1.08 V and 85 C gives 7.68 dB, and ff MOS with bcs passives at 1.08 V and 85 C gives 9.73 dB. At both, the MIMs are 10% low, which moves both notches up, while the low supply takes the current down (6.2 mA at the ss crossing). The networks were centred on the five corners of the specification, where the capacitors move with the resistors, so this case is not mended yet and stays in `signoff/pending` with its figures. Every other row holds at the four crossings (`doc/crossings.md`).
+
 
 ## Cdc was drawn with its bottom plate on the gate
 
