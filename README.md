@@ -2,9 +2,9 @@
 
 termdualband is a concurrent dual-band low-noise amplifier for the radio of a wearable health patch. It amplifies 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, with no band switch, on IHP SG13G2 with sg13_lv MOS devices from a 1.2 V supply. A power-down pin turns it off between bursts, and a fast-charge pin lets the bias settle within a guaranteed wake-up time.
 
-The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
+The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 24 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
 
-The bias is a plain current mirror with an rppd reference, fed to both gates through rhigh resistors and decoupled by MIM capacitors. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors.
+The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 fingers), fed to both gates through rhigh resistors and decoupled by MIM capacitors. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors.
 
 ```
             pad        +----------- match_in -----------+       +------------------ lna_core -------------------+
@@ -86,7 +86,7 @@ These targets run outside CI, and their results are committed:
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 
-CI_TIME_PLACEHOLDER
+A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core and both sign-off configurations) took 865 s of wall time by its own clock on a clean clone with an empty HOME on an 8-core machine. The amplifier's rows took 777 s of it, most of that in the wake-up transients on the extracted core, and the core's own configuration with its two layout faults took under a minute.
 
 ## Layout of the repository
 
