@@ -118,3 +118,9 @@ The kit's RF variant of sg13_lv_nmos (rfmode=1) adds gate resistance and a non-q
 ## Rollett mu keeps falling above 12 GHz
 
 The mu budget of 1.2 from 1 to 12 GHz is missed, and mu keeps falling above 12 GHz. With the sparam bench's sweep extended to 40 GHz and run once at the five corners outside the project, mu on the extracted core is about 1.10 to 1.13 at 12 GHz, 1.04 to 1.06 at 20 GHz and 1.007 to 1.012 at 40 GHz. The lumped coils have no self-resonance, so above about 12 GHz the figure is only as good as the coil model, and the coils' own resonances must be checked against it once they are drawn.
+
+## Fault copies of the layout failed to build side by side
+
+The two layout faults of `signoff/lna_core.toml` rebuild the GDS in two copies at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file and stopped with "No such file or directory: /tmp/bondpad_code_pre.py". Signoff counts a failed build as no catch.
+
+Fix: `make layout` gives each build its own TMPDIR under `build/layout/`, and both faults are caught (`signoff run signoff/lna_core.toml`, SIGNOFF PASS).
