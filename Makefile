@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 SIM := build/signoff
 TYPICAL := build/typical
 
-.PHONY: all venv test typical signoff pending clean tune crossings montecarlo
+.PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
+	two-tone flow rtl datasheet
 
 all: test typical
 
@@ -60,6 +61,35 @@ build/layout/lna_core.gds: layout/lna_core.py
 layout-png: layout
 	klayout -zz -r layout/lna_core_plot.py \
 		-rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+
+# Behavioural model against the transistors at the five corners; curves in each run folder
+model: venv layout
+	signoff sim signoff/lna.toml model --samples 0
+
+# Wake-up sequencer compiled for d_cosim in the wakeup_seq bench (Icarus through ivlng)
+rtl: build/rtl/wake_sequencer.vvp
+build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# Wake-up sequencer's self-checking bench and reset test in Icarus
+sequencer: venv
+	mkdir -p build/sequencer
+	SIGNOFF_DIR=build/sequencer $(PY) -m termdualband.sequencer
+
+# Wake-up sequencer through the kit's stock OpenROAD flow, in build/flow: prints slack and violations
+flow: venv
+	bash flow/run.sh
+
+# Transistor two-tone run at tt in each band, the check of the model's IIP3, outside CI
+two-tone: venv layout
+	signoff sim checks/lna_checks.toml two_tone --corner tt --samples 0
+
+# Datasheet tables and curves from one whole sign-off run, and the Touchstone file of each corner
+# in build/datasheet; an open or failed verdict still leaves a run to document
+datasheet: venv layout rtl
+	signoff run signoff/lna.toml || true
+	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml doc
 
 pending:
 	@cat signoff/pending

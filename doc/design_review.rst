@@ -29,14 +29,14 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - With count 15, a dropout of wake from 240 to 300 ns re-enables with only 5 cycles (156 ns) of fast charge.
      - medium
      - Clear the count when pd rises and load the full count at every fall of pd.
-     - Sequencer bench cases with 1- and 2-cycle dropouts and a 3 ns glitch across a clock edge.
-     - The sequencer belongs to the third release. The rule is kept in its pending row.
+     - ``sequencer`` (Icarus): every count from 0 to 15, 1- and 2-cycle dropouts of wake, a 3 ns glitch across a clock edge and reset in the middle of a fast charge, with project rows ``sequencer_bench`` and ``sequencer_reset``. The fault ``count_kept_across_dropout`` in ``signoff/lna.toml``. ``wakeup_seq`` runs the sequencer in d_cosim with the amplifier at every corner.
+     - 0 failures and no unknown output after reset. The fault is caught with 950 failures, and under it the dropout case gives 9 cycles of fast charge, not 15. With count 10, ``wakeup_seq`` settles 313.1 ns after the core's pd edge at every corner, against 1000 ns.
    * - R4
      - With pd held high, or fc never released, the output is a steady feedthrough tone, so the settle time reads a few ns. A fixed 100 ns edge is 63 to 94 ns wrong once the sequencer drives pd.
      - medium
      - The edge is taken where the core's own pd pin falls through half the supply, and a missing crossing fails the run. The figure fails unless the settled gain reaches 10 dB. The run lasts to 2.1 us after the edge.
      - Tests of the wake-up measurement: a tone 30 dB low, pd that never falls and fc never released each fail, and an exponential envelope with its edge at 190 ns gives its known settle time.
-     - The tests pass. Settled gain at tt is 18.8 dB.
+     - The tests pass. Settled gain at tt is 18.8 dB. With the sequencer in ``wakeup_seq``, the core's pd pin falls 87.9 ns after wake rises at tt, and the settle time is counted from that fall.
    * - R5
      - With drn fed from its own source or left open, the leakage of the cascode stack is not counted.
      - low
@@ -113,11 +113,11 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - A model that leaves out M2's capacitance at the drain is 1.0 to 3.2 dB off at 5.25 GHz.
      - medium
      - The model takes every capacitance at gin, g1, mid and drn.
-     - ``model`` at the five corners.
-     - The model belongs to the third release.
+     - ``model`` at the five corners. Locked row ``model_agreement``.
+     - S21 of the model within 0.055 to 0.088 dB of the transistors at 2.44 and 5.25 GHz over the five corners (largest at ff_hot), and its noise figure within 0.03 dB at tt. The first model also took the cascode gate as AC ground and read 0.6 to 0.8 dB high, because M2's Cgd with the vcas MIM loads the drain. The model keeps vcas as a node.
    * - R18
      - A model-moving fault planted in the drawn core changes nothing once the core is extracted.
      - medium
-     - The circuit faults lie in blocks that stay schematic. The present one puts Cn across Lg in ``match_in``.
+     - The circuit faults lie in blocks that stay schematic. One puts Cn across Lg in ``match_in``, and the other types the degeneration coil Ls ten times too large, which moves the model's S21 with the transistors'.
      - The faults of ``signoff/lna.toml``.
-     - The match_in fault is caught by ``input_match``. The fault that moves a figure of the model belongs to the third release.
+     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.53 nH instead of 0.153 nH in ``circuits/lna.spice``, which stays schematic. It is caught by ``gain`` (lowest S21 6.71 dB at tt in a scratch run), and the model follows it to within 0.09 dB.

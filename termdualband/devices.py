@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures
 from .leak import TAIL, tail_mean
 from .wrdata import Columns
 
@@ -264,18 +264,21 @@ def includes(run):
     return "".join(f".include {path}\n" for path in files)
 
 
-def op_deck(run, fingers):
-    probes = [probe("xdut.xcore", d, q) for d in fingers for q in ("ids", "gm", "cgs", "cgsol")]
-    return f"""* Operating point of the LNA, M1 finger by finger
-{includes(run)}
-* supplies, pd and fc low through kit buffers
+DRIVERS = f"""* supplies, pd and fc held low through kit buffers
 vdd vdd 0 {{vdd}}
 vdl vdl 0 {{vdd}}
 vpdin pdin 0 0
 vfcin fcin 0 0
 xbpd pd pdin vdl 0 {BUFFER}
 xbfc fc fcin vdl 0 {BUFFER}
+"""
 
+
+def op_deck(run, fingers):
+    probes = [probe("xdut.xcore", d, q) for d in fingers for q in ("ids", "gm", "cgs", "cgsol")]
+    return f"""* Operating point of the LNA, M1 finger by finger
+{includes(run)}
+{DRIVERS}
 * 50 ohm ports and pads
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -339,11 +342,10 @@ def spiceinit():
     return "\n".join(["set num_threads=1", *lines, ""])
 
 
-def simulate(run, name, deck):
-    """Run one deck in batch mode and return its raw file's vectors."""
+def run_deck(run, name, deck, bench="devices"):
+    """Run one deck in batch mode in folder run; its log is name.log."""
     (run / f"{name}.sp").write_text(deck)
-    (run / f"{name}.raw").unlink(missing_ok=True)
-    print(f"devices: running {run / name}.sp", file=sys.stderr)
+    print(f"{bench}: running {run / name}.sp", file=sys.stderr)
     env = {**os.environ, "SPICE_USERINIT_DIR": str(run), "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
@@ -358,22 +360,32 @@ def simulate(run, name, deck):
         raise MeasureError(f"ngspice on {name}.sp exited with {result.returncode}"
                            + (f": {errors[0].strip()}" if errors else "")
                            + f"; see {run / name}.log")
+
+
+def simulate(run, name, deck, bench="devices"):
+    """Run one deck in batch mode and return its raw file's vectors."""
+    (run / f"{name}.raw").unlink(missing_ok=True)
+    run_deck(run, name, deck, bench)
     return read_raw(run / f"{name}.raw")
 
 
-def measure():
+def command_netlist(outputs):
+    """Run folder and text of the netlist that signoff gives a command bench. A bench file
+    would overwrite signoff's own where the names meet, so that is refused."""
     run = existing("SIGNOFF_DIR")
     netlist = existing("SIGNOFF_NETLIST")
-    pdk_root = environment("PDK_ROOT")
-
-    # Refuse to run where a bench file would overwrite signoff's own, which share the folder.
     given = {netlist.resolve(), existing("SIGNOFF_HEADER").resolve()}
-    if given & {(run / name).resolve() for name in OUTPUTS}:
+    if given & {(run / name).resolve() for name in outputs}:
         raise MeasureError(f"the netlist or header in {run} has the name of a file of this bench")
     try:
-        text = netlist.read_text()
+        return run, netlist.read_text()
     except OSError as err:
         raise MeasureError(f"{netlist}: cannot read ({err.strerror})") from None
+
+
+def measure():
+    run, text = command_netlist(OUTPUTS)
+    pdk_root = environment("PDK_ROOT")
 
     # find the devices
     found = classify(transistors(text))
@@ -398,17 +410,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is {value}")
-    except MeasureError as err:
-        print(f"devices: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:#.6g}")
-    return 0
+    return print_figures("devices", measure)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Post step of the benches"""
-import math
 import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, leak, noise, sparam, supply, tones, wakeup
+from . import MeasureError, leak, noise, print_figures, sparam, supply, tones, twotone, wakeup
 
 
 def environment(name):
@@ -24,6 +23,7 @@ BENCHES = {
     "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
     "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
     "core_leak": lambda run: leak.figures(run / "leak.txt"),
+    "two_tone": twotone.figures,
 }
 
 
@@ -33,21 +33,15 @@ def main(argv):
               f"{{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
-    try:
+
+    def measure():
         if not os.environ.get("SIGNOFF_DIR"):
             raise MeasureError("$SIGNOFF_DIR is not set")
         run = Path(os.environ["SIGNOFF_DIR"])
         print(f"post {bench}: reading {run}", file=sys.stderr)
-        figures = BENCHES[bench](run)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"figure {name} is {value}")
-    except MeasureError as err:
-        print(f"post {bench}: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:#.6g}")
-    return 0
+        return BENCHES[bench](run)
+
+    return print_figures(f"post {bench}", measure)
 
 
 if __name__ == "__main__":

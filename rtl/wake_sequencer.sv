@@ -1,0 +1,60 @@
+// Wake-up sequencer of the dual-band LNA
+//
+// Drives the macro's pd and fc pins from an asynchronous wake request. wake passes two
+// flip-flops; one clock after the synchronised wake rises, pd falls and fc rises, and fc is
+// held for count cycles (count 0 gives no pulse, 15 gives 15 x 31.25 ns = 469 ns at 32 MHz).
+// One clock after the synchronised wake falls, pd rises, fc falls and the fast-charge count is
+// cleared, so every fall of pd loads the full count again and a dropout of wake never shortens
+// the next fast charge (design review R3).
+//
+// All outputs come straight from flip-flops, so pd and fc carry no glitches to the macro.
+
+`timescale 1ns / 1ps
+
+module wake_sequencer (
+    input  logic       clk,     // 32 MHz
+    input  logic       rst_n,   // asynchronous reset, active low: pd high, fc low
+    input  logic       wake,    // asynchronous wake request, active high
+    input  logic [3:0] count,   // fast-charge length in clock cycles, held static while awake
+    output logic       pd,      // to the macro's pd pin, high powers the amplifier down
+    output logic       fc       // to the macro's fc pin, high bypasses the bias feed resistors
+);
+
+    // two-flop synchroniser on the asynchronous request
+    logic wake_meta, wake_sync;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wake_meta <= 1'b0;
+            wake_sync <= 1'b0;
+        end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
+        end
+    end
+
+    // cycles of fast charge still to run, fc is high while it is not zero
+    logic [3:0] left;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd   <= 1'b1;
+            fc   <= 1'b0;
+            left <= 4'd0;
+        end else if (!wake_sync) begin
+            // request gone: power down and clear the count
+            pd   <= 1'b1;
+            fc   <= 1'b0;
+            left <= 4'd0;
+        end else if (pd) begin
+            // enable edge: load the full count
+            pd   <= 1'b0;
+            fc   <= (count != 4'd0);
+            left <= count;
+        end else if (left != 4'd0) begin
+            // fast charge running
+            fc   <= (left != 4'd1);
+            left <= left - 4'd1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,151 @@
+import pytest
+
+from termdualband import MeasureError
+from termdualband.datasheet import (bench_figures, fill, printed, rows_table, supply_table,
+                                    verdict_of)
+
+CORNERS = ["tt", "ss_hot", "ff_hot"]
+GAIN = {"name": "gain", "figure": "sparam.s21_min_db", "min": 10, "unit": "dB"}
+MATCH = {"name": "input_match", "figure": "sparam.s11_max_db", "max": -8, "unit": "dB"}
+DESENSE = {"name": "desense", "figure": "tones.desense_db", "min": -0.5, "max": 0.5, "unit": "dB"}
+
+
+def record(row, where, value):
+    return {"row": row, "where": where, "value": value, "unit": "dB", "netlist": "schematic"}
+
+
+def line_of(table, name):
+    found = [line for line in table.splitlines() if line.startswith(f"| {name} ")]
+    assert len(found) == 1
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+# Template
+
+def test_fill_replaces_every_name():
+    assert fill("a {{one}} b {{two}}", {"one": "1", "two": "2"}) == "a 1 b 2"
+
+
+def test_fill_with_a_name_without_value_fails():
+    with pytest.raises(MeasureError, match="names {{two}}"):
+        fill("a {{one}} b {{two}}", {"one": "1"})
+
+
+def test_fill_with_an_unused_value_fails():
+    with pytest.raises(MeasureError, match="does not use two"):
+        fill("a {{one}}", {"one": "1", "two": "2"})
+
+
+# Printed figures
+
+def test_printed_reads_figures_and_skips_other_lines(write):
+    path = write("post.log", "post wakeup: reading run\nsettle_ns = 313.115\n"
+                             "gain_db = -1.5e+01\nt_wake              =  2.4e-07\n")
+    assert printed(path) == {"settle_ns": 313.115, "gain_db": -15.0}
+
+
+def test_printed_without_figures_fails(write):
+    with pytest.raises(MeasureError, match="no figures"):
+        printed(write("post.log", "Traceback (most recent call last):\nsettle_ns: 313\n"))
+
+
+def test_printed_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        printed(tmp_path / "post.log")
+
+
+def test_bench_figures_merge_the_deck_and_the_post_script(tmp_path):
+    folder = tmp_path / "spec" / "wakeup_seq" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("wake_to_pd_ns = 8.7871e+01\nfc_count = 1.0e+01\n")
+    (folder / "post.log").write_text("settle_ns = 313.115\n")
+    got = bench_figures(tmp_path, "wakeup_seq", "tt")
+    assert got == {"wake_to_pd_ns": 87.871, "fc_count": 10.0, "settle_ns": 313.115}
+
+
+def test_bench_figures_without_post_log_fail(tmp_path):
+    folder = tmp_path / "spec" / "wakeup_seq" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("wake_to_pd_ns = 87.871\n")
+    with pytest.raises(MeasureError, match="no post.log or command.log"):
+        bench_figures(tmp_path, "wakeup_seq", "tt")
+
+
+# Rows table
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_lowest_for_a_lower_limit_and_highest_for_an_upper_one(order):
+    records = [record("gain", "tt", 13.9), record("gain", "ss_hot", 11.8),
+               record("gain", "ff_hot", 12.0), record("input_match", "tt", -12.0),
+               record("input_match", "ss_hot", -10.2), record("input_match", "ff_hot", -9.4)]
+    table = rows_table(records[::order], [GAIN, MATCH], CORNERS)
+    gain = line_of(table, "gain")
+    assert gain[2:5] == ["13.9", "11.8", "12"]
+    assert gain[5] == "11.8 dB (ss_hot)" and gain[6] == "yes"
+    match = line_of(table, "input_match")
+    assert match[5] == "-9.4 dB (ff_hot)" and match[6] == "yes"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_two_sided_row_is_nearest_a_limit(order):
+    records = [record("desense", "tt", -0.1), record("desense", "ss_hot", 0.4),
+               record("desense", "ff_hot", -0.3)]
+    assert line_of(rows_table(records[::order], [DESENSE], CORNERS), "desense")[5] \
+        == "0.4 dB (ss_hot)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_give_their_worst_and_a_miss_is_marked(order):
+    records = [record("gain", "tt sample 1", 13.0), record("gain", "tt sample 2", 9.5),
+               record("gain", "tt sample 3", 12.5)]
+    cells = line_of(rows_table(records[::order], [GAIN], CORNERS), "gain")
+    assert cells[2] == "9.5 (worst of 3 samples)"
+    assert cells[3] == "" and cells[4] == ""
+    assert cells[5] == "9.5 dB (tt sample 2)" and cells[6] == "no"
+
+
+def test_row_without_values_fails():
+    with pytest.raises(MeasureError, match="row input_match has no value"):
+        rows_table([record("gain", "tt", 13.9)], [GAIN, MATCH], CORNERS)
+
+
+def test_value_at_an_unknown_corner_fails():
+    with pytest.raises(MeasureError, match="not a corner"):
+        rows_table([record("gain", "tt", 13.9), record("gain", "sf_cold", 12.0)], [GAIN],
+                   CORNERS)
+
+
+# Supply table
+
+def supply_runs(tmp_path, corners, supplies, current):
+    for corner in corners:
+        for vdd in supplies:
+            folder = tmp_path / "spec" / "supply" / f"{corner}_vdd_{vdd:g}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"idd_ma = {current(corner, vdd)}\nipd_ua = 0.001\n")
+
+
+def test_supply_table_puts_each_run_in_its_cell(tmp_path):
+    supply_runs(tmp_path, ["tt", "ss_hot"], (1.08, 1.32),
+                lambda corner, vdd: round(vdd * (10 if corner == "tt" else 7), 3))
+    table = supply_table(tmp_path, ["tt", "ss_hot"], (1.08, 1.32))
+    assert "| tt | 10.8 mA | 13.2 mA |" in table
+    assert "| ss_hot | 7.56 mA | 9.24 mA |" in table
+
+
+def test_supply_table_with_a_missing_run_fails(tmp_path):
+    supply_runs(tmp_path, ["tt"], (1.08,), lambda corner, vdd: 6.8)
+    with pytest.raises(MeasureError, match="no post.log"):
+        supply_table(tmp_path, ["tt"], (1.08, 1.32))
+
+
+# Verdict
+
+def test_verdict_is_read(write):
+    assert verdict_of(write("report.json", '{"verdict": "OPEN", "checks": []}')) == "OPEN"
+
+
+@pytest.mark.parametrize("text", ['{"verdict": "MAYBE"}', '{"checks": []}', "SIGNOFF PASS"])
+def test_garbled_report_fails(write, text):
+    with pytest.raises(MeasureError):
+        verdict_of(write("report.json", text))

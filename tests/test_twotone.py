@@ -1,0 +1,70 @@
+import math
+
+import numpy as np
+import pytest
+
+from termdualband import MeasureError
+from termdualband.twotone import RECORDS, figures, intercept
+
+F1, F2 = 2.44e9, 2.48e9
+
+
+def record(p_in, k1=5.0, k3=-50.0, extra=None, step=1e-12, stop=75e-9):
+    """Output of y = k1 x + k3 x^3 for two tones of available power p_in (dBm) each, whose
+    intercept is A^2 = 4 k1 / (3 |k3|) across 50 ohm: 1.249 dBm for the defaults."""
+    t = np.arange(0, stop + step / 2, step)
+    a = math.sqrt(2 * 50 * 10 ** (p_in / 10) * 1e-3)
+    x = a * (np.sin(2 * np.pi * F1 * t) + np.sin(2 * np.pi * F2 * t))
+    y = k1 * x + k3 * x**3
+    if extra:
+        freq, amp = extra
+        y = y + amp * np.sin(2 * np.pi * freq * t)
+    return t, y
+
+
+EXPECT = 10 * math.log10(4 * 5.0 / (3 * 50.0) / 100 / 1e-3)
+
+
+def test_intercept_of_a_known_cubic():
+    t, y = record(-25.0)
+    iip3, p1, p3 = intercept(t, y, F1, F2, -25.0)
+    assert EXPECT == pytest.approx(1.249, abs=1e-3)
+    # the tones' own compression, (9/4) k3 a^3, takes 0.03 dB off
+    assert iip3 == pytest.approx(EXPECT - 0.031, abs=0.01)
+    assert p1 == pytest.approx(-25.0 + 20 * math.log10(5.0) - 0.062, abs=0.01)
+
+
+def test_a_stronger_product_on_either_side_sets_the_figure():
+    t, y = record(-25.0)
+    _, _, p3 = intercept(t, y, F1, F2, -25.0)
+    amp = 10 ** ((p3 + 12) / 20) * math.sqrt(2 * 50 * 1e-3)  # 12 dB over the cubic's product
+    for freq in (2 * F1 - F2, 2 * F2 - F1):
+        t, y = record(-25.0, extra=(freq, amp))
+        iip3, _, _ = intercept(t, y, F1, F2, -25.0)
+        assert iip3 < EXPECT - 4.0  # at least 9.5 dB more product, whatever its phase
+
+
+def test_tones_out_of_order_fail():
+    t, y = record(-25.0)
+    with pytest.raises(MeasureError):
+        intercept(t, y, F2, F1, -25.0)
+
+
+def test_records_of_a_run(tmp_path):
+    for name, (f1, f2, p_in) in RECORDS.items():
+        t = np.arange(0, 75e-9 + 0.5e-12, 1e-12)
+        a = math.sqrt(2 * 50 * 10 ** (p_in / 10) * 1e-3)
+        x = a * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
+        y = 5.0 * x - 50.0 * x**3
+        np.savetxt(tmp_path / name, np.column_stack([t, y]), header="time v(rfout)",
+                   comments="")
+    result = figures(tmp_path)
+    for band in ("low", "high"):
+        assert result[f"iip3_{band}_m35_dbm"] == pytest.approx(EXPECT, abs=0.05)
+        assert result[f"im3_slope_{band}"] == pytest.approx(3.0, abs=0.05)
+    (tmp_path / "high_m25.txt").write_text("time v(rfout)\n0 0.1\n1e-9 garbled\n")
+    with pytest.raises(MeasureError):
+        figures(tmp_path)
+    (tmp_path / "high_m25.txt").unlink()
+    with pytest.raises(MeasureError):
+        figures(tmp_path)

@@ -49,6 +49,9 @@ Every figure below comes from one run of `signoff run signoff/lna.toml` with `ln
 | Power-down current, core alone | 1.8 nA | 0.11 uA (ff_hot) | at most 2 uA |
 | Gain of two -30 dBm tones, lower of the two | 14.14 dB | 11.83 dB (ss_hot) | at least 10 dB |
 | S21 at 2.44 GHz less S21 at 3.7 GHz | 46.6 dB | | at least 10 dB (stretch) |
+| Wake-up with the sequencer at count 10 | 313.1 ns | 313.1 ns (tt, ff_cold, ff_hot) | at most 1000 ns |
+| Model S21 against the transistors, 2.44 and 5.25 GHz | 0.07 dB | 0.09 dB (ff_hot) | at most 1 dB |
+| Model IIP3, lower of both bands | 1.61 dBm | -0.22 dBm (ss_hot) | at least -10 dBm (stretch) |
 
 The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
 
@@ -58,11 +61,31 @@ The budgets at tt are met except S11 (-11.96 dB against -12 dB). The drain swing
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
-The first plot is made by `make typical` on the extracted core at tt, and the layout plot by `make layout-png` from the GDS that `make layout` builds. The behavioural model, the wake-up sequencer and the datasheet are not built yet. `signoff/pending` lists them and every row that they carry.
+The first plot is made by `make typical` on the extracted core at tt, and the layout plot by `make layout-png` from the GDS that `make layout` builds.
+
+The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and curves at every corner. `make datasheet` writes it from one sign-off run, with the Touchstone file of each corner under `build/datasheet/`.
+
+### Behavioural model
+
+`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run at tt (`make two-tone`, outside CI) gives IIP3 of -7.6 dBm in the low band and -3.6 dBm in the high band, 9.7 and 11.9 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
+
+### Wake-up sequencer
+
+`rtl/wake_sequencer.sv` drives pd and fc from an asynchronous wake request on a 32 MHz clock. pd falls one clock after the synchronised wake rises, and fc is held high for `count[3:0]` cycles from that edge. When wake falls, the count is cleared, so every wake-up gets the full fast charge.
+
+| Check | Result | Limit |
+|---|---|---|
+| Self-checking testbench in Icarus (counts 0 to 15, dropouts, a glitch, reset in a fast charge) | 0 failures | 0 |
+| Reset test in Icarus, unknown outputs after reset | 0 | 0 |
+| Setup slack at 32 MHz, slow corner with 5% derate, routed | 23.12 ns | at least 0 |
+| Hold slack, fast corner, routed | 0.109 ns | at least 0 |
+| Routing violations | 0 | 0 |
+
+The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, KLayout's Python module in `$PYTHON_EXE`, GNU make, Python 3 with venv, and the sign-off command `signoff`, which this project needs and does not contain. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45 with its d_cosim code model and the Icarus Verilog bridge (ivlng), Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, KLayout's Python module in `$PYTHON_EXE`, OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME` with its Yosys, OpenROAD and KLayout, GNU make, Python 3 with venv, and the sign-off command `signoff`, which this project needs and does not contain. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 Run the main job at the typical corner. It writes the Touchstone file `build/typical/lna_tt.s2p` and the plot `build/typical/lna_tt.png`:
 
@@ -76,7 +99,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted fault. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults. It needs the drawn core and the compiled sequencer first (`make layout rtl`). `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`.
 
 These targets run outside CI, and their results are committed:
 
@@ -84,6 +107,7 @@ These targets run outside CI, and their results are committed:
 |---|---|
 | `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners, and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
+| `make two-tone` | runs a transistor two-tone test at tt in each band, the check of the model's IIP3 |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 
 A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core and both sign-off configurations) took 865 s of wall time by its own clock on a clean clone with an empty HOME on an 8-core machine. The amplifier's rows took 777 s of it, most of that in the wake-up transients on the extracted core, and the core's own configuration with its two layout faults took under a minute.
@@ -95,10 +119,13 @@ A whole CI run (`.ci/run`: the Python environment built from scratch, the tests,
 | `circuits/` | one hand-written SPICE subcircuit for each block |
 | `benches/` | ngspice testbenches, one for each group of figures |
 | `termdualband/` | design equations, measurements of each bench, plots |
+| `rtl/` | the wake-up sequencer and its testbenches |
+| `flow/` | the sequencer's configuration and script for the stock OpenROAD flow |
+| `checks/` | the configuration of the two-tone check, kept out of CI |
 | `layout/` | the script that draws `lna_core`, its plot and the project's own rule measures |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `crossings/`, `montecarlo/` | configurations of the runs kept out of CI |
-| `doc/` | the design review, the design notes and the plots |
+| `doc/` | the datasheet and its template, the design review, the design notes and the plots |
 
 The design review and what covers each of its findings are in `doc/design_review.rst`. Every design failure met so far, with its cause and fix, is in `doc/design_notes.md`.

@@ -124,3 +124,56 @@ The mu budget of 1.2 from 1 to 12 GHz is missed, and mu keeps falling above 12 G
 The two layout faults of `signoff/lna_core.toml` rebuild the GDS in two copies at the same time. The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file and stopped with "No such file or directory: /tmp/bondpad_code_pre.py". Signoff counts a failed build as no catch.
 
 Fix: `make layout` gives each build its own TMPDIR under `build/layout/`, and both faults are caught (`signoff run signoff/lna_core.toml`, SIGNOFF PASS).
+
+## The model read the cascode gate as AC ground
+
+The first model took vcas as an AC ground and came out 0.6 to 0.8 dB above the transistors in both bands. The cascode gate is decoupled by a MIM of finite size, and M2's Cgd from drn to vcas with that MIM forms a divider that loads the drain like a resistor of about 570 ohm.
+
+Fix: the model keeps vcas as a node with its decoupling MIM, RC and the divider. The `model` bench now agrees within 0.09 dB at every corner. The same model shows that twice the vcas MIM would give 0.26 dB more S21 at 2.44 GHz and 0.35 dB at 5.25 GHz. That change would grow the drawn core and is not made.
+
+## The model bench read no S-parameters
+
+The `model` bench saves the operating-point variables of every device, and a `.save` line in a deck removes every vector that it does not name, the S-parameters of `.sp` too. A first sweep with `sp lin 2` also gave one frequency point, not two.
+
+Fix: the deck saves all vectors besides the probes and sweeps 401 points from 2 to 6 GHz.
+
+## Swapped fingers in the extracted core
+
+The extracted core can list a finger of M1 or M2 with drain and source swapped. PSP then reports that finger in its own orientation and prints sdint = -1, so summing gm and the capacitances by terminal name would mix Cgs with Cgd.
+
+Fix: the model bench reads sdint of every finger and orients it before summing, and fails on any other value.
+
+## The model's IIP3 is 10 to 12 dB above the transistors
+
+The model's IIP3 comes from M1's gm3 alone, referred through the input network. A transistor two-tone run on the extracted core at tt (`make two-tone`, tones 40 MHz apart) gives the following.
+
+| Band | Tones | Two-tone, -35 dBm each | Two-tone, -25 dBm each | IM3 slope | Model at tt |
+|---|---|---|---|---|---|
+| low | 2.44 and 2.48 GHz | -7.59 dBm | -8.14 dBm | 3.07 | +2.1 dBm at 2.44 GHz |
+| high | 5.24 and 5.28 GHz | -3.63 dBm | -4.32 dBm | 3.12 | +8.3 dBm at 5.25 GHz |
+
+At -35 dBm the transistors are 9.7 dB below the model in the low band and 11.9 dB below it in the high band. The model figures are from the `model` bench of the sign-off run at tt. The IM3 slope near 3 shows that both runs are in the cubic region, so the gap is not compression. M1's gm3 is not the main source of third-order distortion. The drain swing on M2 and the output network add more. The stretch row `iip3` is met by the model figure only. On transistors at tt, IIP3 still clears -10 dBm in both bands, by 2.4 dB in the low band. This check runs outside CI and its result is recorded here only.
+
+## The sequencer bench expected fc to end on a clock edge
+
+The first version of the sequencer bench expected every fc pulse to end on a rising clock edge. A reset in the middle of a fast charge ends the pulse at once through the asynchronous reset, so the bench flagged correct behavior as a failure.
+
+Fix: the bench takes the pulse's end from reset when reset falls during the pulse. With the planted fault (the count kept across a dropout of wake), the R3 case gives 9 cycles of fast charge, not 15.
+
+## The stock flow reported only the worst slack
+
+The stock flow's final report holds one setup and one hold slack over both corners, and the OpenROAD build of the flow names its per-corner query `sta::worst_slack_scene`, not the older name. The flow script therefore adds its own hook that prints slack at each corner, and the report parser fails when a section is missing. The first parser also rejected the power report because it repeats its keys.
+
+With a minimum input delay of 0 ns, hold at the fast corner needed 5 hold buffers, which the flow inserts. The routed sequencer has 48 cells.
+
+## The sequenced wake-up ran twice as long as the plain one
+
+On the extracted core, each `wakeup_seq` transient took 19 to 21 minutes against 10 for `wakeup`, with 472 000 time points against 209 000. ngspice lowers trtol from 7 to 1 when a circuit contains code models (it prints "Reducing trtol to 1 for xspice 'A' devices"), so the step through the 2.44 GHz tone fell from about 9.4 ps to 4.7 ps.
+
+Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, and a run on the extracted core at tt takes about 9 minutes. The settle time is unchanged (313.1 ns at tt). The settled gain at tt reads 18.06 dB, the same as in the `wakeup` bench, against 18.48 dB with trtol at 1 and 18.64 dB of small-signal S21. Gear integration at the default tolerance therefore reads the tone about 0.4 dB low, and it reads the early and the late envelope alike, so the 1 dB settling band is not moved. The wake request was also moved from 240 to 100 ns, which shortens the run by 200 ns.
+
+## The supply range bench never ran in the sign-off
+
+A bench of five transients from 1.08 to 1.32 V was added for the datasheet, but `signoff run` runs only the benches that a row uses, so it was skipped and the datasheet had no table to read.
+
+Fix: the project row `powerdown_current_range` runs the supply bench at five supplies from 1.08 to 1.32 V at every corner, and holds the power-down current to 2 uA at each. The datasheet reads the enabled current from the same runs, and the separate bench was removed.
