@@ -31,10 +31,10 @@ typical: venv
 signoff: venv
 	signoff run signoff/lna.toml
 
-# Matching search over the corners on the extracted core, outside CI; prints the values to
-# type into circuits/
+# Matching search over the corners and the two hot low-supply crossings on the extracted core,
+# outside CI; prints the values to type into circuits/
 tune: venv layout
-	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds
+	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds --crossings
 
 # Crossings of the supply, temperature and passives ranges, outside CI
 crossings: venv

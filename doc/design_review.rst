@@ -22,9 +22,9 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
    * - R2
      - At ss_cold an NMOS fast-charge switch passes only about 0.49 V, so vcas (0.85 to 0.95 V) finishes charging through RC and settles in 0.8 to 1.1 us.
      - high
-     - Transmission gates across RG and RC, driven by the local fc inverter. A PMOS alone across RC was tried first and left vcas 43 mV short at ss_cold, because the PMOS is off while vcas is still low. The divider was also made twice as stiff (5.6 and 34 kohm).
+     - Transmission gates across RG and RC, driven by the local fc inverter. A PMOS alone across RC was tried first and left vcas 43 mV short at ss_cold, because the PMOS is off while vcas is still low. The divider was also made twice as stiff (5.6 and 34 kohm). Its top leg was later cut to 1.5 kohm, which raises vcas to 0.92 vdd so that M1 stays saturated at 1.08 V (design notes, crossings).
      - ``wakeup`` at every corner prints the step of vcas after fc falls. Project row ``vcas_at_fc_release``, at most 20 mV.
-     - 3.9 to 11.0 mV over the five corners. Wake-up 300 to 302 ns at every corner.
+     - 4.8 to 12.1 mV over the five corners. Wake-up 300 to 302 ns at every corner.
    * - R3
      - With count 15, a dropout of wake from 240 to 300 ns re-enables with only 5 cycles (156 ns) of fast charge.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The edge is taken where the core's own pd pin falls through half the supply, and a missing crossing fails the run. The figure fails unless the settled gain reaches 10 dB. The run lasts to 2.1 us after the edge.
      - Tests of the wake-up measurement: a tone 30 dB low, pd that never falls and fc never released each fail, and an exponential envelope with its edge at 190 ns gives its known settle time.
-     - The tests pass. Settled gain at tt is 18.8 dB. With the sequencer in ``wakeup_seq``, the core's pd pin falls 87.9 ns after wake rises at tt, and the settle time is counted from that fall.
+     - The tests pass. Settled gain at tt is 18.5 dB. With the sequencer in ``wakeup_seq``, the core's pd pin falls 87.9 ns after wake rises at tt, and the settle time is counted from that fall.
    * - R5
      - With drn fed from its own source or left open, the leakage of the cascode stack is not counted.
      - low
@@ -46,33 +46,33 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
    * - R6
      - A single series output capacitor presents 629 to 763 ohm at 2.44 GHz, so a -30 dBm tone swings the drain by 0.8 to 1.7 V and compresses the 5.25 GHz tone by 3 to 4 dB.
      - high
-     - Series notch Lx parallel Cx at 3.65 GHz with a 5 pF DC block.
+     - Series notch Lx parallel Cx with a 5 pF DC block, first at 3.65 GHz and at 3.4 GHz since the crossings were mended.
      - ``tones`` at every corner prints the drain swing, M2's peak VDS and the 5.25 GHz gain with and without the 2.44 GHz tone. Project row ``desense``, within 0.5 dB.
-     - Desense 0.11 dB at tt and 0.14 dB at ss_cold. M2 VDS peaks at 1.15 V. The drain swing is 0.37 V at tt, above the 0.3 V budget, because the 2.44 GHz gain is above the 5.25 GHz gain. It is 0.25 V at ss_cold.
+     - Desense 0.08 dB at tt and 0.12 dB at ff_hot, the largest. M2 VDS peaks at 1.13 V (ff_cold). The drain swing is 0.36 V at tt and 0.45 V at ff_cold, above the 0.3 V budget, because the 2.44 GHz gain is above the 5.25 GHz gain. It is 0.26 V at ss_cold.
    * - R7
      - With Q = 10 drain coils, the 5.25 GHz gain was estimated at 9.4 to 12.9 dB at tt and 8.2 to 8.7 dB at the slow corners.
      - high
      - M1 and M2 at 192 um each, 8.5 mA, and an output network tuned in ngspice over four corners. M1 was first drawn at 384 um, where the Miller multiplied gate-drain overlap held S21 at 5.25 GHz to 11.7 dB.
      - ``sparam`` at every corner prints S21 at 5.15, 5.25 and 5.35 GHz, and ``devices`` prints M1's gm and Cgs. Project row ``m1_ft``, at least 30 GHz at tt.
-     - M1 reaches 70.7 GHz at tt on the extracted core (94 GHz on the schematic). The lowest S21 is 13.92 dB at tt and 11.76 dB at ss_hot.
+     - M1 reaches 73.0 GHz at tt on the extracted core (94 GHz on the schematic in the first release). The lowest S21 is 14.67 dB at tt and 12.02 dB at ss_hot.
    * - R8
      - At 0.1 GHz rfout sees a series capacitor into a few ohms of coil loss, so mu sits at 1.00001.
      - medium
      - 1 kohm rppd from rfout to vss.
      - ``sparam`` prints mu_min and its frequency at every corner.
-     - mu_min is 1.120 at tt and 1.107 at ff_cold. The lowest is 1.105 at ss_cold. The budget of 1.2 from 1 to 12 GHz is missed, and the design notes say how mu behaves above 12 GHz.
+     - mu_min is 1.119 at tt and 1.106 at ff_cold. The lowest is 1.103 at ff_hot. The budget of 1.2 from 1 to 12 GHz is missed, and the design notes say how mu behaves above 12 GHz.
    * - R9
      - The resistor reference moves the current to about 1.54 times typical at ff_hot and 0.6 times at ss_cold.
      - medium
      - Gain at the slow corners is budgeted at 0.6 of the current. The typical total is held under 9.0 mA so that 20 mismatch samples stay under 10 mA.
      - ``supply`` at all five corners, and the row ``supply_current_mismatch`` with 20 samples.
-     - 8.98 mA at tt. The highest mismatch sample is 9.38 mA. The five corners before and after the fix of R13 are in the design notes.
+     - 8.96 mA at tt. The highest of the 20 mismatch samples is 9.32 mA, and the highest of 200 in ``make montecarlo`` is 9.80 mA. The five corners before and after the fix of R13 are in the design notes.
    * - R10
      - At ss_hot, 5.35 GHz and 25% less gm, the noise figure was estimated at 4.86 dB against the 4.6 dB budget.
      - medium
      - The higher gm of R7.
      - ``noise`` at every corner prints NF at 2.40, 2.48, 5.15 and 5.35 GHz.
-     - At ss_hot the worst is 3.50 dB.
+     - At ss_hot the worst is 3.45 dB.
    * - R11
      - The plan counted about 50 CI runs where about 250 are made.
      - low
@@ -84,25 +84,25 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The estimate is split. ``core_wires`` covered the wires inside the core, with estimates at g1 and mid added before drawing, and left the benches once the core was extracted. ``route_wires`` covers the wires from the core's ports to the coils and stays, and both matching networks carry their own estimates on their inner nodes.
      - Bench ``sparam_wires`` doubles ``route_wires``. Project row ``input_match_wire_margin``, at most -8 dB at every corner.
-     - Worst -8.88 dB at ss_cold (-10.06 dB there with the estimate as drawn). The first extracted network gave -7.85 dB, so the matching search now holds this case to -8.6 dB.
+     - Worst -9.43 dB at ss_cold (-11.27 dB there with the estimate as drawn). The first extracted network gave -7.85 dB, so the matching search now holds this case to -8.6 dB.
    * - R13
      - At tt the reference's power-down PMOS drops 0.26 V of the 0.51 V between vdd and vb, so its on-resistance sets about half the bias current.
      - medium
      - The mirror ratio is 1/48 (MB is one of M1's fingers), so the reference carries 0.19 mA, and the switch is one 40 um finger of 0.25 um. Wider switches in several fingers leaked over 10 nA at ff_hot.
      - ``sparam`` prints ``ref_switch_drop_mv`` from net voltages. Project row ``ref_switch_drop``, at most 50 mV at tt. ``supply`` at the five corners before and after.
-     - 37.4 mV at tt. Branch row met (R1). The supply currents before and after are in the design notes.
+     - 34.9 mV at tt. Branch row met (R1). The supply currents before and after are in the design notes.
    * - R14
      - With the layout key set, the extracted core renumbers its devices and splits M1 into 48 fingers, so device probes in plain decks name nothing and void every run.
      - high
      - Plain decks probe nets and ports only. The command bench ``devices`` finds M1 and the power-down switches in ``$SIGNOFF_NETLIST`` by their terminal nets and sums their fingers.
      - ``devices`` at every corner, rows ``m1_ft`` and ``powerdown_branches``. Tests of the finder on a schematic and an extracted-style netlist.
-     - On the extracted core it finds M1's 48 fingers. ``m1_ft`` 70.7 GHz at tt, ``powerdown_branches`` 2.52 nA at ff_hot.
+     - On the extracted core it finds M1's 48 fingers. ``m1_ft`` 73.0 GHz at tt, ``powerdown_branches`` 2.52 nA at ff_hot.
    * - R15
      - Extracted MOS take pre_layout=0, whose smaller overlap takes M1's gate capacitance from 164 to 111 fF and S11 at tt to -4.2 dB.
      - high
-     - The core's MOS take pre_layout=0 in the schematic. A 24 fF gate-source MIM beside Ls trims the loop capacitance, and ``make tune`` retuned the networks over the five corners, first on the schematic with estimates at g1 and mid, then on the extracted core. The extracted core's single-finger devices add another 37 fF to M1, which the design notes describe.
+     - The core's MOS take pre_layout=0 in the schematic. A gate-source MIM beside Ls (24 fF, now 12 fF) trims the loop capacitance, and ``make tune`` retuned the networks over the five corners, first on the schematic with estimates at g1 and mid, then on the extracted core. The extracted core's single-finger devices add another 37 fF to M1, which the design notes describe.
      - ``sparam`` and ``noise`` at the five corners, schematic and extracted, recorded side by side in the design notes.
-     - Extracted core: worst S21 11.76 dB, S11 -9.43 dB, noise figure 3.50 dB. The first release's margin on S21 (2.8 dB) is not kept (1.76 dB left), and the three attempts are in the design notes.
+     - Extracted core: worst S21 12.02 dB, S11 -11.27 dB, noise figure 3.45 dB. The first release's margin on S21 (2.8 dB) is not kept (2.02 dB left), and the attempts are in the design notes.
    * - R16
      - A tie ring left open cannot be caught, because the whole cascode lies within 14 um of the remaining sides.
      - medium
@@ -114,10 +114,10 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The model takes every capacitance at gin, g1, mid and drn.
      - ``model`` at the five corners. Locked row ``model_agreement``.
-     - S21 of the model within 0.055 to 0.088 dB of the transistors at 2.44 and 5.25 GHz over the five corners (largest at ff_hot), and its noise figure within 0.03 dB at tt. The first model also took the cascode gate as AC ground and read 0.6 to 0.8 dB high, because M2's Cgd with the vcas MIM loads the drain. The model keeps vcas as a node.
+     - S21 of the model within 0.056 to 0.066 dB of the transistors at 2.44 and 5.25 GHz over the five corners (largest at ff_hot). The first model also took the cascode gate as AC ground and read 0.6 to 0.8 dB high, because M2's Cgd with the vcas MIM loads the drain. The model keeps vcas as a node.
    * - R18
      - A model-moving fault planted in the drawn core changes nothing once the core is extracted.
      - medium
      - The circuit faults lie in blocks that stay schematic. One puts Cn across Lg in ``match_in``, and the other types the degeneration coil Ls ten times too large, which moves the model's S21 with the transistors'.
      - The faults of ``signoff/lna.toml``.
-     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.53 nH instead of 0.153 nH in ``circuits/lna.spice``, which stays schematic. It is caught by ``gain`` (lowest S21 6.71 dB at tt in a scratch run), and the model follows it to within 0.09 dB.
+     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.61 nH instead of 0.161 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch run of the fault gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.

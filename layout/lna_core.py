@@ -43,9 +43,9 @@ FINGER = 4.0                         # finger width of M1, M2 and MB
 # resistors: kind, x of the right end, w, l, net at the left end, net at the right end
 RESISTORS = {
     "rg": ("rhigh", 49.0, 0.5, 3.6, "g1", "vb"),
-    "rref": ("rppd", 59.6, 1.04, 8.2, "vb", "ref"),
+    "rref": ("rppd", 60.2, 1.04, 9.0, "vb", "ref"),
     "rc": ("rhigh", 65.4, 0.5, 3.6, "vdiv", "vcas"),
-    "rtop": ("rhigh", 69.6, 0.5, 2.0, "divp", "vdiv"),
+    "rtop": ("rhigh", 69.6, 1.0, 1.0, "divp", "vdiv"),
     "rbot": ("rhigh", 84.3, 0.5, 12.5, "vss", "vdiv"),
 }
 # switches: x, w, l, net of each source and drain strip from the left, gate

@@ -274,19 +274,22 @@ xbfc fc fcin vdl 0 {BUFFER}
 """
 
 
-def op_deck(run, fingers):
-    probes = [probe("xdut.xcore", d, q) for d in fingers for q in ("ids", "gm", "cgs", "cgsol")]
-    return f"""* Operating point of the LNA, M1 finger by finger
-{includes(run)}
-{DRIVERS}
-* 50 ohm ports and pads
+PORTS = """* 50 ohm ports and pads
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 cpadi rfin 0 100f
 cpado rfout 0 100f
 
 xdut rfin rfout pd fc vdd 0 lna
+"""
 
+
+def op_deck(run, fingers):
+    probes = [probe("xdut.xcore", d, q) for d in fingers for q in ("ids", "gm", "cgs", "cgsol")]
+    return f"""* Operating point of the LNA, M1 finger by finger
+{includes(run)}
+{DRIVERS}
+{PORTS}
 {saves(probes)}
 .control
 set filetype=ascii

@@ -17,7 +17,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, print_figures
 
 CORNER_REPORT = "6_corner_slack.rpt"
 FINAL_METRICS = "6_report.json"
@@ -206,14 +206,8 @@ def main(argv=None):
     parser.add_argument("--results", required=True, help="the flow's result folder")
     parser.add_argument("--corners", nargs="+", required=True, help="the flow's CORNERS")
     args = parser.parse_args(argv)
-    try:
-        found = measure(args.logs, args.reports, args.results, args.corners)
-    except MeasureError as err:
-        print(f"flowreport: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return print_figures("flowreport",
+                         lambda: measure(args.logs, args.reports, args.results, args.corners))
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ import numpy as np
 
 from . import MeasureError, model, print_figures
 from .bands import BANDS, F1, F2
-from .devices import (CELL, DRIVERS, buffer_cells, command_netlist, environment,
+from .devices import (CELL, DRIVERS, PORTS, buffer_cells, command_netlist, environment,
                       existing, includes, number, read_raw, run_deck, saves, simulate, spiceinit,
                       subckt, tokens, transistor)
 from .noise import noise_factor
@@ -143,14 +143,7 @@ def tr_deck(run, names):
     return f"""* Operating point and S-parameters of the LNA, for its model
 {includes(run)}
 {DRIVERS}
-* ports and pads
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-cpadi rfin 0 100f
-cpado rfout 0 100f
-
-xdut rfin rfout pd fc vdd 0 lna
-.csparam Rbase=50
+{PORTS}.csparam Rbase=50
 
 * all vectors, so that the S-parameters are kept too, and the model's values
 .save all

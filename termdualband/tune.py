@@ -1,4 +1,4 @@
-"""Matching search over the corners: python -m termdualband.tune [--evaluations N]"""
+"""Matching search over the corners: python -m termdualband.tune [--evaluations N] [--crossings]"""
 import argparse
 import re
 import shutil
@@ -14,7 +14,14 @@ from .bands import BANDS
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "tune"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-CORNER_TEMPS = {"tt": 27, "ss_cold": -20, "ss_hot": 85, "ff_cold": -20, "ff_hot": 85}
+CORNER_TEMPS = {"tt": 27, "ss_cold": -20, "ss_hot": 85, "ff_cold": -20, "ff_hot": 85,
+                "ss_hot_bcs": 85, "ff_hot_low": 85}
+
+# Crossings at 1.08 V, 85 C and bcs passives, where the low MIMs and the low current meet
+CROSSINGS = ("ss_hot_bcs", "ff_hot_low")
+
+# ngspice runs at once
+CORES = 3
 
 # Values searched: name, file, instance, kind (coil in nH, MIM side in um), lower and upper bound
 VALUES = (
@@ -33,6 +40,7 @@ VALUES = (
 # Objective targets at the worst corner, held with room for the extracted core
 S11_TARGET_DB = -9.3
 WIRES_S11_TARGET_DB = -8.6
+CROSSING_S11_TARGET_DB = -8.6
 NF_TARGET_DB = 3.9
 MU_TARGET = 1.1
 PENALTY = 5.0
@@ -96,16 +104,18 @@ def write_values(values, circuits):
         path.write_text(text)
 
 
-def corner_blocks(limits):
-    """The [[corner]] tables of the locked limits, typed into the search's own configuration."""
+def corner_blocks(limits, names=CORNERS):
+    """The [[corner]] tables of the given names, typed into the search's own configuration."""
     text = limits.read_text()
     blocks = re.findall(r"^\[\[corner\]\]\n(?:[a-z]+ = .*\n)+", text, re.M)
-    if len(blocks) != len(CORNERS):
-        raise MeasureError(f"{limits}: {len(blocks)} corners, expected {len(CORNERS)}")
+    blocks = [block for block in blocks
+              if re.search(r'^name = "(\w+)"', block, re.M).group(1) in names]
+    if len(blocks) != len(names):
+        raise MeasureError(f"{limits}: {len(blocks)} corners, expected {len(names)}")
     return "\n" + "\n".join(blocks)
 
 
-def prepare(worker, layout=""):
+def prepare(worker, layout="", crossings=False):
     """A worker's own folder with copies of the circuits and benches and its configuration."""
     folder = FOLDER / f"w{worker}"
     if folder.exists():
@@ -115,29 +125,33 @@ def prepare(worker, layout=""):
     for bench in ("sparam.sp", "noise.sp", "sparam_wires.sp"):
         shutil.copy(ROOT / "benches" / bench, folder / "benches" / bench)
     config = folder / f"tune{worker}.toml"
+    corners = corner_blocks(ROOT / "signoff" / "lna.limits.toml")
+    if crossings:
+        corners += corner_blocks(ROOT / "crossings" / "lna_crossings.toml", CROSSINGS)
     config.write_text(CONFIG.format(
-        corners=corner_blocks(ROOT / "signoff" / "lna.limits.toml"),
+        corners=corners,
         schematic="circuits/lna_core.spice",
         layout=f'layout = "{layout}"\n' if layout else "",
         folder=folder.relative_to(ROOT)))
     return folder, config
 
 
-def simulate(config, bench):
-    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--samples", "0"],
+def simulate(config, bench, cores=CORES):
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--samples", "0",
+                             "-j", str(cores)],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"signoff sim {bench} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
-def corner_figures(config):
+def corner_figures(config, corners=CORNERS, cores=CORES):
     """S21, S11, mu, noise figure and S11 with doubled route wires at every corner, from the
     files the benches wrote."""
     for bench in ("sparam", "noise", "sparam_wires"):
-        simulate(config, bench)
+        simulate(config, bench, cores)
     runs = ROOT / "build" / "signoff"
     figures = {}
-    for corner in CORNERS:
+    for corner in corners:
         s2p = runs / f"{config.stem}.sim.sparam" / "spec" / "sparam" / corner / "lna.s2p"
         noise_txt = runs / f"{config.stem}.sim.noise" / "spec" / "noise" / corner / "noise.txt"
         wires = runs / f"{config.stem}.sim.sparam_wires" / "spec" / "sparam_wires" / corner / "lna.s2p"
@@ -150,14 +164,19 @@ def corner_figures(config):
 
 def objective(figures):
     """Lowest S21 over both bands and corners, less penalties for S11 (also with doubled route
-    wires), NF and mu past their targets at the worst corner (minimised)."""
+    wires), NF and mu past their targets at the worst corner (minimised). The crossings hold S11
+    to their own target and leave the doubled wires to the five corners."""
+    corners = {name: f for name, f in figures.items() if name not in CROSSINGS}
+    crossings = [f for name, f in figures.items() if name in CROSSINGS]
     s21 = min(f["s21"] for f in figures.values())
-    s11 = max(f["s11"] for f in figures.values())
-    s11_wires = max(f["s11w"] for f in figures.values())
+    s11 = max(f["s11"] for f in corners.values())
+    s11_wires = max(f["s11w"] for f in corners.values())
     nf = max(f["nf"] for f in figures.values())
     mu = min(f["mu"] for f in figures.values())
+    s11_crossing = max((f["s11"] for f in crossings), default=CROSSING_S11_TARGET_DB)
     return (-s21 + PENALTY * max(0.0, s11 - S11_TARGET_DB) + PENALTY * max(0.0, nf - NF_TARGET_DB)
             + PENALTY * max(0.0, s11_wires - WIRES_S11_TARGET_DB)
+            + PENALTY * max(0.0, s11_crossing - CROSSING_S11_TARGET_DB)
             + 10 * PENALTY * max(0.0, MU_TARGET - mu))
 
 
@@ -170,10 +189,14 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--evaluations", type=int, default=300)
     parser.add_argument("--layout", default="", help="the core's GDS, to tune on the extracted core")
+    parser.add_argument("--crossings", action="store_true",
+                        help="add the crossings at 1.08 V, 85 C and bcs passives to the objective")
+    parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at once")
     args = parser.parse_args(argv)
+    corners = CORNERS + (CROSSINGS if args.crossings else ())
 
     # Set up the worker and the start point
-    folder, config = prepare(0, args.layout)
+    folder, config = prepare(0, args.layout, args.crossings)
     start = read_values()
     lower = np.array([v[4] for v in VALUES])
     upper = np.array([v[5] for v in VALUES])
@@ -188,7 +211,7 @@ def main(argv):
         values = np.clip(scaled * start, lower, upper)
         write_values(values, folder / "circuits")
         try:
-            figures = corner_figures(config)
+            figures = corner_figures(config, corners, args.cores)
         except MeasureError as err:
             print(f"tune: evaluation failed: {err}", flush=True)
             return 1e3

@@ -60,3 +60,10 @@ def test_objective_penalises_each_target():
     assert objective({"tt": {**base, "nf": 4.4}}) == pytest.approx(-12.0 + 5.0 * 0.5)
     assert objective({"tt": {**base, "mu": 1.0}}) == pytest.approx(-12.0 + 50.0 * 0.1)
     assert objective({"tt": {**base, "s11w": -7.6}}) == pytest.approx(-12.0 + 5.0 * 1.0)
+
+
+def test_objective_holds_crossings_to_their_own_targets():
+    base = corner(12.0, -11.0, 3.0, 1.2)
+    crossing = corner(10.5, -8.8, 3.4, 1.2, s11w=-7.0)
+    assert objective({"tt": base, "ss_hot_bcs": crossing}) == pytest.approx(-10.5)
+    assert objective({"tt": base, "ss_hot_bcs": {**crossing, "s11": -8.1}}) == pytest.approx(-10.5 + 5.0 * 0.5)

@@ -2,7 +2,7 @@
 
 termdualband is a concurrent dual-band low-noise amplifier for the radio of a wearable health patch. It amplifies 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, with no band switch, on IHP SG13G2 with sg13_lv MOS devices from a 1.2 V supply. A power-down pin turns it off between bursts, and a fast-charge pin lets the bias settle within a guaranteed wake-up time.
 
-The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 24 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
+The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 12 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
 
 The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 fingers), fed to both gates through rhigh resistors and decoupled by MIM capacitors. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors.
 
@@ -38,24 +38,24 @@ Every figure below comes from one run of `signoff run signoff/lna.toml` with `ln
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Lowest S21 over both bands | 13.92 dB | 11.76 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 and 5.25 GHz | 18.64 and 14.29 dB | | |
-| Highest S11 over both bands | -11.96 dB | -9.43 dB (ff_hot) | at most -8 dB |
-| Highest noise figure over both bands | 2.51 dB | 3.50 dB (ss_hot) | at most 5.0 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.120 | 1.105 (ss_cold) | above 1 |
+| Lowest S21 over both bands | 14.67 dB | 12.02 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 18.98 and 15.01 dB | | |
+| Highest S11 over both bands | -14.77 dB | -11.27 dB (ss_cold) | at most -8 dB |
+| Highest noise figure over both bands | 2.52 dB | 3.45 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.119 | 1.103 (ff_hot) | above 1 |
 | Wake-up from the enable edge | 300 ns | 302 ns (ff_hot) | at most 1000 ns |
-| Supply current | 8.98 mA | 9.38 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
-| Power-down current | 0.7 nA | 0.11 uA (ff_hot) | at most 2 uA |
+| Supply current | 8.96 mA | 9.32 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
+| Power-down current | 0.5 nA | 0.11 uA (ff_hot) | at most 2 uA |
 | Power-down current, core alone | 1.8 nA | 0.11 uA (ff_hot) | at most 2 uA |
-| Gain of two -30 dBm tones, lower of the two | 14.14 dB | 11.83 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 GHz less S21 at 3.7 GHz | 46.6 dB | | at least 10 dB (stretch) |
+| Gain of two -30 dBm tones, lower of the two | 14.78 dB | 12.23 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 GHz less S21 at 3.7 GHz | 37.4 dB | | at least 10 dB (stretch) |
 | Wake-up with the sequencer at count 10 | 313.1 ns | 313.1 ns (tt, ff_cold, ff_hot) | at most 1000 ns |
-| Model S21 against the transistors, 2.44 and 5.25 GHz | 0.07 dB | 0.09 dB (ff_hot) | at most 1 dB |
-| Model IIP3, lower of both bands | 1.61 dBm | -0.22 dBm (ss_hot) | at least -10 dBm (stretch) |
+| Model S21 against the transistors, 2.44 and 5.25 GHz | 0.06 dB | 0.07 dB (ff_hot) | at most 1 dB |
+| Model IIP3, lower of both bands | 5.81 dBm | 2.33 dBm (ff_hot) | at least -10 dBm (stretch) |
 
 The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
 
-The budgets at tt are met except S11 (-11.96 dB against -12 dB). The drain swing with both tones applied is 0.37 V peak against 0.3 V, and Rollett mu stays between 1.10 and 1.12 from 1 to 12 GHz against a budget of 1.2. The first release's margin on S21 at the worst corner (2.8 dB) shrank to 1.76 dB on the extracted core, and the design notes give the cause and the attempts. Two crossings of the specification's ranges at 1.08 V and 85 C with low-side passives miss the gain row (`doc/crossings.md`), and `signoff/pending` lists them. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
+S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.36 V peak against 0.3 V, and Rollett mu stays between 1.10 and 1.12 from 1 to 12 GHz against a budget of 1.2. The first release's margin on S21 at the worst corner (2.8 dB) shrank to 2.02 dB on the extracted core, and the design notes give the cause and the attempts. The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 11.99 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
 
 ![S21, S11, S22 and noise figure at tt](doc/lna_tt.png)
 
@@ -67,7 +67,7 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 ### Behavioural model
 
-`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run at tt (`make two-tone`, outside CI) gives IIP3 of -7.6 dBm in the low band and -3.6 dBm in the high band, 9.7 and 11.9 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
+`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run at tt (`make two-tone`, outside CI) gives IIP3 of -6.3 dBm in the low band and -0.8 dBm in the high band, 12.6 and 13.4 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
 
 ### Wake-up sequencer
 
@@ -105,7 +105,7 @@ These targets run outside CI, and their results are committed:
 
 | Target | What it does |
 |---|---|
-| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners, and prints the values to type into `circuits/` |
+| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives, and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make two-tone` | runs a transistor two-tone test at tt in each band, the check of the model's IIP3 |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |

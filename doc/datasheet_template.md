@@ -79,7 +79,7 @@ The table gives the wake-up with the sequencer in the loop at count 10 (312.5 ns
 
 ![Model against the transistors, and the model's IIP3](datasheet_model.png)
 
-The model's IIP3 counts only M1's third-order term. A transistor two-tone run at tt, outside the sign-off, gives -7.6 dBm at 2.44 and 2.48 GHz and -3.6 dBm at 5.24 and 5.28 GHz for tones of -35 dBm, 9.7 and 11.9 dB below the model at tt. Take the two-tone figures when you plan the blocking budget.
+The model's IIP3 counts only M1's third-order term. A transistor two-tone run at tt, outside the sign-off, gives -6.3 dBm at 2.44 and 2.48 GHz and -0.8 dBm at 5.24 and 5.28 GHz for tones of -35 dBm, 12.6 and 13.4 dB below the model at tt. Take the two-tone figures when you plan the blocking budget.
 
 ## Layout
 
@@ -90,5 +90,6 @@ The drawn core contains the cascode pair, the bias mirror, the power-down switch
 ## Limitations
 
 - Above 12 GHz Rollett mu falls towards 1, and the lumped coils have no self-resonance there.
-- At 1.08 V and 85 C with best-case passives (MIMs 10% low), the gain falls below 10 dB: 7.68 dB with slow MOS and 9.73 dB with fast MOS (`make crossings`, `doc/crossings.md`).
+- The five corners tie the MIM corner to the MOS corner. At four crossings of the ranges (`make crossings`, `doc/crossings.md`) every binding row holds, and the lowest S21 is 11.99 dB, with slow MOS and best-case passives at 1.08 V and 85 C.
+- The supply current is bounded at tt only. With fast MOS at 1.32 V it reaches the values in the supply table above.
 - M1 and M2 use the kit's plain MOS model. The RF model adds gate resistance and gives a higher noise figure.

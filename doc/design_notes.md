@@ -100,9 +100,33 @@ With the first network tuned on the extracted core, the `sparam_wires` bench, wh
 
 Fix: `make tune` also runs `sparam_wires` and holds its S11 to -8.6 dB at every corner. The row now reads -8.88 dB at ss_cold.
 
-## The crossings at low supply and hot miss the gain row
+## The crossings at low supply and hot missed the gain row
 
-`make crossings` runs the shortest benches at four crossings of the specification's ranges on the extracted core. Two of them miss the 10 dB gain row: ss MOS with bcs passives at 1.08 V and 85 C gives 7.68 dB, and ff MOS with bcs passives at 1.08 V and 85 C gives 9.73 dB. At both, the MIMs are 10% low, which moves both notches up, while the low supply takes the current down (6.2 mA at the ss crossing). The networks were centred on the five corners of the specification, where the capacitors move with the resistors, so this case is not mended yet and stays in `signoff/pending` with its figures. Every other row holds at the four crossings (`doc/crossings.md`).
+`make crossings` runs the shortest benches at four crossings of the specification's ranges on the extracted core. Two of them missed the 10 dB gain row, both at the low edge of the high band: ss MOS with bcs passives at 1.08 V and 85 C gave 7.68 dB, and ff MOS with bcs passives at 1.08 V and 85 C gave 9.73 dB. The networks had been centred on the five corners of the specification, where the MIMs move with the MOS corner, so the search never saw slow devices with low MIMs. With the MIMs 10% low, the high band's gain peak moved from 5.13 GHz (ss_hot) to 5.55 GHz, and at the ss crossing that peak reached only 10.6 dB, so 5.15 GHz sat on its lower flank.
+
+The operating point gave a second cause. The cascode gate sat near 0.8 vdd, which held mid at 0.18 V at the ss crossing and 0.22 V at ss_hot, so M1 ran close to the edge of saturation at 1.08 V and the supply drew only 6.25 mA. Raising that crossing's supply to 1.2 V alone took its lowest S21 from 7.68 to 9.64 dB.
+
+Fix: three attempts were judged on `sparam`, `noise`, `sparam_wires` and `tones` at the five corners, `supply` at tt, and `sparam`, `noise` and `supply` at both crossings, all on the extracted core.
+
+| Attempt | Change | Lowest S21, five corners | ss_hot_bcs | ff_hot_low |
+|---|---|---|---|---|
+| 1 | `make tune` with both crossings added to the objective, their S11 held to -8.6 dB | 11.12 dB (ss_hot) | 11.18 dB | 13.05 dB |
+| 2 | network of attempt 1, cascode gate raised from 0.82 to 0.92 vdd at tt and Rref lengthened to keep tt at 8.97 mA | 11.72 dB (ss_hot) | 12.44 dB | 13.60 dB |
+| 3 | core of attempt 2, network tuned again with both crossings | 12.02 dB (ss_hot) | 11.99 dB | 13.29 dB |
+
+Attempt 3 is kept. Rtop is now a single square of rhigh (1 um by 1 um, about 1.5 kohm), which puts vcas at 0.92 vdd at tt and mid at 0.26 V at the ss crossing and 0.31 V at ss_hot. M2 keeps at least 0.73 V of VDS at the five corners and 0.68 V at the crossings. Rref grew from 8.2 to 9 um, because the higher mid also raises M1's current at tt. Attempt 2 left mu at 1.079 at ff_hot, under the search's target of 1.1, and the search of attempt 3 brought it back to 1.103. The new network has its load notch at 2.3 GHz and its series notch at 3.4 GHz, so the rejection at 3.7 GHz at tt fell from 46.6 to 37.4 dB, still far over its stretch row. `make tune` now always runs with the two crossings.
+
+| Corner | S21 / S11 / NF (dB) | mu | S11 with doubled wires (dB) |
+|---|---|---|---|
+| tt | 14.67 / -14.77 / 2.52 | 1.119 | -11.47 |
+| ss_cold | 12.76 / -11.27 / 2.62 | 1.105 | -9.43 |
+| ss_hot | 12.02 / -11.45 / 3.45 | 1.109 | -9.77 |
+| ff_cold | 15.91 / -12.55 / 1.98 | 1.106 | -13.55 |
+| ff_hot | 15.06 / -12.15 / 2.72 | 1.103 | -13.34 |
+| ss_hot_bcs | 11.99 / -9.57 / 3.24 | 1.128 | |
+| ff_hot_low | 13.29 / -11.03 / 2.97 | 1.128 | |
+
+The supply current at tt is 8.96 mA (9.32 mA at the highest of 20 mismatch samples), and the ss crossing now carries 6.47 mA. Over the 200 mismatch samples of `make montecarlo`, the highest supply current rose from 9.66 to 9.80 mA, which leaves 0.2 mA to the 10 mA row in that run. The wake-up still settles in 300 to 302 ns, and the step of vcas when fc falls grew to 12.1 mV at ff_cold against its 20 mV row.
 
 
 ## Cdc was drawn with its bottom plate on the gate
@@ -143,16 +167,16 @@ The extracted core can list a finger of M1 or M2 with drain and source swapped. 
 
 Fix: the model bench reads sdint of every finger and orients it before summing, and fails on any other value.
 
-## The model's IIP3 is 10 to 12 dB above the transistors
+## The model's IIP3 is 10 to 13 dB above the transistors
 
-The model's IIP3 comes from M1's gm3 alone, referred through the input network. A transistor two-tone run on the extracted core at tt (`make two-tone`, tones 40 MHz apart) gives the following.
+The model's IIP3 comes from M1's gm3 alone, referred through the input network. A transistor two-tone run on the extracted core at tt (`make two-tone`, tones 40 MHz apart) gives the following for the present design. The model figures are from the `model` bench of the sign-off run at tt.
 
 | Band | Tones | Two-tone, -35 dBm each | Two-tone, -25 dBm each | IM3 slope | Model at tt |
 |---|---|---|---|---|---|
-| low | 2.44 and 2.48 GHz | -7.59 dBm | -8.14 dBm | 3.07 | +2.1 dBm at 2.44 GHz |
-| high | 5.24 and 5.28 GHz | -3.63 dBm | -4.32 dBm | 3.12 | +8.3 dBm at 5.25 GHz |
+| low | 2.44 and 2.48 GHz | -6.26 dBm | -9.04 dBm | 3.51 | +6.3 dBm at 2.44 GHz |
+| high | 5.24 and 5.28 GHz | -0.77 dBm | -1.73 dBm | 3.18 | +12.6 dBm at 5.25 GHz |
 
-At -35 dBm the transistors are 9.7 dB below the model in the low band and 11.9 dB below it in the high band. The model figures are from the `model` bench of the sign-off run at tt. The IM3 slope near 3 shows that both runs are in the cubic region, so the gap is not compression. M1's gm3 is not the main source of third-order distortion. The drain swing on M2 and the output network add more. The stretch row `iip3` is met by the model figure only. On transistors at tt, IIP3 still clears -10 dBm in both bands, by 2.4 dB in the low band. This check runs outside CI and its result is recorded here only.
+At -35 dBm the transistors are 12.6 dB below the model in the low band and 13.4 dB below it in the high band. Before the crossings were mended (cascode gate at 0.82 vdd), the same check gave -7.59 and -3.63 dBm against +2.1 and +8.3 dBm, 9.7 and 11.9 dB apart. Raising the cascode gate made M1's own third-order term smaller (its A_IIP3 at tt rose from 1.10 to 1.84 V), while the transistors gained only 1.3 and 2.9 dB. The IM3 slope near 3 at the high band shows that run in the cubic region, and the low band's slope of 3.5 shows higher orders setting in at -25 dBm. M1's gm3 is therefore not the main source of third-order distortion. The drain swing on M2 and the output network add more. The stretch row `iip3` is met by the model figure only. On transistors at tt, IIP3 still clears -10 dBm in both bands, by 3.7 dB in the low band. This check runs outside CI and its result is recorded here only.
 
 ## The sequencer bench expected fc to end on a clock edge
 
@@ -170,7 +194,7 @@ With a minimum input delay of 0 ns, hold at the fast corner needed 5 hold buffer
 
 On the extracted core, each `wakeup_seq` transient took 19 to 21 minutes against 10 for `wakeup`, with 472 000 time points against 209 000. ngspice lowers trtol from 7 to 1 when a circuit contains code models (it prints "Reducing trtol to 1 for xspice 'A' devices"), so the step through the 2.44 GHz tone fell from about 9.4 ps to 4.7 ps.
 
-Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, and a run on the extracted core at tt takes about 9 minutes. The settle time is unchanged (313.1 ns at tt). The settled gain at tt reads 18.06 dB, the same as in the `wakeup` bench, against 18.48 dB with trtol at 1 and 18.64 dB of small-signal S21. Gear integration at the default tolerance therefore reads the tone about 0.4 dB low, and it reads the early and the late envelope alike, so the 1 dB settling band is not moved. The wake request was also moved from 240 to 100 ns, which shortens the run by 200 ns.
+Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, and a run on the extracted core at tt takes about 9 minutes. The settle time is unchanged (313.1 ns at tt). On the network of that time, the settled gain at tt read 18.06 dB, the same as in the `wakeup` bench, against 18.48 dB with trtol at 1 and 18.64 dB of small-signal S21. Gear integration at the default tolerance therefore reads the tone about 0.4 dB low, and it reads the early and the late envelope alike, so the 1 dB settling band is not moved. The wake request was also moved from 240 to 100 ns, which shortens the run by 200 ns.
 
 ## The supply range bench never ran in the sign-off
 
