@@ -42,7 +42,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - low
      - ``core_leak`` ties drn to a source at the supply voltage and src and gin to vss, and sums the supply and drain currents late in a transient that starts powered down.
      - ``core_leak`` at every corner.
-     - At ff_hot the drain carries 103 nA of the 111 nA, so the stack is the largest leakage path.
+     - At ff_hot the drain carries 103 nA of the 107 nA, so the stack is the largest leakage path (``signoff run signoff/lna_core.toml``).
    * - R6
      - A single series output capacitor presents 629 to 763 ohm at 2.44 GHz, so a -30 dBm tone swings the drain by 0.8 to 1.7 V and compresses the 5.25 GHz tone by 3 to 4 dB.
      - high
@@ -78,7 +78,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - low
      - Recounted.
      - The wall time of the whole CI run is recorded in the README.
-     - 865 s for the whole CI run on the extracted core (see the README).
+     - 1142 s for the whole CI run on the extracted core, with the sequencer's benches, its flow and ten wake-up transients (see the README).
    * - R12
      - Once the core is extracted, the only wire estimate (the core's own ports) goes, so the wires from gin, src and drn to the coils and the nodes inside both matching networks carry no capacitance. 50 fF at gin moves S11 at 5.25 GHz from -9 dB to about -7 dB.
      - medium
