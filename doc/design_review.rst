@@ -120,4 +120,4 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The circuit faults lie in blocks that stay schematic. One puts Cn across Lg in ``match_in``, and the other types the degeneration coil Ls ten times too large, which moves the model's S21 with the transistors'.
      - The faults of ``signoff/lna.toml``.
-     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.61 nH instead of 0.161 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch run of the fault gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.
+     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.61 nH instead of 0.161 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch `signoff sim` run of the fault on the extracted core gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.

@@ -67,7 +67,7 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 ### Behavioural model
 
-`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run at tt (`make two-tone`, outside CI) gives IIP3 of -6.3 dBm in the low band and -0.8 dBm in the high band, 12.6 and 13.4 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
+`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run on the extracted core at tt (`make two-tone`, outside CI) gives IIP3 of -6.3 dBm in the low band and -0.8 dBm in the high band, 12.6 and 13.4 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
 
 ### Wake-up sequencer
 
@@ -80,6 +80,8 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 | Setup slack at 32 MHz, slow corner with 5% derate, routed | 23.12 ns | at least 0 |
 | Hold slack, fast corner, routed | 0.109 ns | at least 0 |
 | Routing violations | 0 | 0 |
+
+The testbench figures come from the RTL in Icarus and the slack and violations from the routed sequencer, all in the same sign-off run as the amplifier's figures above.
 
 The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers.
 

@@ -79,7 +79,7 @@ The table gives the wake-up with the sequencer in the loop at count 10 (312.5 ns
 
 ![Model against the transistors, and the model's IIP3](datasheet_model.png)
 
-The model's IIP3 counts only M1's third-order term. A transistor two-tone run at tt, outside the sign-off, gives -6.3 dBm at 2.44 and 2.48 GHz and -0.8 dBm at 5.24 and 5.28 GHz for tones of -35 dBm, 12.6 and 13.4 dB below the model at tt. Take the two-tone figures when you plan the blocking budget.
+The model's IIP3 counts only M1's third-order term. A transistor two-tone run on the extracted core at tt (`make two-tone`, outside the sign-off) gives -6.3 dBm at 2.44 and 2.48 GHz and -0.8 dBm at 5.24 and 5.28 GHz for tones of -35 dBm, 12.6 and 13.4 dB below the model at tt. Take the two-tone figures when you plan the blocking budget.
 
 ## Layout
 

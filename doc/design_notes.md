@@ -114,7 +114,7 @@ Fix: three attempts were judged on `sparam`, `noise`, `sparam_wires` and `tones`
 | 2 | network of attempt 1, cascode gate raised from 0.82 to 0.92 vdd at tt and Rref lengthened to keep tt at 8.97 mA | 11.72 dB (ss_hot) | 12.44 dB | 13.60 dB |
 | 3 | core of attempt 2, network tuned again with both crossings | 12.02 dB (ss_hot) | 11.99 dB | 13.29 dB |
 
-Attempt 3 is kept. Rtop is now a single square of rhigh (1 um by 1 um, about 1.5 kohm), which puts vcas at 0.92 vdd at tt and mid at 0.26 V at the ss crossing and 0.31 V at ss_hot. M2 keeps at least 0.73 V of VDS at the five corners and 0.68 V at the crossings. Rref grew from 8.2 to 9 um, because the higher mid also raises M1's current at tt. Attempt 2 left mu at 1.079 at ff_hot, under the search's target of 1.1, and the search of attempt 3 brought it back to 1.103. The new network has its load notch at 2.3 GHz and its series notch at 3.4 GHz, so the rejection at 3.7 GHz at tt fell from 46.6 to 37.4 dB, still far over its stretch row. `make tune` now always runs with the two crossings.
+Attempt 3 is kept. Rtop is now a single square of rhigh (1 um by 1 um, about 1.5 kohm), which puts vcas at 0.92 vdd at tt and mid at 0.26 V at the ss crossing and 0.31 V at ss_hot. M2 keeps at least 0.73 V of VDS at the five corners and 0.68 V at the crossings. Rref grew from 8.2 to 9 um, because the higher mid also raises M1's current at tt. The longer Rref had to move its right end in the drawn core. The first placement shorted vb to vss (LVS mismatch), and the second broke the spacing between pSD and the resistor's EXTB block (DRC). The third passes both in `signoff run signoff/lna_core.toml`. Attempt 2 left mu at 1.079 at ff_hot, under the search's target of 1.1, and the search of attempt 3 brought it back to 1.103. The new network has its load notch at 2.3 GHz and its series notch at 3.4 GHz, so the rejection at 3.7 GHz at tt fell from 46.6 to 37.4 dB, still far over its stretch row. `make tune` now always runs with the two crossings.
 
 | Corner | S21 / S11 / NF (dB) | mu | S11 with doubled wires (dB) |
 |---|---|---|---|
@@ -153,7 +153,7 @@ Fix: `make layout` gives each build its own TMPDIR under `build/layout/`, and bo
 
 The first model took vcas as an AC ground and came out 0.6 to 0.8 dB above the transistors in both bands. The cascode gate is decoupled by a MIM of finite size, and M2's Cgd from drn to vcas with that MIM forms a divider that loads the drain like a resistor of about 570 ohm.
 
-Fix: the model keeps vcas as a node with its decoupling MIM, RC and the divider. The `model` bench now agrees within 0.09 dB at every corner. The same model shows that twice the vcas MIM would give 0.26 dB more S21 at 2.44 GHz and 0.35 dB at 5.25 GHz. That change would grow the drawn core and is not made.
+Fix: the model keeps vcas as a node with its decoupling MIM, RC and the divider. In the sign-off run of the network of that time, the `model` bench agreed with the extracted core within 0.09 dB at every corner. A what-if evaluation of the model alone at tt, outside the sign-off, shows that twice the vcas MIM would give 0.26 dB more S21 at 2.44 GHz and 0.35 dB at 5.25 GHz. That change would grow the drawn core and is not made.
 
 ## The model bench read no S-parameters
 
@@ -166,6 +166,12 @@ Fix: the deck saves all vectors besides the probes and sweeps 401 points from 2 
 The extracted core can list a finger of M1 or M2 with drain and source swapped. PSP then reports that finger in its own orientation and prints sdint = -1, so summing gm and the capacitances by terminal name would mix Cgs with Cgd.
 
 Fix: the model bench reads sdint of every finger and orients it before summing, and fails on any other value.
+
+## The first two-tone levels compressed the low band
+
+The first two-tone run used tones of -25 and -15 dBm each. At -25 dBm the low band's gain was already about 0.4 dB below its gain at -35 dBm, and the IM3 slope between the two levels was 2.5, so neither level gave a clean third-order intercept.
+
+Fix: the run uses -35 and -25 dBm, and the IM3 slope between the two levels is printed so that compression shows.
 
 ## The model's IIP3 is 10 to 13 dB above the transistors
 
@@ -188,13 +194,13 @@ Fix: the bench takes the pulse's end from reset when reset falls during the puls
 
 The stock flow's final report holds one setup and one hold slack over both corners, and the OpenROAD build of the flow names its per-corner query `sta::worst_slack_scene`, not the older name. The flow script therefore adds its own hook that prints slack at each corner, and the report parser fails when a section is missing. The first parser also rejected the power report because it repeats its keys.
 
-With a minimum input delay of 0 ns, hold at the fast corner needed 5 hold buffers, which the flow inserts. The routed sequencer has 48 cells.
+With a minimum input delay of 0 ns, hold at the fast corner needed 5 hold buffers, which the flow inserts. In the `sequencer_flow` bench of the sign-off run, the routed sequencer has 48 cells.
 
 ## The sequenced wake-up ran twice as long as the plain one
 
-On the extracted core, each `wakeup_seq` transient took 19 to 21 minutes against 10 for `wakeup`, with 472 000 time points against 209 000. ngspice lowers trtol from 7 to 1 when a circuit contains code models (it prints "Reducing trtol to 1 for xspice 'A' devices"), so the step through the 2.44 GHz tone fell from about 9.4 ps to 4.7 ps.
+In a whole `signoff run signoff/lna.toml` on the extracted core, each `wakeup_seq` transient took 19 to 21 minutes against 10 for `wakeup`, with 472 000 time points against 209 000 at tt. Other simulations shared the machine during part of that run, so the time points are the firmer measure. ngspice lowers trtol from 7 to 1 when a circuit contains code models (it prints "Reducing trtol to 1 for xspice 'A' devices"), so the step through the 2.44 GHz tone fell from about 9.4 ps to 4.7 ps.
 
-Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, and a run on the extracted core at tt takes about 9 minutes. The settle time is unchanged (313.1 ns at tt). On the network of that time, the settled gain at tt read 18.06 dB, the same as in the `wakeup` bench, against 18.48 dB with trtol at 1 and 18.64 dB of small-signal S21. Gear integration at the default tolerance therefore reads the tone about 0.4 dB low, and it reads the early and the late envelope alike, so the 1 dB settling band is not moved. The wake request was also moved from 240 to 100 ns, which shortens the run by 200 ns.
+Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, and a `signoff sim` run on the extracted core at tt took about 9 minutes. The settle time is unchanged (313.1 ns at tt). On the network of that time, the settled gain at tt read 18.06 dB, the same as in the `wakeup` bench, against 18.48 dB with trtol at 1 and 18.64 dB of small-signal S21. Gear integration at the default tolerance therefore reads the tone about 0.4 dB low, and it reads the early and the late envelope alike, so the 1 dB settling band is not moved. The wake request was also moved from 240 to 100 ns, which shortens the run by 200 ns.
 
 ## The supply range bench never ran in the sign-off
 
