@@ -78,7 +78,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - low
      - Recounted.
      - The wall time of the whole CI run is recorded in the README.
-     - 1142 s for the whole CI run on the extracted core, with the sequencer's benches, its flow and ten wake-up transients (see the README).
+     - 964 s for the whole CI run on the extracted core, with the sequencer's benches, its flow and ten wake-up transients (see the README).
    * - R12
      - Once the core is extracted, the only wire estimate (the core's own ports) goes, so the wires from gin, src and drn to the coils and the nodes inside both matching networks carry no capacitance. 50 fF at gin moves S11 at 5.25 GHz from -9 dB to about -7 dB.
      - medium

@@ -112,7 +112,7 @@ These targets run outside CI, and their results are committed:
 | `make two-tone` | runs a transistor two-tone test at tt in each band, the check of the model's IIP3 |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 
-A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core, the compiled sequencer and both sign-off configurations) took 1142 s of wall time by its own clock on a clean clone of commit 3775ec7 with an empty HOME on an 8-core machine. The amplifier's rows took 1067 s of it, most of that in the ten wake-up transients on the extracted core (about 9 to 10 minutes each, five with the sequencer in d_cosim), and the core's own configuration with its two layout faults took under a minute. The datasheet is generated from that run.
+A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core, the compiled sequencer and both sign-off configurations) took 964 s of wall time by its own clock on a clean clone of commit 3ad5186 with an empty HOME on an 8-core machine. The amplifier's rows took 890 s of it, most of that in the ten wake-up transients on the extracted core (about 9 to 10 minutes each, five with the sequencer in d_cosim), and the core's own configuration with its two layout faults took under a minute. The datasheet is generated from that run.
 
 ## Layout of the repository
 
