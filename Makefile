@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet
+	two-tone flow rtl datasheet gate-resistance
 
 all: test typical
 
@@ -22,28 +22,29 @@ test: venv
 	$(PY) -m pytest tests
 
 # Main job at the typical corner: Touchstone file and the S21, S11 and NF plot
-typical: venv
+typical: venv joined
 	signoff sim signoff/lna.toml sparam --corner tt
 	signoff sim signoff/lna.toml noise --corner tt
 	$(PY) -m termdualband.plot $(SIM)/lna.sim.sparam/spec/sparam/tt/lna.s2p \
 		$(SIM)/lna.sim.noise/spec/noise/tt/noise.txt $(TYPICAL)
 
-signoff: venv
+signoff: venv joined rtl
 	signoff run signoff/lna.toml
 
-# Matching search over the corners and the two hot low-supply crossings on the extracted core,
+# Matching search over the corners and the two hot low-supply crossings on the joined extraction,
 # outside CI; prints the values to type into circuits/
-tune: venv layout
-	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds --crossings
+tune: venv joined
+	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds \
+		--extracted build/extracted/lna_core_joined.spice --crossings
 
 # Crossings of the supply, temperature and passives ranges, outside CI
-crossings: venv
+crossings: venv joined
 	signoff run crossings/lna_crossings.toml || true
 	$(PY) -m termdualband.tables crossings build/signoff/lna_crossings/spec/values.csv \
 		crossings/lna_crossings.toml doc/crossings.md
 
 # Mismatch yield over 200 fixed-seed samples at tt, outside CI
-montecarlo: venv
+montecarlo: venv joined
 	signoff run montecarlo/lna_montecarlo.toml || true
 	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
 		montecarlo/lna_montecarlo.toml doc/montecarlo.md
@@ -52,18 +53,25 @@ montecarlo: venv
 # The PCell library writes its preprocessed modules to a fixed name in TMPDIR, so each build
 # takes its own to avoid a race between fault copies built at the same time.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-.PHONY: layout layout-png
+.PHONY: layout layout-png joined
 layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.py
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) -B layout/lna_core.py $@
+
+# Extracted core with the fingers of each drawn transistor joined, the netlist that lna.toml signs off
+joined: build/extracted/lna_core_joined.spice
+build/extracted/lna_core_joined.spice: build/layout/lna_core.gds termdualband/fingers.py \
+		termdualband/devices.py $(VENV)/.done
+	signoff extract signoff/lna_core.toml lna_core
+	$(PY) -m termdualband.fingers build/extracted/lna_core.spice $@
 
 layout-png: layout
 	klayout -zz -r layout/lna_core_plot.py \
 		-rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 
 # Behavioural model against the transistors at the five corners; curves in each run folder
-model: venv layout
+model: venv joined
 	signoff sim signoff/lna.toml model --samples 0
 
 # Wake-up sequencer compiled for d_cosim in the wakeup_seq bench (Icarus through ivlng)
@@ -81,15 +89,19 @@ sequencer: venv
 flow: venv
 	bash flow/run.sh
 
-# Transistor two-tone run at tt in each band, the check of the model's IIP3, outside CI
-two-tone: venv layout
-	signoff sim checks/lna_checks.toml two_tone --corner tt --samples 0
+# Transistor two-tone run at tt in each band against the model, the bench of the IIP3 rows
+two-tone: venv joined
+	signoff sim signoff/lna.toml two_tone --corner tt --samples 0
 
 # Datasheet tables and curves from one whole sign-off run, and the Touchstone file of each corner
 # in build/datasheet; an open or failed verdict still leaves a run to document
-datasheet: venv layout rtl
+datasheet: venv joined rtl
 	signoff run signoff/lna.toml || true
 	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml doc
+
+# M1's drawn gate resistance, estimated, in the noise bench at tt and ss_hot, outside CI
+gate-resistance: venv joined
+	$(PY) -m termdualband.gate_resistance
 
 pending:
 	@cat signoff/pending

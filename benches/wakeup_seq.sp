@@ -1,12 +1,4 @@
-* Wake-up with the wake-up sequencer driving pd and fc, a 2.44 GHz tone at the input
-*
-* The sequencer (rtl/wake_sequencer.sv) runs in Icarus through d_cosim; `make rtl` compiles it
-* to build/rtl/wake_sequencer.vvp, which the model below names from the project's root.
-* The logic starts in reset: d_cosim's outputs are low at the operating point, so the amplifier
-* starts on, reset raises pd within nanoseconds, and the core is powered down for about 150 ns
-* before the enable edge (the measure reset_down_ns below shows that the cascode gate is under
-* 1 mV by then). wake rises at 100 ns, between clock edges; the synchroniser takes it at 125
-* and 156.25 ns and pd falls at the clock edge of 187.5 ns.
+* Wake-up with the sequencer driving pd and fc
 .include ../circuits/lna.spice
 
 * fast-charge length in clock cycles of 31.25 ns, 0 to 15
@@ -18,6 +10,8 @@ vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
 * 32 MHz clock with 100 ps edges, reset released at treset, wake raised at twake
+* d_cosim's outputs are low at the operating point, so the amplifier starts on until reset
+* raises pd. reset_down_ns below checks that vcas is under 1 mV before the enable edge.
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {15.625n - 100p} 31.25n)
 vrst rst_n 0 pwl(0 0 {treset} 0 {treset + 100p} {vdd})
 vwake wake 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd})
@@ -28,8 +22,9 @@ vcnt2 cnt2 0 {vdd * (floor(count / 4) - 2 * floor(count / 8))}
 vcnt1 cnt1 0 {vdd * (floor(count / 2) - 2 * floor(count / 4))}
 vcnt0 cnt0 0 {vdd * (count - 2 * floor(count / 2))}
 
-* sequencer: one input vector (clk rst_n wake count[3:0]) and one output vector (pd fc), in the
-* order of the module's ports, each vector most significant bit first
+* sequencer in Icarus, compiled by `make rtl`
+* one input vector (clk rst_n wake count[3:0]) and one output vector (pd fc), in the order of
+* the module's ports, each vector most significant bit first
 ain [clk rst_n wake cnt3 cnt2 cnt1 cnt0] [d_clk d_rst_n d_wake d_cnt3 d_cnt2 d_cnt1 d_cnt0]
 + seq_in
 .model seq_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
@@ -71,6 +66,7 @@ meas tran t_pd when v(pdcore)=$&vhalf fall=1
 meas tran t_fc_rise when v(fc)=$&vhalf rise=1
 meas tran t_fc_fall when v(fc)=$&vhalf fall=1
 meas tran t_vcas_down when v(xdut.xcore.vcas)=1m fall=1
+* wake at 100 ns is taken at 125 and 156.25 ns, so pd falls at 187.5 ns
 let wake_to_pd_ns = (t_pd - t_wake) * 1e9
 let fc_width_ns = (t_fc_fall - t_fc_rise) * 1e9
 let reset_down_ns = (t_wake - t_vcas_down) * 1e9

@@ -13,10 +13,10 @@ xcore gin src drn pd fc vdd vss lna_core
 xout drn rfout vdd vss match_out
 
 * source degeneration
-xls src vss coil l=0.161n
+xls src vss coil l=0.167n
 
 * gate-source MIM ahead of the DC block, trims the loop capacitance
-xcex gin src cap_cmim w=2.80u l=2.80u                   ; 12 fF
+xcex gin src cap_cmim w=2.64u l=2.64u                   ; 10 fF
 
 * wire loads from the core's ports to the coils
 xrw gin src drn vss route_wires scale={wires}

@@ -3,11 +3,11 @@
 .subckt match_in rfin gin vss
 
 * gate coil
-xlg rfin n1 coil l=4.418n
+xlg rfin n1 coil l=5.671n
 
 * notch at 3.3 GHz, inductive in the low band and capacitive in the high band
-xln n1 gin coil l=3.085n
-xcn n1 gin cap_cmim w=22.28u l=22.28u                   ; 0.75 pF
+xln n1 gin coil l=3.929n
+xcn n1 gin cap_cmim w=19.61u l=19.61u                   ; 0.58 pF
 
 * estimated wire load between gate coil and notch
 xw1 n1 vss cparasitic c=10f

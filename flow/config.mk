@@ -1,9 +1,9 @@
-# Wake-up sequencer through OpenROAD-flow-scripts, platform ihp-sg13g2, stock flow.
-# flow/run.sh sets SEQUENCER_ROOT (the project's root) and runs the flow in a folder of its own.
+# Wake-up sequencer in the stock flow
 
 export DESIGN_NAME = wake_sequencer
 export PLATFORM    = ihp-sg13g2
 
+# SEQUENCER_ROOT is the project's root, set by flow/run.sh
 export VERILOG_FILES = $(SEQUENCER_ROOT)/rtl/wake_sequencer.sv
 export SDC_FILE      = $(SEQUENCER_ROOT)/flow/constraint.sdc
 

@@ -1,6 +1,6 @@
-# Hook after the flow's final report (POST_FINAL_REPORT_TCL): worst setup and hold slack of the
-# routed, extracted design at each library corner of CORNERS, for termdualband.flowreport.
-# The flow's own metrics hold only the worst over all corners.
+# Worst slack at each library corner
+
+# write each corner's own worst, as the flow's metrics keep only the worst over all corners
 set path $::env(REPORTS_DIR)/6_corner_slack.rpt
 set out [open $path w]
 puts $out "# worst slack by library corner, ns, after detailed routing and extraction"

@@ -1,4 +1,5 @@
-# Global routing layers and capacity: 30% of each layer's tracks held back for the detailed
-# router, in place of the platform's 5%.
+# Global routing layers and capacity
+
+# hold back 30% of each layer's tracks for the detailed router, against the platform's 5%
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

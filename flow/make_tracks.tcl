@@ -1,8 +1,11 @@
-# Routing tracks on the standard cells' grid (site 0.48 um wide, rows 3.78 um = 9 x 0.42 um
-# high): the platform's own tracks miss that grid on Metal1 to Metal5, which slows routing.
-# TopMetal1 and TopMetal2 keep the platform's tracks.
+# Routing tracks on the cells' grid
+
+# put Metal1 to Metal5 on the site and row grid (0.48 um sites, rows of 9 x 0.42 um)
+# The platform's own tracks miss that grid, which slows routing.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
+
+# keep the platform's tracks on TopMetal1 and TopMetal2
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

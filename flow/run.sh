@@ -1,14 +1,5 @@
 #!/usr/bin/env bash
-# Routes the wake-up sequencer (rtl/wake_sequencer.sv) through the stock OpenROAD-flow-scripts
-# flow on ihp-sg13g2, by flow/config.mk and flow/constraint.sdc, to the end of detailed routing
-# and finishing, then prints from the flow's own reports:
-#   setup_slack_ns, hold_slack_ns   worst over the slow and fast library corners, routed and
-#                                   extracted
-#   route_violations                violations left after detailed routing
-#   cell_count, core_area_um2       extra figures
-# It works in $SIGNOFF_DIR when set, else build/flow, and writes nothing into $FLOW_HOME or the
-# project's sources. It exits non-zero when a tool is missing, the flow fails or a report
-# section is missing or garbled.
+# Wake-up sequencer through the stock OpenROAD flow
 set -euo pipefail
 
 fail() {

@@ -1,5 +1,4 @@
-# Plot of the LNA core layout for doc/lna_core_layout.png
-# Run as: klayout -zz -r layout/lna_core_plot.py -rd gds=GDS -rd png=PNG
+# Plot of the LNA core layout
 import os
 import sys
 

@@ -1,13 +1,4 @@
 // Wake-up sequencer of the dual-band LNA
-//
-// Drives the macro's pd and fc pins from an asynchronous wake request. wake passes two
-// flip-flops; one clock after the synchronised wake rises, pd falls and fc rises, and fc is
-// held for count cycles (count 0 gives no pulse, 15 gives 15 x 31.25 ns = 469 ns at 32 MHz).
-// One clock after the synchronised wake falls, pd rises, fc falls and the fast-charge count is
-// cleared, so every fall of pd loads the full count again and a dropout of wake never shortens
-// the next fast charge (design review R3).
-//
-// All outputs come straight from flip-flops, so pd and fc carry no glitches to the macro.
 
 `timescale 1ns / 1ps
 

@@ -1,15 +1,4 @@
-// Reset test of the wake-up sequencer, for Icarus (iverilog -g2012)
-//
-// The sequencer's flip-flops have no initial values, so every signal starts unknown (X). The
-// test asserts rst_n, holds it low and releases it, and samples pd and fc 1 ns after every
-// clock edge (rising and falling) and just after every assertion of reset, from the first
-// assertion of reset on: while reset is held (wake low, wake high, and wake and count
-// unknown), after the release with wake low and high and count 0, 15 and between, and
-// through a second reset in the middle of a fast charge. Each sample of an output that is X
-// or Z counts once.
-//
-// It prints 'unknown_outputs = N' and 'samples = N'. A test that takes fewer samples than
-// SAMPLE_FLOOR, or that the watchdog stops, ends with $fatal, so its exit status is not 0.
+// Reset test of the wake-up sequencer
 
 `timescale 1ns / 1ps
 
@@ -55,6 +44,7 @@ module wake_sequencer_reset_tb;
         $display("samples = %0d", samples);
     endfunction
 
+    // sample 1 ns after every clock edge and just after every assertion of reset
     always @(clk) if (sampling) begin
         #1.0;
         sample();
@@ -83,7 +73,7 @@ module wake_sequencer_reset_tb;
     endtask
 
     initial begin
-        // before any reset the outputs are unknown, as nothing gives them a value
+        // the flip-flops have no initial values, so the outputs are unknown before any reset
         #3.0;
         $display("note: before reset pd is %b and fc is %b", pd, fc);
 

@@ -1,30 +1,4 @@
-// Self-checking bench of the wake-up sequencer, for Icarus (iverilog -g2012), no synthesis
-//
-// Three independent judges watch the sequencer while directed and random stimulus runs:
-//
-//  - a reference model, cycle by cycle: wake is sampled at every rising clock edge and passes
-//    two stages; after an edge pd is low exactly while the sample taken two edges before is
-//    high, and fc is high while the run of high samples ending there is 1 to count samples
-//    long. It keeps a run length, not a down-counter, and is compared with pd and fc in the
-//    middle of every clock cycle;
-//  - event monitors on pd and fc: fc rises only at the instant pd falls, and does rise then
-//    unless count is 0; a pulse of fc lasts exactly count cycles unless pd rises at the
-//    instant it ends (a dropout of wake or a reset), when it may be shorter; fc is never high
-//    while pd is high;
-//  - directed checks: the latency from the wake edge (pd falls at the third rising clock edge
-//    after wake rises, so 2 to 3 periods later, which is one clock after the synchronised wake
-//    rises; pd rises at the third edge after wake falls), the length of the fast charge for
-//    every count from 0 to 15, the full count after one- and two-cycle dropouts (design review
-//    R3), glitches of 3 ns, and an asynchronous reset in the middle of a fast charge.
-//
-// Wake changes only between clock edges (at least 0.5 ns away from a rising edge, apart from
-// the glitches, which cross one by 1.5 ns each side), so the bench and the sequencer see the
-// same samples. count changes only while the sequencer is powered down and wake has been low
-// for three edges, as the sequencer's port requires.
-//
-// The bench prints each failure as a line, then 'failures = N' and 'checks = N'. A run that
-// makes fewer than CHECK_FLOOR checks, or that the watchdog stops, counts as a failure, and a
-// final block prints the counts however the simulation ends.
+// Self-checking bench of the wake-up sequencer
 
 `timescale 1ns / 1ps
 
@@ -87,6 +61,9 @@ module wake_sequencer_tb;
     final report();
 
     // ---- reference model --------------------------------------------------------------------
+
+    // The model keeps the length of the run of high wake samples rather than a down-counter,
+    // so it shares no structure with the design.
 
     logic older = 1'b0, old = 1'b0;     // wake sampled two edges and one edge before
     int run = 0;                        // high samples in a row, ending with older
@@ -178,6 +155,9 @@ module wake_sequencer_tb;
     end
 
     // ---- stimulus helpers -------------------------------------------------------------------
+
+    // wake changes at least 0.5 ns away from a rising edge (the glitches cross one by 1.5 ns
+    // each side), so the bench and the sequencer take the same samples.
 
     // Wait for the next rising edge, then offset ns (kept off the edges).
     task automatic after_edge(input real offset);

@@ -18,6 +18,7 @@ import numpy as np
 
 from . import MeasureError, noise, sparam, wakeup
 from .bands import BANDS
+from .modelbench import PAIRS, SPACING
 from .tables import limit_text, read_values
 from .wrdata import read
 
@@ -32,7 +33,9 @@ SOURCE = {
     "sequencer_flow": "routed sequencer, OpenROAD",
     "wakeup_seq": "extracted core with the RTL in d_cosim",
     "devices": "extracted core",
+    "two_tone": "extracted core, transient, and the model at the same corner",
 }
+TWO_TONE_CORNER = "tt"  # the only corner of the two-tone rows
 EXTRACTED = "extracted core"
 
 
@@ -175,6 +178,26 @@ def figure_table(run, bench, corners, columns):
     return "\n".join(lines)
 
 
+def iip3_table(run, corner=TWO_TONE_CORNER):
+    """Transistor IIP3 in each band from the two-tone bench, with the model's for the same
+    tones at the same corner beside it."""
+    figures = bench_figures(run, "two_tone", corner)
+    head = ("| Band | Tones | Transistors, -35 dBm | Transistors, -25 dBm | IM3 slope | Model "
+            "| Distance |")
+    lines = [head, "|" + "---|" * 7]
+    for band, f1 in PAIRS.items():
+        tones = f"{f1 / 1e9:g} and {(f1 + SPACING) / 1e9:g} GHz"
+        names = [f"iip3_{band}_dbm", f"iip3_{band}_m25_dbm", f"im3_slope_{band}",
+                 f"iip3_model_{band}_dbm", f"iip3_model_error_{band}_db"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MeasureError(f"two_tone at {corner} printed no {', '.join(missing)}")
+        tr, tr_high, slope, model, error = (figures[name] for name in names)
+        lines.append(f"| {band} | {tones} | {number(tr, 'dBm')} | {number(tr_high, 'dBm')} | "
+                     f"{number(slope)} | {number(model, 'dBm')} | {number(error, 'dB')} |")
+    return "\n".join(lines)
+
+
 # Curves
 
 def pyplot():
@@ -266,17 +289,29 @@ def plot_wakeup(run, corners, out, benches=("wakeup", "wakeup_seq")):
 def plot_model(run, corners, out):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
-    for k, corner in enumerate(corners):
+    colours = {}
+    for corner in corners:
         folder = Path(run) / "spec" / "model" / corner
         table = np.loadtxt(folder / "model.txt", skiprows=1, ndmin=2)
         if table.shape[1] != 7:
             raise MeasureError(f"{folder / 'model.txt'}: {table.shape[1]} columns, not 7")
         f = table[:, 0] / 1e9
         line, = top.plot(f, table[:, 1], linewidth=1, label=f"{corner} model")
+        colours[corner] = line.get_color()
         f_tr, s_tr = sparam.read(folder / "tr.s2p")
         top.plot(f_tr / 1e9, sparam.db(s_tr[:, 1, 0]), linestyle=":", color=line.get_color(),
                  linewidth=1.4)
-        bottom.plot(f, table[:, 6], linewidth=1, label=corner)
+        bottom.plot(f, table[:, 6], linewidth=1, label=f"{corner} model")
+
+    # transistor points on the model's curve of their corner, at the lower tone of each pair
+    measured = bench_figures(run, "two_tone", TWO_TONE_CORNER)
+    for band, f1 in PAIRS.items():
+        name = f"iip3_{band}_dbm"
+        if name not in measured:
+            raise MeasureError(f"two_tone at {TWO_TONE_CORNER} printed no {name}")
+        bottom.plot(f1 / 1e9, measured[name], marker="o", linestyle="none",
+                    color=colours.get(TWO_TONE_CORNER, "k"),
+                    label=f"{TWO_TONE_CORNER} transistors" if band == "low" else None)
     for axis in (top, bottom):
         shade(axis)
         axis.grid(True, linewidth=0.3)
@@ -285,9 +320,10 @@ def plot_model(run, corners, out):
     top.set_title("Model (solid) against the transistors (dotted), extracted core")
     top.legend(ncol=3, fontsize=7)
     bottom.axhline(-10, color="k", linewidth=0.6, linestyle="--")
-    bottom.set_ylabel("Model IIP3 (dBm)")
-    bottom.set_xlabel("Frequency (GHz)")
-    bottom.set_title("IIP3 of the model: M1's gm3 referred through the input network")
+    bottom.set_ylabel("IIP3 (dBm)")
+    bottom.set_xlabel("Frequency, or the lower of two tones 40 MHz apart (GHz)")
+    bottom.set_title("IIP3 of the model (lines) and of the transistors (points)")
+    bottom.legend(ncol=3, fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
@@ -367,7 +403,9 @@ def build(run, config, out):
             ("s21_model_2g44_db", "S21 2.44 model", "dB"), ("s21_tr_2g44_db", "transistors", "dB"),
             ("s21_model_5g25_db", "S21 5.25 model", "dB"), ("s21_tr_5g25_db", "transistors", "dB"),
             ("nf_model_2g44_db", "NF 2.44 model", "dB"), ("nf_tr_2g44_db", "transistors", "dB"),
-            ("iip3_2g44_dbm", "IIP3 2.44", "dBm"), ("iip3_5g25_dbm", "IIP3 5.25", "dBm")]),
+            ("iip3_model_low_dbm", "IIP3 2.44 and 2.48", "dBm"),
+            ("iip3_model_high_dbm", "IIP3 5.24 and 5.28", "dBm")]),
+        "iip3": iip3_table(run),
     }
     template = (out / "datasheet_template.md").read_text()
     (out / "datasheet.md").write_text(fill(template, values))

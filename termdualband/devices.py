@@ -334,9 +334,9 @@ write leak.raw
 """
 
 
-def spiceinit():
-    """signoff's start-up file, held to one thread."""
-    path = existing("SPICE_USERINIT_DIR") / ".spiceinit"
+def spiceinit(folder=None):
+    """signoff's start-up file, from folder or $SPICE_USERINIT_DIR, held to one thread."""
+    path = (Path(folder) if folder else existing("SPICE_USERINIT_DIR")) / ".spiceinit"
     try:
         lines = path.read_text().splitlines()
     except OSError as err:

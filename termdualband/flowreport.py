@@ -1,15 +1,4 @@
-"""Figures of the routed wake-up sequencer from OpenROAD-flow-scripts' own reports.
-
-flow/run.sh calls this on the flow's log, report and result folders. It reads
-- 6_corner_slack.rpt (written by flow/corner_slack.tcl after the final report): the worst setup
-  and hold slack of the routed, extracted design at each library corner;
-- 6_report.json, the final report's metrics: the worst slack over all corners (which must agree
-  with the corners' worst), the cell count, the core area and the flow's error count;
-- 5_2_route.json, detailed routing's metrics, and 5_route_drc.rpt, its violation report: the
-  violations left after detailed routing (the two must agree);
-and checks that the routed database and the GDS were written. Any file, section or number that
-is missing or garbled is an error, never a zero.
-"""
+"""Figures of the routed sequencer from the flow's reports"""
 import argparse
 import json
 import math
@@ -155,6 +144,7 @@ def drc_count(text):
 
 
 def route_violations(route_metrics, drc_text, where=ROUTE_METRICS):
+    """Violations left after detailed routing, on which its metrics and its report must agree."""
     count = metric(route_metrics, DRC_ERRORS, where, integer=True)
     listed = drc_count(drc_text)
     if listed != count:
@@ -188,6 +178,7 @@ def figures(slacks, final_metrics, route_metrics, drc_text):
 
 
 def measure(logs, reports, results, corners):
+    """Figures of one flow run, which must have written its database and GDS."""
     logs, reports, results = Path(logs), Path(reports), Path(results)
     for name in RESULTS:
         path = results / name

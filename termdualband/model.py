@@ -12,9 +12,9 @@ every branch stamped from its own law:
                           channel noise: a current between d and s of density Sid (the kit's
                           thermal noise at the operating point, Sid = 4 k T gamma gm)
 
-Node 0 is AC ground: vss, vdd and the decoupled bias nodes vb and vcas. Port 1 (rfin) is driven
-by a source of EMF Vs behind Rs = 50 ohm, written as a Norton current Vs / Rs with 1 / Rs to
-ground, and port 2 (rfout) is loaded by 50 ohm. With Z = Y^-1 of the terminated circuit:
+Node 0 is AC ground: vss, vdd and every net of the core outside CORE_NETS. Port 1 (rfin) is
+driven by a source of EMF Vs behind Rs = 50 ohm, written as a Norton current Vs / Rs with 1 / Rs
+to ground, and port 2 (rfout) is loaded by 50 ohm. With Z = Y^-1 of the terminated circuit:
 
   S21 = 2 Z[out, in] / Rs        S11 = 2 Z[in, in] / Rs - 1
   S12 = 2 Z[in, out] / Rs        S22 = 2 Z[out, out] / Rs - 1
@@ -22,20 +22,26 @@ ground, and port 2 (rfout) is loaded by 50 ohm. With Z = Y^-1 of the terminated 
 
 with the source resistor at T0 = 290 K and the load noiseless, as the noise bench measures.
 
-IIP3 comes from M1's drain current against its gate-source voltage at the bias point,
-Id = I0 + gm v + gm2 v^2 + gm3 v^3 + ..., with gm, gm2 and gm3 the Taylor coefficients of a
-polynomial fit (gm3 is a sixth of the third derivative). Two equal tones of amplitude A at the
-gate give a third-order product (3/4) gm3 A^3 equal to the fundamental gm A when
+IIP3 comes from the method of nonlinear currents on the same network. The drain current of M1
+and of M2 is expanded about its operating point in its own gate-source and drain-source
+voltages x and y:
 
-  A_IIP3 = sqrt(4 gm / (3 |gm3|))
+  i = gm x + gds y + k2g x^2 + k11 x y + k2d y^2 + k3g x^3 + k21 x^2 y + k12 x y^2 + k3d y^3
 
-and the source's available power that puts A_IIP3 across M1's gate and source is
+The linear terms are already in Y. Two tones of EMF E each at f1 and f2 give the first-order
+node voltages. The second-order terms turn them into currents at f1 + f2, f2 - f1, 2 f1 and
+2 f2, which are injected between each device's drain and source and solved with Y at those
+frequencies. The third-order terms, and the first- and second-order voltages mixed through the
+second-order terms, then give currents at 2 f1 - f2 and 2 f2 - f1, solved the same way. With
+phasors A and B at f1 and f2, x^2 holds A B at f1 + f2, A* B at f2 - f1 and A^2 / 2 at 2 f1, and
+x^3 holds (3/4) A^2 B* at 2 f1 - f2. The products are exactly cubic in E, so one solution at
+E = 1 V gives the intercept in closed form.
 
-  P_IIP3 = A_IIP3^2 / (8 Rs |H(w)|^2),     H(w) = (v_g1 - v_src) / Vs
-
-the voltage gain of the input network, matched or not, at that frequency.
+The devices' charges (Cgs, Cgd and the junctions) are kept linear, the bulk terms beyond gmb are
+not expanded, and the switches, the mirror and every passive element stay linear.
 """
 from dataclasses import dataclass
+from itertools import product
 
 import numpy as np
 
@@ -169,11 +175,10 @@ class Response:
     f: np.ndarray
     s: np.ndarray  # (frequency, 2, 2)
     nf_db: np.ndarray
-    h_gate: np.ndarray  # (v_gate - v_source of the input device) / Vs
 
 
-def solve(net, f, port_in, port_out, gate=None, source=None):
-    """S-parameters, noise figure and the input device's gate-source gain at frequencies f."""
+def solve(net, f, port_in, port_out):
+    """S-parameters and noise figure at frequencies f."""
     f = np.asarray(f, float)
     w = 2 * np.pi * f
     y, index = net.matrix(w, (port_in, port_out))
@@ -194,48 +199,201 @@ def solve(net, f, port_in, port_out, gate=None, source=None):
                 for a, b, density in net.noise_sources(w))
     with np.errstate(divide="ignore"):  # no path from port 1 to port 2 gives F = inf
         nf_db = 10 * np.log10(1 + added / wanted)
-
-    h = None
-    if gate is not None:
-        h = (z[:, index[gate], i] - (z[:, index[source], i] if source != GROUND else 0)) / RS
-    return Response(f, s, nf_db, h)
+    return Response(f, s, nf_db)
 
 
-def taylor(v, i, v0, window=0.06, degree=5):
-    """gm, gm2 and gm3: Taylor coefficients at v0 of a polynomial fitted to i(v) within
-    v0 +- window. gm3 is the cubic coefficient, a sixth of the third derivative."""
-    v = np.asarray(v, float)
-    i = np.asarray(i, float)
-    if v.shape != i.shape or v.ndim != 1:
-        raise MeasureError(f"sweep: {v.shape} voltages against {i.shape} currents")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+# Drain-current expansion of a device
+
+TERMS = {"gm": (1, 0), "gds": (0, 1), "k2g": (2, 0), "k11": (1, 1), "k2d": (0, 2),
+         "k3g": (3, 0), "k21": (2, 1), "k12": (1, 2), "k3d": (0, 3)}  # powers of x and y
+
+
+@dataclass
+class Expansion:
+    """Drain current of a device about its operating point (the current from d to s):
+
+      i = gm x + gds y + k2g x^2 + k11 x y + k2d y^2 + k3g x^3 + k21 x^2 y + k12 x y^2 + k3d y^3
+
+    with x = v_g - v_s and y = v_d - v_s, on the model's nodes."""
+    name: str
+    d: str
+    g: str
+    s: str
+    gm: float
+    gds: float
+    k2g: float = 0.0
+    k11: float = 0.0
+    k2d: float = 0.0
+    k3g: float = 0.0
+    k21: float = 0.0
+    k12: float = 0.0
+    k3d: float = 0.0
+
+
+SWEEP_FIT = 1e-4  # largest rms residual of a fit against the current's spread in the window
+
+
+def taylor(x, y, i, x0, y0, window=(0.06, 0.1), degree=5):
+    """The nine coefficients of Expansion (by name) at (x0, y0): a least-squares polynomial in
+    x - x0 and y - y0 of total degree `degree`, fitted to every sweep point with
+    |x - x0| <= window[0] and |y - y0| <= window[1]. A coefficient is the Taylor one, so k3g is
+    a sixth of d3i/dx3 and k21 a half of d3i/dx2dy."""
+    x, y, i = (np.asarray(a, float) for a in (x, y, i))
+    if not (x.shape == y.shape == i.shape) or x.ndim != 1 or x.size == 0:
+        raise MeasureError(f"sweep: {x.shape} and {y.shape} voltages against {i.shape} currents")
+    if not all(np.all(np.isfinite(a)) for a in (x, y, i)):
         raise MeasureError("sweep: values that are not finite")
-    if np.any(np.diff(v) <= 0):
-        raise MeasureError("sweep: the voltage does not rise monotonically")
-    near = np.abs(v - v0) <= window * (1 + 1e-9)
-    if v[0] > v0 - window * (1 - 1e-6) or v[-1] < v0 + window * (1 - 1e-6):
-        raise MeasureError(f"sweep: {v[0]:.4g} to {v[-1]:.4g} V does not span {v0:.4g} "
-                           f"+- {window:g} V")
-    if near.sum() < 3 * (degree + 1):
+    (hx, hy), slack = window, 1 + 1e-9
+    for name, v, v0, h in (("gate-source", x, x0, hx), ("drain-source", y, y0, hy)):
+        if v.min() > v0 - h * (1 - 1e-6) or v.max() < v0 + h * (1 - 1e-6):
+            raise MeasureError(f"sweep: the {name} voltage runs {v.min():.4g} to {v.max():.4g} V, "
+                               f"which does not span {v0:.4g} +- {h:g} V")
+    near = (np.abs(x - x0) <= hx * slack) & (np.abs(y - y0) <= hy * slack)
+    powers = [(p, q) for p in range(degree + 1) for q in range(degree + 1 - p)]
+    if near.sum() < 3 * len(powers):
         raise MeasureError(f"sweep: {near.sum()} points within the window, too few for a fit "
                            f"of degree {degree}")
-    x = v[near] - v0
-    scale = window
-    coef = np.polynomial.polynomial.polyfit(x / scale, i[near], degree)
-    return coef[1] / scale, coef[2] / scale**2, coef[3] / scale**3
+    u, w = (x[near] - x0) / hx, (y[near] - y0) / hy
+    basis = np.column_stack([u**p * w**q for p, q in powers])
+    coef, _, rank, _ = np.linalg.lstsq(basis, i[near], rcond=None)
+    if rank < len(powers):
+        raise MeasureError(f"sweep: the points within the window fix only {rank} of "
+                           f"{len(powers)} terms")
+
+    # a fit that leaves a residual is no Taylor series of a smooth current
+    spread = np.ptp(i[near])
+    residual = np.sqrt(np.mean((basis @ coef - i[near]) ** 2))
+    if not spread > 0 or residual > SWEEP_FIT * spread:
+        raise MeasureError(f"sweep: the fit leaves {residual:.3g} A rms against a spread of "
+                           f"{spread:.3g} A")
+    found = dict(zip(powers, coef))
+    return {name: found[p, q] / (hx**p * hy**q) for name, (p, q) in TERMS.items()}
 
 
-def gate_intercept(gm, gm3):
-    """Amplitude of each of two tones at the gate at which the third-order product would equal
-    the fundamental: A = sqrt(4 gm / (3 |gm3|))."""
-    if gm <= 0 or gm3 == 0 or not np.isfinite(gm3):
-        raise MeasureError(f"no third-order intercept from gm={gm:g}, gm3={gm3:g}")
-    return np.sqrt(4 * gm / (3 * abs(gm3)))
+# Two-tone products by nonlinear currents
+
+# A signal is held as its two-sided spectrum: lines keyed by (m, n) at m f1 + n f2, with the
+# line at -(m, n) the conjugate, so a real phasor P at a positive frequency is the line P / 2.
+# The lines of a product are the convolution of its factors' lines, which gives every factor
+# of two and of three by itself.
+FIRST = ((1, 0), (0, 1))
+SECOND = ((2, 0), (1, 1), (0, 2), (-1, 1))  # 2 f1, f1 + f2, 2 f2, f2 - f1; DC reaches no IM3
+THIRD = ((2, -1), (-1, 2))  # 2 f1 - f2, 2 f2 - f1
 
 
-def iip3_dbm(a_gate, h_gate):
-    """Available source power (dBm) that puts a_gate across the input device, through H."""
-    return 10 * np.log10(a_gate**2 / (8 * RS * np.abs(h_gate) ** 2) / 1e-3)
+def both_signs(lines):
+    return {**lines, **{(-m, -n): np.conj(v) for (m, n), v in lines.items()}}
+
+
+def convolve(key, *factors):
+    """Line at key of the product of signals, each given as {(m, n): line}."""
+    total = 0
+    for keys in product(*(list(f) for f in factors)):
+        if tuple(map(sum, zip(*keys))) == key:
+            term = 1
+            for f, k in zip(factors, keys):
+                term = term * f[k]
+            total = total + term
+    return total
+
+
+@dataclass
+class Products:
+    """Output phasors at rfout for two tones of 1 V EMF each, by (m, n) as in FIRST, SECOND and
+    THIRD. The fundamentals are linear in the EMF E, the second-order lines go as E^2 and the
+    third-order ones as E^3."""
+    f1: np.ndarray
+    f2: np.ndarray
+    out: dict
+
+
+def intermodulation(net, expansions, f1, f2, port_in, port_out):
+    """Products at the output for tones at f1 and f2 (arrays of the same shape).
+
+      first order    Y(w) V1 = J,  J = E / Rs at the input port
+      second order   i2 = k2g (x x) + k11 (x y) + k2d (y y), over the first-order lines
+      third order    i3 = k3g (x x x) + k21 (x x y) + k12 (x y y) + k3d (y y y)
+                          + 2 k2g (x1 x2) + k11 (x1 y2 + x2 y1) + 2 k2d (y1 y2)
+
+    where (x y) is the convolution of two spectra, and x1, x2 (y1, y2) are the first- and
+    second-order parts of x (y). Each current flows from the device's drain to its source, so
+    it leaves d and enters s, and Y(w_k) V_k = J_k is solved at every line."""
+    f1, f2 = np.asarray(f1, float), np.asarray(f2, float)
+    ports = (port_in, port_out)
+    index = {name: k for k, name in enumerate(net.nodes)}
+    size = len(net.nodes)
+
+    def solve_at(key, currents):
+        w = 2 * np.pi * (key[0] * f1 + key[1] * f2)
+        y, _ = net.matrix(w, ports)
+        return np.linalg.solve(y, currents[..., None])[..., 0]
+
+    def inject(device_currents):
+        """Node currents of the devices' currents {(m, n): [current of each device]}."""
+        found = {}
+        for key, currents in device_currents.items():
+            j = np.zeros((len(f1), size), complex)
+            for e, current in zip(expansions, currents):
+                if e.d != GROUND:
+                    j[:, index[e.d]] -= current
+                if e.s != GROUND:
+                    j[:, index[e.s]] += current
+            found[key] = solve_at(key, j)
+        return found
+
+    def controls(lines, e):
+        def node(v, name):
+            return 0 if name == GROUND else v[:, index[name]]
+        x = {k: node(v, e.g) - node(v, e.s) for k, v in lines.items()}
+        y = {k: node(v, e.d) - node(v, e.s) for k, v in lines.items()}
+        return x, y
+
+    # first order: 1 V of EMF at each tone, a phasor of 1 / Rs into the input port
+    source = np.zeros((len(f1), size), complex)
+    source[:, index[port_in]] = 1 / RS
+    v1 = both_signs({key: solve_at(key, source) / 2 for key in FIRST})
+
+    # second order
+    first = [controls(v1, e) for e in expansions]
+    currents = {key: [e.k2g * convolve(key, x, x) + e.k11 * convolve(key, x, y)
+                      + e.k2d * convolve(key, y, y) for e, (x, y) in zip(expansions, first)]
+                for key in SECOND}
+    v2 = both_signs(inject(currents))
+
+    # third order
+    second = [controls(v2, e) for e in expansions]
+    currents = {}
+    for key in THIRD:
+        currents[key] = []
+        for e, (x1, y1), (x2, y2) in zip(expansions, first, second):
+            currents[key].append(
+                e.k3g * convolve(key, x1, x1, x1) + e.k21 * convolve(key, x1, x1, y1)
+                + e.k12 * convolve(key, x1, y1, y1) + e.k3d * convolve(key, y1, y1, y1)
+                + 2 * e.k2g * convolve(key, x1, x2) + 2 * e.k2d * convolve(key, y1, y2)
+                + e.k11 * (convolve(key, x1, y2) + convolve(key, x2, y1)))
+    v3 = inject(currents)
+
+    # phasors at the output: twice the positive-frequency line
+    o = index[port_out]
+    out = {key: 2 * v[:, o] for key, v in {**v1, **v2, **v3}.items() if key in
+           FIRST + SECOND + THIRD}
+    return Products(f1, f2, out)
+
+
+def iip3_dbm(products):
+    """IIP3 as the available power of each tone from Rs, from the geometric mean of the two
+    fundamentals and the larger of the two third-order products, as a two-tone test reads them:
+
+      E_IIP3^2 = sqrt(|H(f1)| |H(f2)|) / max(|H3(2 f1 - f2)|, |H3(2 f2 - f1)|)
+      P_IIP3 = E_IIP3^2 / (8 Rs)
+
+    with H the output phasor per volt of EMF and H3 the product per cubic volt."""
+    out = products.out
+    h1 = np.sqrt(np.abs(out[FIRST[0]]) * np.abs(out[FIRST[1]]))
+    h3 = np.maximum(np.abs(out[THIRD[0]]), np.abs(out[THIRD[1]]))
+    if np.any(h3 == 0) or not np.all(np.isfinite(h3)):
+        raise MeasureError("no third-order product, so no intercept")
+    return 10 * np.log10(h1 / h3 / (8 * RS) / 1e-3)
 
 
 # The amplifier in its bench

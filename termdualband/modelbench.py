@@ -2,17 +2,21 @@
 
 At one corner it simulates, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (included before
 circuits/lna.spice, because ngspice keeps a subcircuit's first definition):
-  tr     the operating point, with every small-signal quantity of the core's devices on its
-         signal nets and the value of every element of the model, then the transistor
-         S-parameters at 2.44 and 5.25 GHz
-  noise  the transistor noise figure at 2.44 and 5.25 GHz
-  sweep  M1's drain current against its gate voltage around the bias, drain and source held
-         at their operating-point voltages
-builds the model from those numbers alone, and prints the model's S21, noise figure and IIP3
-at both band centres, the transistors' S21 and noise figure there, and
-  s21_error_db   largest |S21 model - S21 transistors| at 2.44 and 5.25 GHz
-  iip3_min_dbm   lowest IIP3 of the model over both bands
-The model's curves from 2 to 6 GHz go to model.txt in the run folder.
+  tr        the operating point, with every small-signal quantity of the core's devices on its
+            signal nets and the value of every element of the model, then the transistor
+            S-parameters from 2 to 6 GHz
+  noise     the transistor noise figure over the same grid
+  sweep_m1, sweep_m2
+            the drain current of M1 and of M2 over their gate and drain voltages around the
+            bias, source and bulk held at their operating-point voltages
+builds the model from those numbers alone, and prints the model's S21, noise figure and IIP3,
+the transistors' S21 and noise figure, and
+  s21_error_db          largest |S21 model - S21 transistors| at 2.44 and 5.25 GHz
+  iip3_min_dbm          lowest IIP3 of the model over tone pairs 40 MHz apart inside a band
+  iip3_model_low_dbm    IIP3 of the model for tones at 2.44 and 2.48 GHz
+  iip3_model_high_dbm   IIP3 of the model for tones at 5.24 and 5.28 GHz
+The model's curves from 2 to 6 GHz go to model.txt in the run folder, the IIP3 against the
+lower tone of a pair 40 MHz apart.
 """
 import sys
 
@@ -32,10 +36,13 @@ PREFIX = "xdut.xcore"
 SIGNAL = model.CORE_NETS
 CENTRES = {"2g44": F1, "5g25": F2}
 GRID = np.linspace(2.0e9, 6.0e9, 401)  # 10 MHz steps, band edges and centres on the grid
+SPACING = 40e6  # between the two tones, Hz
+PAIRS = {"low": 2.44e9, "high": 5.24e9}  # lower tone of the two-tone pair in each band
 
 # M1 and M2 by model, gate and drain-source pair
 M1 = ("sg13_lv_nmos", "g1", {"mid", "src"})
 M2 = ("sg13_lv_nmos", "vcas", {"drn", "mid"})
+NONLINEAR = {"m1": M1, "m2": M2}
 OPVARS = ("sdint", "ids", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cgsol",
           "cgdol", "cjd", "cjs", "sid")
 
@@ -50,11 +57,15 @@ RSH = "xdut.xout.xrsh"
 RESISTORS = ("rhigh", "rppd")
 CAPACITORS = ("cap_cmim",)
 
-SWEEP_HALF = 0.15  # V either side of the bias
-SWEEP_STEP = 1e-3  # V
-GM_AGREEMENT = 0.03  # fitted gm against the operating point's
+# sweep around the bias and the fit's window, gate-source then drain-source, V
+SWEEP_HALF = (0.08, 0.15)
+SWEEP_STEP = (0.005, 0.01)
+WINDOW = (0.06, 0.1)
+AGREEMENT = 0.03  # fitted gm and gds against the operating point's
+UNITS = {2: "ma_v2", 3: "ma_v3"}  # of a coefficient's figure, by its order
 OUTPUTS = (".spiceinit", "buffers.spice", "tr.sp", "tr.log", "op.raw", "tr.s2p", "noise.sp",
-           "noise.log", "noise.txt", "sweep.sp", "sweep.log", "sweep.raw", "model.txt")
+           "noise.log", "noise.txt", "model.txt",
+           *(f"sweep_{key}.{ext}" for key in NONLINEAR for ext in ("sp", "log", "raw")))
 
 
 # The core as its netlist gives it
@@ -133,13 +144,19 @@ def probes(devices, passives):
     names += [p for path in COILS.values() for p in coil_probes(path)]
     names += [passive_probe("cap_cmim", path) for path in CAPS.values()]
     names += [passive_probe("rppd", RSH)]
-    names += ["v(xdut.xcore.g1)", "v(xdut.src)", "v(xdut.xcore.mid)"]
+    names += [voltage_probe(node) for node in SIGNAL]
     return names
+
+
+def voltage_probe(node):
+    """Operating-point voltage of a core net; the core's ports are nets of xdut."""
+    return f"v(xdut.{node})" if node in ("gin", "src", "drn") else f"v({PREFIX}.{node})"
 
 
 # Decks
 
-def tr_deck(run, names):
+def tr_deck(run, names, sparam=True):
+    sweep = f"sp lin {len(GRID)} {GRID[0]:g} {GRID[-1]:g}\nwrs2p tr.s2p\n" if sparam else ""
     return f"""* Operating point and S-parameters of the LNA, for its model
 {includes(run)}
 {DRIVERS}
@@ -152,9 +169,7 @@ def tr_deck(run, names):
 set filetype=ascii
 op
 write op.raw
-sp lin {len(GRID)} {GRID[0]:g} {GRID[-1]:g}
-wrs2p tr.s2p
-.endc
+{sweep}.endc
 .end
 """
 
@@ -183,36 +198,40 @@ wrdata noise.txt inoise_spectrum
 """
 
 
-RENAME = {"mid": "d", "g1": "g", "src": "s", "vss": "b"}
-
-
-def finger_line(line, device):
-    """The device's netlist line with its nets renamed to the terminals of m1set."""
-    words = tokens(line)
-    nodes = [RENAME[node] for node in (device.drain, device.gate, device.source, device.bulk)]
+def finger_line(line, terminals):
+    """A device's netlist line with its nets renamed to the sweep's d, g, s and b."""
+    words = tokens(line.lower())
+    try:
+        nodes = [terminals[node] for node in words[1:5]]
+    except KeyError as err:
+        raise MeasureError(f"{words[0]}: net {err} is none of {', '.join(terminals)}") from None
     return " ".join([words[0], *nodes, *words[5:]])
 
 
-def sweep_deck(run, lines, v_mid, v_src, v_gate):
-    lo, hi = v_gate - SWEEP_HALF, v_gate + SWEEP_HALF
+def sweep_deck(key, lines, bias):
+    """Drain current of one device class against its gate and drain voltages; bias holds the
+    operating-point voltages of d, g and s, and the bulk is at vss."""
+    (gate_half, drain_half), (gate_step, drain_step) = SWEEP_HALF, SWEEP_STEP
+    gate = f"vg {bias['g'] - gate_half:.6f} {bias['g'] + gate_half:.6f} {gate_step:g}"
+    drain = f"vd {bias['d'] - drain_half:.6f} {bias['d'] + drain_half:.6f} {drain_step:g}"
     body = "\n".join(lines)
-    return f"""* M1's drain current against its gate voltage, drain and source at the bias
+    return f"""* Drain current of {key.upper()} around its bias, source and bulk held
 .include {existing("SIGNOFF_HEADER")}
 
-.subckt m1set d g s b
+.subckt dut d g s b
 {body}
-.ends m1set
+.ends dut
 
-vd d 0 {v_mid:.6f}
-vs s 0 {v_src:.6f}
-vg g 0 {v_gate:.6f}
-xm1 d g s 0 m1set
+vd d 0 {bias["d"]:.6f}
+vg g 0 {bias["g"]:.6f}
+vs s 0 {bias["s"]:.6f}
+xdut d g s 0 dut
 
-.save i(vd)
+.save v(g) v(d) i(vd)
 .control
 set filetype=ascii
-dc vg {lo:.6f} {hi:.6f} {SWEEP_STEP:g}
-write sweep.raw
+dc {gate} {drain}
+write sweep_{key}.raw
 .endc
 .end
 """
@@ -274,9 +293,68 @@ def build(cols, devices, passives, temp_k):
     return model.amplifier(temp_k, coils, caps, rsh, core), core, caps
 
 
-def m1_sweep(cols):
-    """Gate voltages and M1's drain current (into its drain) of the sweep."""
-    return cols["v(v-sweep)"], -cols["vd"]
+def terminals(fingers, cols):
+    """Nets of a device class as d, g, s and b, the drain being the pair's net at the higher
+    voltage (NMOS), and their operating-point voltages."""
+    gates = {d.gate for d in fingers}
+    pairs = {frozenset((d.drain, d.source)) for d in fingers}
+    bulks = {d.bulk for d in fingers}
+    if len(gates) != 1 or len(pairs) != 1 or bulks != {"vss"}:
+        raise MeasureError(f"{', '.join(d.name for d in fingers)} do not share their nets "
+                           "with the bulk at vss")
+    a, b = sorted(pairs.pop())
+    v = {node: one(cols, voltage_probe(node)) for node in (a, b, *gates)}
+    drain, source = (a, b) if v[a] > v[b] else (b, a)
+    names = {drain: "d", gates.pop(): "g", source: "s", "vss": "b"}
+    return names, {role: v[node] for node, role in names.items() if role != "b"}
+
+
+def swept(cols, bias):
+    """Gate-source and drain-source voltages and the drain current of a sweep."""
+    x = cols["v(g)"] - bias["s"]
+    y = cols["v(d)"] - bias["s"]
+    return x, y, -cols["vd"]
+
+
+def expansions(run, text, cols, devices, mos, bench=BENCH):
+    """The Expansion of M1 and of M2 from their sweeps, and their coefficients as figures."""
+    lines = {tokens(line.lower())[0]: line for _, line in subckt(text, CELL)}
+    found, figures = [], {}
+    for key, wanted in NONLINEAR.items():
+        fingers = select(devices, wanted)
+        names, bias = terminals(fingers, cols)
+        deck = sweep_deck(key, [finger_line(lines[d.name], names) for d in fingers], bias)
+        x, y, i = swept(simulate(run, f"sweep_{key}", deck, bench), bias)
+        coef = model.taylor(x, y, i, bias["g"] - bias["s"], bias["d"] - bias["s"], WINDOW)
+
+        # the linear terms must be the operating point's, which the network carries
+        chosen = [m for m in mos if m.name in {d.name for d in fingers}]
+        for name in ("gm", "gds"):
+            at_op = sum(getattr(m, name) for m in chosen)
+            if abs(coef[name] / at_op - 1) > AGREEMENT:
+                raise MeasureError(f"{key.upper()}'s fitted {name} {1e3 * coef[name]:.4g} mS is "
+                                   f"not within {100 * AGREEMENT:g}% of the operating point's "
+                                   f"{1e3 * at_op:.4g} mS")
+        node = {role: net(name) for name, role in names.items()}
+        found.append(model.Expansion(key, node["d"], node["g"], node["s"], **coef))
+        figures.update({f"{key}_{name}_{UNITS[sum(model.TERMS[name])]}": 1e3 * value
+                        for name, value in coef.items() if sum(model.TERMS[name]) > 1})
+    return found, figures
+
+
+def iip3_curve(network, found, f1):
+    """IIP3 of the model for tone pairs at f1 and f1 + SPACING."""
+    f1 = np.atleast_1d(np.asarray(f1, float))
+    products = model.intermodulation(network, found, f1, f1 + SPACING, "rfin", "rfout")
+    return model.iip3_dbm(products)
+
+
+def in_band_pairs(f1):
+    """Lower tones whose pair lies inside a band."""
+    inside = np.zeros(len(f1), bool)
+    for lo, hi in BANDS:
+        inside |= (f1 >= lo * (1 - 1e-9)) & (f1 + SPACING <= hi * (1 + 1e-9))
+    return inside
 
 
 def db(x):
@@ -312,25 +390,30 @@ def on_grid(f, what):
         raise MeasureError(f"{what}: {len(f)} frequencies that are not the model's grid")
 
 
-def measure():
-    run, text = command_netlist(OUTPUTS)
-    pdk_root = environment("PDK_ROOT")
-    temp_c = float(environment("SIGNOFF_TEMP"))
-    temp_k = temp_c + 273.15
-
+def prepare(run, text, bench=BENCH):
+    """The core's elements, and the run folder's start-up file and buffer cells."""
     devices, passives = core_elements(text)
-    m1 = select(devices, M1)
-    print(f"{BENCH}: {len(devices)} MOS and {len(passives)} passive elements on the core's "
-          f"signal nets, M1 in {len(m1)} device(s)", file=sys.stderr)
-
+    print(f"{bench}: {len(devices)} MOS and {len(passives)} passive elements on the core's "
+          f"signal nets, M1 in {len(select(devices, M1))} device(s)", file=sys.stderr)
     (run / ".spiceinit").write_text(spiceinit())
-    (run / "buffers.spice").write_text(buffer_cells(pdk_root))
+    (run / "buffers.spice").write_text(buffer_cells(environment("PDK_ROOT")))
+    return devices, passives
 
-    # operating point and transistor S-parameters, then noise
+
+def operating_point(run, devices, passives, bench=BENCH, sparam=True):
     (run / "tr.s2p").unlink(missing_ok=True)
     (run / "op.raw").unlink(missing_ok=True)
-    run_deck(run, "tr", tr_deck(run, probes(devices, passives)), BENCH)
-    cols = read_raw(run / "op.raw")
+    run_deck(run, "tr", tr_deck(run, probes(devices, passives), sparam), bench)
+    return read_raw(run / "op.raw")
+
+
+def measure():
+    run, text = command_netlist(OUTPUTS)
+    temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
+    devices, passives = prepare(run, text)
+
+    # operating point and transistor S-parameters, then noise
+    cols = operating_point(run, devices, passives)
     f_tr, s_tr = read_touchstone(run / "tr.s2p")
     on_grid(f_tr, "tr.s2p")
     (run / "noise.txt").unlink(missing_ok=True)
@@ -339,38 +422,27 @@ def measure():
     on_grid(noise["frequency"], "noise.txt")
     nf_tr = 10 * np.log10(noise_factor(noise["inoise_spectrum"], temp_k))
 
-    # the model
+    # the model's small-signal response
     network, core, caps = build(cols, devices, passives, temp_k)
     mos = core.devices
-    response = model.solve(network, GRID, "rfin", "rfout", gate="g1", source="src")
+    response = model.solve(network, GRID, "rfin", "rfout")
 
-    # IIP3 from M1's sweep around the bias
-    v_gate = one(cols, "v(xdut.xcore.g1)")
-    lines = dict(subckt(text, CELL))
-    by_name = {tokens(line.lower())[0]: line for line in lines.values()}
-    fingers = [finger_line(by_name[d.name], d) for d in m1]
-    sweep = simulate(run, "sweep", sweep_deck(run, fingers, one(cols, "v(xdut.xcore.mid)"),
-                                              one(cols, "v(xdut.src)"), v_gate), BENCH)
-    vg, id_m1 = m1_sweep(sweep)
-    gm, gm2, gm3 = model.taylor(vg, id_m1, v_gate)
-    gm_op = sum(m.gm for m in mos if m.name in {d.name for d in m1})
-    if abs(gm / gm_op - 1) > GM_AGREEMENT:
-        raise MeasureError(f"M1's fitted gm {1e3 * gm:.4g} mS is not within "
-                           f"{100 * GM_AGREEMENT:g}% of the operating point's "
-                           f"{1e3 * gm_op:.4g} mS")
-    a_gate = model.gate_intercept(gm, gm3)
-    iip3 = model.iip3_dbm(a_gate, response.h_gate)
-    iip3_min = float(np.min(iip3[band_points(GRID)]))
+    # IIP3 from M1's and M2's sweeps
+    found, coefficients = expansions(run, text, cols, devices, mos)
+    iip3 = iip3_curve(network, found, GRID)
     write_curves(run / "model.txt", response, iip3)
 
-    m1_mos = [m for m in mos if m.name in {d.name for d in m1}]
-    sid = sum(m.sid for m in m1_mos)
+    m1 = {d.name for d in select(devices, M1)}
+    m1_mos = [m for m in mos if m.name in m1]
+    gm = sum(m.gm for m in m1_mos)
     centre = [int(np.argmin(np.abs(GRID - f0))) for f0 in CENTRES.values()]
     inside = band_points(GRID)
     s21_model, s21_tr = response.s[:, 1, 0], s_tr[:, 1, 0]
     figures = {
         "s21_error_db": compare(s21_model[centre], s21_tr[centre]),
-        "iip3_min_dbm": iip3_min,
+        "iip3_min_dbm": float(np.min(iip3[in_band_pairs(GRID)])),
+        **{f"iip3_model_{band}_dbm": float(iip3_curve(network, found, f1)[0])
+           for band, f1 in PAIRS.items()},
         "s21_error_bands_db": compare(s21_model[inside], s21_tr[inside]),
         "s11_error_bands_db": compare(response.s[inside, 0, 0], s_tr[inside, 0, 0]),
         "nf_error_bands_db": float(np.max(np.abs(response.nf_db[inside] - nf_tr[inside]))),
@@ -380,17 +452,13 @@ def measure():
         figures[f"s21_tr_{tag}_db"] = float(db(s21_tr[k]))
         figures[f"nf_model_{tag}_db"] = float(response.nf_db[k])
         figures[f"nf_tr_{tag}_db"] = float(nf_tr[k])
-        figures[f"iip3_{tag}_dbm"] = float(iip3[k])
     figures.update({
-        "m1_gm_ms": 1e3 * gm_op,
-        "m1_gm_fit_ms": 1e3 * gm,
-        "m1_gm2_ma_v2": 1e3 * gm2,
-        "m1_gm3_ma_v3": 1e3 * gm3,
-        "m1_a_iip3_mv": 1e3 * a_gate,
-        "m1_gamma": sid / (4 * model.K * temp_k * gm_op),
+        "m1_gm_ms": 1e3 * gm,
+        "m1_gamma": sum(m.sid for m in m1_mos) / (4 * model.K * temp_k * gm),
         "m1_cgs_ff": 1e15 * sum(m.cgs for m in m1_mos),
         "m1_cgd_ff": 1e15 * sum(m.cgd for m in m1_mos),
         "drn_core_cap_ff": 1e15 * drain_capacitance(core, caps["w_drn"]),
+        **coefficients,
     })
     return figures
 

@@ -1,4 +1,4 @@
-"""S21, S11 and noise figure of one corner: python -m termdualband.plot S2P NOISE OUTDIR"""
+"""S21, S11 and noise figure of one corner"""
 import shutil
 import sys
 from pathlib import Path

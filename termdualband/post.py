@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, leak, noise, print_figures, sparam, supply, tones, twotone, wakeup
+from . import MeasureError, leak, noise, print_figures, sparam, supply, tones, wakeup
 
 
 def environment(name):
@@ -23,7 +23,6 @@ BENCHES = {
     "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
     "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
     "core_leak": lambda run: leak.figures(run / "leak.txt"),
-    "two_tone": twotone.figures,
 }
 
 

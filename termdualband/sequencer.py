@@ -1,12 +1,4 @@
-"""The wake-up sequencer's logic benches in Icarus: failed checks of the self-checking bench
-and unknown outputs of the reset test
-
-Compiles rtl/wake_sequencer_tb.sv and rtl/wake_sequencer_reset_tb.sv, each with
-rtl/wake_sequencer.sv, with iverilog -g2012 -Wall into $SIGNOFF_DIR, runs them with vvp and
-prints their counts as figures: failures and checks, unknown_outputs and samples. A missing
-tool, a compiler error or warning, a run that exits non-zero or times out, and a count line
-that is missing, repeated or garbled stop the bench with an error and a non-zero exit.
-"""
+"""Logic benches of the wake-up sequencer in Icarus"""
 import os
 import re
 import shutil

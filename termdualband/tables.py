@@ -1,4 +1,4 @@
-"""Tables of the crossings and the mismatch run: python -m termdualband.tables KIND VALUES CONFIG OUT"""
+"""Tables of the crossings and the mismatch run"""
 import csv
 import sys
 import tomllib

@@ -1,4 +1,4 @@
-"""Matching search over the corners: python -m termdualband.tune [--evaluations N] [--crossings]"""
+"""Matching search over the corners"""
 import argparse
 import re
 import shutil
@@ -38,10 +38,10 @@ VALUES = (
 )
 
 # Objective targets at the worst corner, held with room for the extracted core
-S11_TARGET_DB = -9.3
+S11_TARGET_DB = -11.4
 WIRES_S11_TARGET_DB = -8.6
 CROSSING_S11_TARGET_DB = -8.6
-NF_TARGET_DB = 3.9
+NF_TARGET_DB = 3.40
 MU_TARGET = 1.1
 PENALTY = 5.0
 
@@ -115,7 +115,7 @@ def corner_blocks(limits, names=CORNERS):
     return "\n" + "\n".join(blocks)
 
 
-def prepare(worker, layout="", crossings=False):
+def prepare(worker, layout="", crossings=False, extracted=""):
     """A worker's own folder with copies of the circuits and benches and its configuration."""
     folder = FOLDER / f"w{worker}"
     if folder.exists():
@@ -131,7 +131,8 @@ def prepare(worker, layout="", crossings=False):
     config.write_text(CONFIG.format(
         corners=corners,
         schematic="circuits/lna_core.spice",
-        layout=f'layout = "{layout}"\n' if layout else "",
+        layout=(f'layout = "{layout}"\n' if layout else "")
+        + (f'extracted = "{extracted}"\n' if extracted else ""),
         folder=folder.relative_to(ROOT)))
     return folder, config
 
@@ -180,6 +181,31 @@ def objective(figures):
             + 10 * PENALTY * max(0.0, MU_TARGET - mu))
 
 
+# Floors of the noise-first search: gain and crossing gain held with room, noise minimised
+S21_FLOOR_DB = 12.3
+CROSSING_S21_FLOOR_DB = 11.0
+
+
+def noise_objective(figures):
+    """Highest noise figure over the corners and crossings (minimised), with the gain, the
+    match and mu held by the same penalties as objective()."""
+    corners = {name: f for name, f in figures.items() if name not in CROSSINGS}
+    crossings = [f for name, f in figures.items() if name in CROSSINGS]
+    s21 = min(f["s21"] for f in corners.values())
+    s21_crossing = min((f["s21"] for f in crossings), default=CROSSING_S21_FLOOR_DB)
+    s11 = max(f["s11"] for f in corners.values())
+    s11_wires = max(f["s11w"] for f in corners.values())
+    s11_crossing = max((f["s11"] for f in crossings), default=CROSSING_S11_TARGET_DB)
+    nf = max(f["nf"] for f in figures.values())
+    mu = min(f["mu"] for f in figures.values())
+    return (nf + PENALTY * max(0.0, S21_FLOOR_DB - s21)
+            + PENALTY * max(0.0, CROSSING_S21_FLOOR_DB - s21_crossing)
+            + PENALTY * max(0.0, s11 - S11_TARGET_DB)
+            + PENALTY * max(0.0, s11_wires - WIRES_S11_TARGET_DB)
+            + PENALTY * max(0.0, s11_crossing - CROSSING_S11_TARGET_DB)
+            + 10 * PENALTY * max(0.0, MU_TARGET - mu))
+
+
 def summary(figures):
     return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}/{f['s11w']:.2f}"
                      for corner, f in figures.items())
@@ -189,14 +215,18 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--evaluations", type=int, default=300)
     parser.add_argument("--layout", default="", help="the core's GDS, to tune on the extracted core")
+    parser.add_argument("--extracted", default="",
+                        help="the project's own extraction of the core, with --layout")
     parser.add_argument("--crossings", action="store_true",
                         help="add the crossings at 1.08 V, 85 C and bcs passives to the objective")
+    parser.add_argument("--noise", action="store_true",
+                        help="minimise the noise figure with the gain held above its floor")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at once")
     args = parser.parse_args(argv)
     corners = CORNERS + (CROSSINGS if args.crossings else ())
 
     # Set up the worker and the start point
-    folder, config = prepare(0, args.layout, args.crossings)
+    folder, config = prepare(0, args.layout, args.crossings, args.extracted)
     start = read_values()
     lower = np.array([v[4] for v in VALUES])
     upper = np.array([v[5] for v in VALUES])
@@ -215,7 +245,7 @@ def main(argv):
         except MeasureError as err:
             print(f"tune: evaluation failed: {err}", flush=True)
             return 1e3
-        value = objective(figures)
+        value = noise_objective(figures) if args.noise else objective(figures)
         history.append((value, values, figures))
         print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
         if value <= min(entry[0] for entry in history):

@@ -1,4 +1,4 @@
-"""IIP3 of the transistors from two equal tones, the check of the model's IIP3.
+"""The two-tone bench: IIP3 of the transistors in each band against the model's.
 
 Each record holds the output with two tones f1 < f2 of available power Pin each. With P1 the
 mean output power of the two fundamentals and P3 the larger of the products at 2 f1 - f2 and
@@ -8,24 +8,39 @@ mean output power of the two fundamentals and P3 the larger of the products at 2
 
 which holds while the products grow three times as fast as the tones; the slope between two
 input levels, (P3(b) - P3(a)) / (Pin(b) - Pin(a)), shows whether they do.
+
+At one corner the bench runs the four records on the transistors through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, builds the model of termdualband.model from the operating point and the
+sweeps of M1 and M2 at the same corner, and prints the transistors' IIP3 at -35 dBm, the
+model's for the same tone pairs and their distance in each band.
 """
 import math
+import sys
 from pathlib import Path
 
-from . import MeasureError, waves
+from . import MeasureError, modelbench, print_figures, waves
+from .devices import DRIVERS, command_netlist, environment, includes, run_deck
 from .wrdata import read
 
+BENCH = "two_tone"
+RS = 50.0  # source resistance, ohm
+SETTLE = 20e-9  # from the tones' start to the record's window, s
 WINDOW = 25e-9  # end of each record, one whole period of every tone and product, s
-RECORDS = {  # file: (f1, f2, available power of each tone, dBm)
-    "low_m35.txt": (2.44e9, 2.48e9, -35.0),
-    "low_m25.txt": (2.44e9, 2.48e9, -25.0),
-    "high_m35.txt": (5.24e9, 5.28e9, -35.0),
-    "high_m25.txt": (5.24e9, 5.28e9, -25.0),
-}
+MAX_STEP = 2e-12  # largest time step, s
+LEVELS = (-35.0, -25.0)  # available power of each tone, dBm
+# file: (f1, f2, available power of each tone), with the model's tone pairs
+RECORDS = {f"{band}_m{-p_in:g}.txt": (f1, f1 + modelbench.SPACING, p_in)
+           for band, f1 in modelbench.PAIRS.items() for p_in in LEVELS}
+OUTPUTS = (*RECORDS, "two_tone.sp", "two_tone.log", *modelbench.OUTPUTS)
 
 
-def dbm(peak, load=50.0):
+def dbm(peak, load=RS):
     return 10 * math.log10(peak**2 / (2 * load) / 1e-3)
+
+
+def emf(p_dbm, rs=RS):
+    """Peak open-circuit voltage of a source of available power p_dbm behind rs."""
+    return math.sqrt(8 * rs * 10 ** (p_dbm / 10) * 1e-3)
 
 
 def intercept(t, v, f1, f2, p_in, window=WINDOW, what="two tones"):
@@ -41,18 +56,96 @@ def intercept(t, v, f1, f2, p_in, window=WINDOW, what="two tones"):
 
 
 def figures(run):
+    """IIP3 at both levels, the IM3 slope and the gain in each band, from the records in run."""
     run = Path(run)
     found = {}
     for name, (f1, f2, p_in) in RECORDS.items():
         cols = read(run / name)
         found[name] = intercept(cols["time"], cols["v(rfout)"], f1, f2, p_in, what=name)
     result = {}
-    for band in ("low", "high"):
-        (iip3_a, p1_a, p3_a), (iip3_b, p1_b, p3_b) = (found[f"{band}_m35.txt"],
-                                                       found[f"{band}_m25.txt"])
-        result[f"iip3_{band}_m35_dbm"] = iip3_a
-        result[f"iip3_{band}_m25_dbm"] = iip3_b
-        result[f"im3_slope_{band}"] = (p3_b - p3_a) / 10.0
-        result[f"gain_{band}_m35_db"] = p1_a + 35.0
-        result[f"gain_{band}_m25_db"] = p1_b + 25.0
+    low, high = LEVELS
+    for band in modelbench.PAIRS:
+        (iip3_a, p1_a, p3_a), (iip3_b, p1_b, p3_b) = (found[f"{band}_m{-low:g}.txt"],
+                                                       found[f"{band}_m{-high:g}.txt"])
+        result[f"iip3_{band}_dbm"] = iip3_a
+        result[f"iip3_{band}_m{-high:g}_dbm"] = iip3_b
+        result[f"im3_slope_{band}"] = (p3_b - p3_a) / (high - low)
+        result[f"gain_{band}_m{-low:g}_db"] = p1_a - low
+        result[f"gain_{band}_m{-high:g}_db"] = p1_b - high
     return result
+
+
+def distances(transistors, model):
+    """|model - transistors| of the IIP3 in each band; a band missing on either side fails."""
+    result = {}
+    for band in modelbench.PAIRS:
+        names = (f"iip3_{band}_dbm", f"iip3_model_{band}_dbm")
+        if names[0] not in transistors or names[1] not in model:
+            raise MeasureError(f"no {band}-band IIP3 of the transistors or of the model")
+        result[f"iip3_model_error_{band}_db"] = abs(model[names[1]] - transistors[names[0]])
+    return result
+
+
+def deck(run):
+    # the record starts a little early, because ngspice's first kept point falls after tstart
+    stop, start = SETTLE + WINDOW, SETTLE - 1e-9
+    runs = []
+    for name, (f1, f2, p_in) in RECORDS.items():
+        amplitude = emf(p_in)
+        runs.append(f"alter vt1 sin = [ 0 {amplitude:.6g} {f1:g} ]\n"
+                    f"alter vt2 sin = [ 0 {amplitude:.6g} {f2:g} ]\n"
+                    f"tran 1p {stop:g} {start:g} {MAX_STEP:g}\n"
+                    f"wrdata {name} v(rfout)")
+    body = "\n".join(runs)
+    return f"""* Two-tone intermodulation of the LNA in each band, -35 and -25 dBm a tone
+{includes(run)}
+{DRIVERS}
+* two tones from 50 ohm, set by each run below
+vt1 sig tone 0 sin(0 0 1g)
+vt2 tone 0 0 sin(0 0 1g)
+rsrc sig rfin 50
+rload rfout 0 50
+cpadi rfin 0 100f
+cpado rfout 0 100f
+
+xdut rfin rfout pd fc vdd 0 lna
+
+* trapezoidal rule, because Gear's damping at this step reads the high band's IIP3 0.4 dB high
+.options method=trap reltol=1e-5
+
+.save v(rfout)
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def measure():
+    run, text = command_netlist(OUTPUTS)
+    temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
+
+    # transistors
+    devices, passives = modelbench.prepare(run, text, BENCH)
+    for name in RECORDS:
+        (run / name).unlink(missing_ok=True)
+    run_deck(run, "two_tone", deck(run), BENCH)
+    result = figures(run)
+
+    # the model at the same corner
+    cols = modelbench.operating_point(run, devices, passives, BENCH, sparam=False)
+    network, core, _ = modelbench.build(cols, devices, passives, temp_k)
+    found, _ = modelbench.expansions(run, text, cols, devices, core.devices, BENCH)
+    model = {f"iip3_model_{band}_dbm": float(modelbench.iip3_curve(network, found, f1)[0])
+             for band, f1 in modelbench.PAIRS.items()}
+    return {**result, **model, **distances(result, model)}
+
+
+def main():
+    return print_figures(BENCH, measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

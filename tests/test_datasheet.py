@@ -1,8 +1,8 @@
 import pytest
 
 from termdualband import MeasureError
-from termdualband.datasheet import (bench_figures, fill, printed, rows_table, supply_table,
-                                    verdict_of)
+from termdualband.datasheet import (bench_figures, fill, iip3_table, printed, rows_table,
+                                    supply_table, verdict_of)
 
 CORNERS = ["tt", "ss_hot", "ff_hot"]
 GAIN = {"name": "gain", "figure": "sparam.s21_min_db", "min": 10, "unit": "dB"}
@@ -137,6 +137,35 @@ def test_supply_table_with_a_missing_run_fails(tmp_path):
     supply_runs(tmp_path, ["tt"], (1.08,), lambda corner, vdd: 6.8)
     with pytest.raises(MeasureError, match="no post.log"):
         supply_table(tmp_path, ["tt"], (1.08, 1.32))
+
+
+# IIP3 table
+
+TWO_TONE = {"iip3_low_dbm": -5.64, "iip3_low_m25_dbm": -6.34, "im3_slope_low": 3.11,
+            "iip3_model_low_dbm": -4.71, "iip3_model_error_low_db": 0.93,
+            "iip3_high_dbm": -2.17, "iip3_high_m25_dbm": -3.48, "im3_slope_high": 3.25,
+            "iip3_model_high_dbm": -1.17, "iip3_model_error_high_db": 1.0}
+
+
+def two_tone_run(tmp_path, figures):
+    folder = tmp_path / "spec" / "two_tone" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+
+
+def test_iip3_table_puts_the_model_beside_the_transistors(tmp_path):
+    two_tone_run(tmp_path, TWO_TONE)
+    table = iip3_table(tmp_path)
+    assert "| low | 2.44 and 2.48 GHz | -5.64 dBm | -6.34 dBm | 3.11 | -4.71 dBm | 0.93 dB |" \
+        in table
+    assert "| high | 5.24 and 5.28 GHz | -2.17 dBm | -3.48 dBm | 3.25 | -1.17 dBm | 1 dB |" \
+        in table
+
+
+def test_iip3_table_without_the_model_fails(tmp_path):
+    two_tone_run(tmp_path, {k: v for k, v in TWO_TONE.items() if k != "iip3_model_high_dbm"})
+    with pytest.raises(MeasureError, match="iip3_model_high_dbm"):
+        iip3_table(tmp_path)
 
 
 # Verdict

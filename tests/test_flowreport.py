@@ -1,10 +1,3 @@
-"""Figures of the routed sequencer from the flow's reports.
-
-Cases in tests/cases/flow_*: flow_corner_slack.rpt, flow_6_report.json and flow_5_2_route.json
-are excerpts of a run of flow/run.sh (slow corner 23.1232 ns setup and 0.2939 ns hold, fast
-corner 24.2331 ns and 0.1092 ns, no violation left); the others are written by hand in the same
-formats, with negative slacks, a missing section, a garbled number and routing violations.
-"""
 import json
 import math
 
@@ -19,6 +12,8 @@ from termdualband.flowreport import CORNER_REPORT, DRC_REPORT, FINAL_METRICS, RE
 CORNERS = ["slow", "fast"]
 
 
+# flow_corner_slack.rpt, flow_6_report.json and flow_5_2_route.json are excerpts of a run of
+# flow/run.sh, and the other flow_* cases are written by hand in the same formats.
 def case(name):
     return (CASES / name).read_text()
 

@@ -7,7 +7,7 @@ from signals import CASES
 from termdualband import MeasureError, model
 from termdualband.devices import Device
 from termdualband.modelbench import (OPVARS, compare, core_elements, finger_line, mos_probe,
-                                     select, M1, M2, small_signal)
+                                     select, M1, M2, small_signal, terminals, voltage_probe)
 
 EXTRACTED = (CASES / "core_extracted.spice").read_text()
 SCHEMATIC = (CASES / "core_schematic.spice").read_text()
@@ -79,77 +79,217 @@ def test_channel_noise_figure():
 
 
 def test_mos_stamp_follows_the_source_and_the_gate_capacitance():
-    """Source degeneration R: gain gm R_L / (1 + gm R), and Cgs loads port 1."""
+    """Source degeneration R: gain gm R_L / (1 + gm R), and Cgs loads port 1 as
+    j w Cgs / (1 + gm R), because the source follows the gate."""
     net = model.Network(model.T0)
     net.mos(mos(s="src", cgs=1e-12))
     net.branch("src", model.GROUND, model.Resistor(10.0))
-    response = model.solve(net, [1e6], "in", "out", gate="in", source="src")
+    response = model.solve(net, [1e6], "in", "out")
     assert abs(response.s[0, 1, 0]) == pytest.approx(2 * 0.1 * 50 / (1 + 0.1 * 10), rel=1e-4)
-    assert abs(response.h_gate[0]) == pytest.approx(1 / (1 + 0.1 * 10), rel=1e-4)
+    y_in = 2j * math.pi * 1e6 * 1e-12 / (1 + 0.1 * 10)
+    assert response.s[0, 0, 0] == pytest.approx((1 - 50 * y_in) / (1 + 50 * y_in), abs=1e-8)
 
 
-# IIP3 from the sweep
+# Expansion from a two-dimensional sweep
 
-def cubic_sweep(gm=0.05, gm2=0.2, gm3=-0.3, v0=0.7, half=0.15, step=1e-3):
-    v = v0 + np.arange(-half, half + step / 2, step)
-    x = v - v0
-    return v, 1e-3 + gm * x + gm2 * x**2 + gm3 * x**3
+TRUE = dict(gm=0.05, gds=0.004, k2g=0.2, k11=0.03, k2d=-0.004, k3g=-0.3, k21=0.08, k12=-0.05,
+            k3d=0.01)
 
 
-def test_taylor_coefficients_of_a_known_cubic():
-    v, i = cubic_sweep()
-    gm, gm2, gm3 = model.taylor(v, i, 0.7)
-    assert gm == pytest.approx(0.05, rel=1e-9)
-    assert gm2 == pytest.approx(0.2, rel=1e-9)
-    assert gm3 == pytest.approx(-0.3, rel=1e-9)  # the coefficient, not six times it
+def surface_sweep(coef=TRUE, x0=0.68, y0=0.4, half=(0.08, 0.15), step=(0.005, 0.01)):
+    """Drain current over a grid as ngspice's nested dc sweep lists it (gate inner), with
+    fourth- and fifth-order terms that the fit must keep apart from the cubic ones."""
+    xs = x0 + np.arange(-half[0], half[0] + step[0] / 2, step[0])
+    ys = y0 + np.arange(-half[1], half[1] + step[1] / 2, step[1])
+    x, y = (a.ravel() for a in np.meshgrid(xs, ys))
+    u, w = x - x0, y - y0
+    i = 8e-3 + sum(coef[name] * u**p * w**q for name, (p, q) in model.TERMS.items())
+    return x, y, i + 0.5 * u**4 - 0.2 * u**2 * w**2 + 0.9 * u**5
+
+
+def test_taylor_recovers_every_coefficient():
+    found = model.taylor(*surface_sweep(), 0.68, 0.4)
+    for name, value in TRUE.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
 
 
 def test_taylor_keeps_signs():
-    v, i = cubic_sweep(gm2=-0.2, gm3=0.3)
-    _, gm2, gm3 = model.taylor(v, i, 0.7)
-    assert gm2 == pytest.approx(-0.2, rel=1e-9) and gm3 == pytest.approx(0.3, rel=1e-9)
+    flipped = {**TRUE, "k2g": -0.2, "k21": -0.08, "k12": 0.05}
+    found = model.taylor(*surface_sweep(flipped), 0.68, 0.4)
+    assert found["k2g"] == pytest.approx(-0.2, rel=1e-6)
+    assert found["k21"] == pytest.approx(-0.08, rel=1e-6)
+    assert found["k12"] == pytest.approx(0.05, rel=1e-6)
 
 
-def test_gate_intercept_against_a_two_tone_spectrum():
-    """Two small tones through i = gm v + gm3 v^3: the product at 2 f1 - f2 extrapolates to
-    the fundamental at A = sqrt(4 gm / (3 |gm3|))."""
-    gm, gm3, a = 0.05, -0.3, 1e-3
-    n = 1024
-    t = np.arange(n) / n
-    v = a * (np.cos(2 * np.pi * 40 * t) + np.cos(2 * np.pi * 44 * t))
-    spectrum = np.abs(np.fft.rfft(gm * v + gm3 * v**3)) * 2 / n
-    ratio = spectrum[36] / spectrum[40]
-    assert model.gate_intercept(gm, gm3) == pytest.approx(a / math.sqrt(ratio), rel=1e-4)
-    assert model.gate_intercept(gm, gm3) == pytest.approx(math.sqrt(4 * 0.05 / 0.9), rel=1e-12)
-
-
-def test_iip3_refers_the_gate_to_the_available_power():
-    # 1 V at the gate through H = 0.5 needs 2 V of EMF: 4 / (8 x 50) W = 10 dBm
-    assert model.iip3_dbm(1.0, np.array([0.5]))[0] == pytest.approx(10.0, abs=1e-9)
-    assert model.iip3_dbm(1.0, np.array([1.0]))[0] == pytest.approx(10 * math.log10(2.5),
-                                                                    abs=1e-9)
-
-
-@pytest.mark.parametrize("change", ["nan", "reversed", "short", "sparse", "shape"])
+@pytest.mark.parametrize("change", ["nan", "gate_short", "drain_short", "sparse", "shape",
+                                    "shuffled", "empty"])
 def test_a_missing_or_garbled_sweep_fails(change):
-    v, i = cubic_sweep()
+    x, y, i = surface_sweep()
     if change == "nan":
         i[40] = np.nan
-    elif change == "reversed":
-        v, i = v[::-1], i[::-1]
-    elif change == "short":
-        v, i = v[:120], i[:120]  # stops 30 mV under the bias
+    elif change == "gate_short":
+        keep = x < 0.68 + 0.03  # stops 30 mV over the bias
+        x, y, i = x[keep], y[keep], i[keep]
+    elif change == "drain_short":
+        keep = y > 0.4 - 0.05
+        x, y, i = x[keep], y[keep], i[keep]
     elif change == "sparse":
-        v, i = v[::40], i[::40]
+        x, y, i = x[::25], y[::25], i[::25]
     elif change == "shape":
         i = i[:-1]
+    elif change == "shuffled":
+        i = np.random.default_rng(3).permutation(i)
+    elif change == "empty":
+        x, y, i = x[:0], y[:0], i[:0]
     with pytest.raises(MeasureError):
-        model.taylor(v, i, 0.7)
+        model.taylor(x, y, i, 0.68, 0.4)
+
+
+# Two-tone products against circuits with a closed form
+
+F1, F2 = 2.44e9, 2.48e9
+
+
+def products(net, expansions, f1=F1, f2=F2):
+    result = model.intermodulation(net, expansions, np.array([f1]), np.array([f2]), "in", "out")
+    return {key: value[0] for key, value in result.out.items()}
+
+
+def fed_node(net, stiff=1e6):
+    """Port 1 open but for the device's gate, and port 2 across a near-short, so the device's
+    current reaches the output as stiff times smaller a voltage."""
+    net.branch("in", model.GROUND, model.Resistor(1e12))
+    net.branch("out", model.GROUND, model.Resistor(1 / stiff))
+
+
+def test_products_of_fixed_control_voltages():
+    """x = E (two tones at the gate), y = -k E held by a stiff copy at the drain: the current
+    at f1 + f2 is (k2g - k k11 + k^2 k2d) A B, at 2 f1 (...) A^2 / 2, and at 2 f1 - f2
+    (3/4) (k3g - k k21 + k^2 k12 - k^3 k3d) A^2 B*, read as a voltage across the sense
+    resistor at the source."""
+    k, sense = 2.0, 1e-3
+    net = model.Network(model.T0)
+    net.branch("in", model.GROUND, model.Resistor(1e12))
+    net.vccs("d", model.GROUND, "in", model.GROUND, k * 1e6)  # v_d = -k v_in
+    net.branch("d", model.GROUND, model.Resistor(1e-6))
+    net.branch("out", model.GROUND, model.Resistor(sense))
+    device = model.Expansion("m", "d", "in", "out", gm=0.0, gds=0.0,
+                             **{name: TRUE[name] for name in TRUE if name not in ("gm", "gds")})
+    out = products(net, [device])
+    second = TRUE["k2g"] - k * TRUE["k11"] + k**2 * TRUE["k2d"]
+    third = TRUE["k3g"] - k * TRUE["k21"] + k**2 * TRUE["k12"] - k**3 * TRUE["k3d"]
+    parallel = 1 / (1 / sense + 1 / model.RS)
+    assert out[1, 1] == pytest.approx(second * parallel, rel=1e-4)  # current into the source
+    assert out[-1, 1] == pytest.approx(second * parallel, rel=1e-4)
+    assert out[2, 0] == pytest.approx(second * parallel / 2, rel=1e-4)
+    assert out[2, -1] == pytest.approx(0.75 * third * parallel, rel=1e-4)
+    assert out[-1, 2] == pytest.approx(0.75 * third * parallel, rel=1e-4)
+
+
+def degenerated(g1=0.05, g2=0.2, g3=-0.3, z=None):
+    """A transconductor of i = g1 v + g2 v^2 + g3 v^3 with v = vin - Z i, vin the tones' EMF,
+    driving a near-short at port 2."""
+    net = model.Network(model.T0)
+    fed_node(net)
+    net.vccs("out", "s", "in", "s", g1)
+    net.branch("s", model.GROUND, z or model.Resistor(20.0))
+    return net, [model.Expansion("m", "out", "in", "s", gm=g1, gds=0.0, k2g=g2, k3g=g3)]
+
+
+def test_degenerated_transconductor_against_its_closed_form():
+    """With D = 1 + g1 R: a1 = g1 / D, a2 = g2 / D^3 and a3 = (g3 D - 2 g2^2 R) / D^5, so the
+    current at 2 f1 - f2 is (3/4) a3 E^3, and the drain's second-order current flows back
+    through R."""
+    g1, g2, g3, r = 0.05, 0.2, -0.3, 20.0
+    d = 1 + g1 * r
+    a1, a2, a3 = g1 / d, g2 / d**3, (g3 * d - 2 * g2**2 * r) / d**5
+    out = products(*degenerated(g1, g2, g3))
+    load = -1 / (1e6 + 1 / model.RS)  # the drain current leaves port 2
+    assert out[1, 0] == pytest.approx(a1 * load, rel=1e-6)
+    assert out[1, 1] == pytest.approx(a2 * load, rel=1e-6)
+    assert out[2, 0] == pytest.approx(a2 * load / 2, rel=1e-6)
+    assert out[2, -1] == pytest.approx(0.75 * a3 * load, rel=1e-6)
+    # with the feedback term halved or of the other sign, the answer moves by far more
+    assert abs(0.75 * (g3 * d - g2**2 * r) / d**5 * load / out[2, -1] - 1) > 0.3
+    assert abs(0.75 * (g3 * d + 2 * g2**2 * r) / d**5 * load / out[2, -1] - 1) > 0.3
+
+
+def test_sign_of_gm2_shows_in_the_second_order_products():
+    plus = products(*degenerated(g2=0.2))
+    minus = products(*degenerated(g2=-0.2))
+    assert minus[1, 1] == pytest.approx(-plus[1, 1], rel=1e-9)
+    assert minus[2, -1] == pytest.approx(plus[2, -1], rel=1e-9)  # IM3 takes g2 squared
+
+
+def test_degeneration_by_a_coil_weighs_the_difference_and_the_harmonic():
+    """Z(w) = R + j w L: the IM3 current is
+      (3/4) E^3 V(w1)^2 V(w2)* [g3 - (2/3) g2^2 (2 Z(w1 - w2) / D(w1 - w2)
+                                                + Z(2 w1) / D(2 w1))] / D(2 w1 - w2)
+    with D = 1 + g1 Z and V = 1 / D, so the difference frequency counts twice the harmonic."""
+    g1, g2, g3, r, inductance = 0.05, 0.2, -0.3, 5.0, 2e-9
+    coil = model.Coil(l=inductance, rs=r, rp=1e15)
+
+    def z(f):
+        return r + 2j * math.pi * f * inductance
+
+    def dd(f):
+        return 1 + g1 * z(f)
+
+    bracket = g3 - 2 / 3 * g2**2 * (2 * z(F1 - F2) / dd(F1 - F2) + z(2 * F1) / dd(2 * F1))
+    h3 = np.conj(1 / dd(F2)) / dd(F1) ** 2 * bracket / dd(2 * F1 - F2)
+    out = products(*degenerated(g1, g2, g3, coil))
+    load = -1 / (1e6 + 1 / model.RS)
+    assert out[2, -1] == pytest.approx(0.75 * h3 * load, rel=1e-6)
+    assert out[1, 0] == pytest.approx(g1 / dd(F1) * load, rel=1e-6)
+
+
+def test_cross_terms_of_a_diode_connected_device():
+    """Gate on drain, so x = y: any split of each order among its terms gives the same."""
+    def circuit(**coef):
+        net = model.Network(model.T0)
+        net.branch("in", model.GROUND, model.Resistor(1 / 0.05))
+        net.vccs("out", model.GROUND, "in", model.GROUND, 1.0)
+        net.branch("out", model.GROUND, model.Resistor(1e-3))
+        return products(net, [model.Expansion("m", "in", "in", model.GROUND, **coef)])
+
+    whole = circuit(gm=0.05, gds=0.0, k2g=0.2, k3g=-0.3)
+    split = circuit(gm=0.03, gds=0.02, k2g=0.1, k11=0.06, k2d=0.04, k3g=-0.03, k21=-0.12,
+                    k12=-0.09, k3d=-0.06)
+    for key in ((1, 0), (1, 1), (2, 0), (-1, 1), (2, -1), (-1, 2)):
+        assert split[key] == pytest.approx(whole[key], rel=1e-9)
+    assert abs(whole[2, -1]) > 0
+
+
+def test_iip3_matches_a_two_tone_reading_of_the_same_cubic():
+    """A memoryless cubic at the open input, read by the transistor bench's own intercept."""
+    from termdualband.twotone import intercept
+    k1, k3 = 0.05, -0.3
+    net = model.Network(model.T0)
+    fed_node(net)
+    net.vccs("out", model.GROUND, "in", model.GROUND, k1)
+    iip3 = model.iip3_dbm(model.intermodulation(
+        net, [model.Expansion("m", "out", "in", model.GROUND, gm=k1, gds=0.0, k3g=k3)],
+        np.array([F1]), np.array([F2]), "in", "out"))[0]
+
+    # the same cubic sampled in time at -40 dBm a tone: E at the open port
+    t = np.arange(0, 30e-9 + 0.5e-12, 1e-12)
+    e = math.sqrt(8 * model.RS * 1e-7)
+    v = e * (np.sin(2 * np.pi * F1 * t) + np.sin(2 * np.pi * F2 * t))
+    measured, _, _ = intercept(t, k1 * v + k3 * v**3, F1, F2, -40.0)
+    assert iip3 == pytest.approx(10 * math.log10(4 * k1 / (3 * abs(k3)) / (8 * model.RS) / 1e-3),
+                                 abs=1e-6)
+    assert measured == pytest.approx(iip3, abs=0.01)
 
 
 def test_no_intercept_without_third_order():
+    net = model.Network(model.T0)
+    fed_node(net)
+    net.vccs("out", model.GROUND, "in", model.GROUND, 0.05)
+    flat = model.intermodulation(net, [model.Expansion("m", "out", "in", model.GROUND,
+                                                       gm=0.05, gds=0.0)],
+                                 np.array([F1]), np.array([F2]), "in", "out")
     with pytest.raises(MeasureError):
-        model.gate_intercept(0.05, 0.0)
+        model.iip3_dbm(flat)
 
 
 # The bench's reading of the core
@@ -193,9 +333,31 @@ def test_a_core_without_m2_fails():
 
 
 def test_finger_line_renames_the_nets():
-    device = Device("x0", "sg13_lv_nmos", "src", "g1", "mid", "vss", 4e-6, 1, 1)
-    line = "x0 src g1 mid vss sg13_lv_nmos w=4u l=0.13u pre_layout=0"
-    assert finger_line(line, device) == "x0 s g d b sg13_lv_nmos w=4u l=0.13u pre_layout=0"
+    line = "X0 SRC G1 MID VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0"
+    names = {"mid": "d", "g1": "g", "src": "s", "vss": "b"}
+    assert finger_line(line, names) == "x0 s g d b sg13_lv_nmos w=4u l=0.13u pre_layout=0"
+    with pytest.raises(MeasureError):
+        finger_line(line.replace("VSS", "VDD"), names)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_terminals_take_the_higher_net_as_drain(order):
+    fingers = [Device("x0", "sg13_lv_nmos", "src", "g1", "mid", "vss", 4e-6, 1, 1),
+               Device("x1", "sg13_lv_nmos", "mid", "g1", "src", "vss", 4e-6, 1, 1)][::order]
+    cols = {voltage_probe("mid"): np.array([0.4]), voltage_probe("src"): np.array([0.02]),
+            voltage_probe("g1"): np.array([0.7])}
+    names, bias = terminals(fingers, cols)
+    assert names == {"mid": "d", "g1": "g", "src": "s", "vss": "b"}
+    assert bias == {"d": 0.4, "g": 0.7, "s": 0.02}
+    cols[voltage_probe("src")] = np.array([0.5])
+    assert terminals(fingers, cols)[0]["src"] == "d"
+
+
+def test_terminals_of_fingers_on_other_nets_fail():
+    fingers = [Device("x0", "sg13_lv_nmos", "src", "g1", "mid", "vss", 4e-6, 1, 1),
+               Device("x1", "sg13_lv_nmos", "drn", "g1", "mid", "vss", 4e-6, 1, 1)]
+    with pytest.raises(MeasureError):
+        terminals(fingers, {})
 
 
 def test_small_signal_swaps_drain_and_source_by_sdint():

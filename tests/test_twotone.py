@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from termdualband import MeasureError
-from termdualband.twotone import RECORDS, figures, intercept
+from termdualband.twotone import RECORDS, deck, distances, emf, figures, intercept
 
 F1, F2 = 2.44e9, 2.48e9
 
@@ -60,7 +60,7 @@ def test_records_of_a_run(tmp_path):
                    comments="")
     result = figures(tmp_path)
     for band in ("low", "high"):
-        assert result[f"iip3_{band}_m35_dbm"] == pytest.approx(EXPECT, abs=0.05)
+        assert result[f"iip3_{band}_dbm"] == pytest.approx(EXPECT, abs=0.05)
         assert result[f"im3_slope_{band}"] == pytest.approx(3.0, abs=0.05)
     (tmp_path / "high_m25.txt").write_text("time v(rfout)\n0 0.1\n1e-9 garbled\n")
     with pytest.raises(MeasureError):
@@ -68,3 +68,36 @@ def test_records_of_a_run(tmp_path):
     (tmp_path / "high_m25.txt").unlink()
     with pytest.raises(MeasureError):
         figures(tmp_path)
+
+
+def test_source_amplitude_of_each_level():
+    # -35 dBm available from 50 ohm: 11.25 mV open-circuit peak; 10 dB more is 3.162 times that
+    assert emf(-35.0) == pytest.approx(11.247e-3, rel=1e-4)
+    assert emf(-25.0) / emf(-35.0) == pytest.approx(10 ** 0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_distance_of_the_model_on_either_side(sign):
+    transistors = {"iip3_low_dbm": -5.6, "iip3_high_dbm": -2.2}
+    model = {"iip3_model_low_dbm": -5.6 + sign * 0.9, "iip3_model_high_dbm": -2.2 - sign * 1.7}
+    result = distances(transistors, model)
+    assert result["iip3_model_error_low_db"] == pytest.approx(0.9, abs=1e-12)
+    assert result["iip3_model_error_high_db"] == pytest.approx(1.7, abs=1e-12)
+
+
+def test_distance_without_a_band_fails():
+    with pytest.raises(MeasureError):
+        distances({"iip3_low_dbm": -5.6}, {"iip3_model_low_dbm": -4.7,
+                                             "iip3_model_high_dbm": -1.2})
+
+
+def test_deck_writes_every_record_at_its_level(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = deck(tmp_path)
+    for name, (f1, f2, p_in) in RECORDS.items():
+        block = text.split(f"wrdata {name} v(rfout)")[0].rsplit("wrdata", 1)[-1]
+        assert f"alter vt1 sin = [ 0 {emf(p_in):.6g} {f1:g} ]" in block
+        assert f"alter vt2 sin = [ 0 {emf(p_in):.6g} {f2:g} ]" in block
+    assert text.count("\ntran ") == len(RECORDS) == 4

@@ -1,10 +1,4 @@
-"""The wakeup_seq deck wires the sequencer's ports in the module's order.
-
-d_cosim with Icarus maps its one input vector and its one output vector onto the module's
-input and output ports in declaration order, each port most significant bit first. The deck
-must follow: clk rst_n wake count[3:0] in, pd fc out, and pd and fc must reach the macro's pd
-and fc pins.
-"""
+"""Sequencer wiring of the wakeup_seq deck"""
 import math
 import re
 from pathlib import Path
@@ -91,7 +85,9 @@ def source_value(words, count, vdd=1.0):
 
 
 def check(rtl, deck):
-    """Raise WiringError unless the deck's d_cosim instance follows the module's ports."""
+    """Raise WiringError unless the deck's d_cosim instance follows the module's ports.
+    d_cosim maps its input and output vectors onto the ports in declaration order, each port
+    most significant bit first, and pd and fc must reach the macro's pins."""
     declared = ports(rtl)
     bridges, elements, models = parse_deck(deck)
     cosim = [b for b in bridges if models.get(b[3]) == "d_cosim"]

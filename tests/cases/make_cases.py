@@ -1,9 +1,4 @@
-"""Generates the small ngspice outputs in this folder: python tests/cases/make_cases.py
-
-twoport.s2p  wrs2p of twoport.cir on a coarse sweep (too coarse for the band figures)
-ac.txt       wrdata of an AC run: complex vectors
-tran.txt     wrdata of a transient run: real vectors
-"""
+"""Small ngspice outputs for the tests"""
 import subprocess
 import tempfile
 from pathlib import Path
@@ -34,9 +29,12 @@ def ngspice(deck, cwd):
 
 def main():
     with tempfile.TemporaryDirectory() as tmp:
+        # twoport.s2p on a sweep too coarse for the band figures
         deck = (HERE / "twoport.cir").read_text()
         ngspice(deck.replace("sp lin 1191 0.1e9 12e9", "sp lin 25 0.1e9 12e9"), tmp)
         (HERE / "twoport.s2p").write_text((Path(tmp) / "lna.s2p").read_text())
+
+        # ac.txt with complex vectors, tran.txt with real ones
         ngspice(RC.format(here=HERE), tmp)
 
 

@@ -71,7 +71,7 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 ### Wake-up sequencer
 
-`rtl/wake_sequencer.sv` drives pd and fc from an asynchronous wake request on a 32 MHz clock. pd falls one clock after the synchronised wake rises, and fc is held high for `count[3:0]` cycles from that edge. When wake falls, the count is cleared, so every wake-up gets the full fast charge.
+`rtl/wake_sequencer.sv` drives pd and fc from an asynchronous wake request on a 32 MHz clock. The wake request passes a two-flip-flop synchroniser. pd falls one clock after the synchronised wake rises, and fc is held high for `count[3:0]` cycles from that edge, so a count of 0 gives no fast charge and 15 gives 469 ns. One clock after the synchronised wake falls, pd rises, fc falls and the count is cleared, so every wake-up gets the full fast charge. Both outputs come straight from flip-flops and carry no glitches to the amplifier.
 
 | Check | Result | Limit |
 |---|---|---|
@@ -83,7 +83,7 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 The testbench figures come from the RTL in Icarus and the slack and violations from the routed sequencer, all in the same sign-off run as the amplifier's figures above.
 
-The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers.
+The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. The script works in `build/flow` (or in the folder that signoff gives it), writes nothing into `$FLOW_HOME`, and prints the worst setup and hold slack over the slow and fast library corners, the routing violations, the cell count and the core area. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers.
 
 ## Use
 
@@ -101,7 +101,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults. It needs the drawn core and the compiled sequencer first (`make layout rtl`). `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`. `make joined` extracts it and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice`, the core that every bench of the amplifier simulates.
 
 These targets run outside CI, and their results are committed:
 
@@ -111,6 +111,7 @@ These targets run outside CI, and their results are committed:
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make two-tone` | runs a transistor two-tone test at tt in each band, the check of the model's IIP3 |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
+| `make gate-resistance` | runs the noise bench at tt and ss_hot with the estimated resistance of M1's drawn gate and its lead in series with the gate, the estimate in the design notes |
 
 A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core, the compiled sequencer and both sign-off configurations) took 964 s of wall time by its own clock on a clean clone of commit 3ad5186 with an empty HOME on an 8-core machine. The amplifier's rows took 890 s of it, most of that in the ten wake-up transients on the extracted core (about 9 to 10 minutes each, five with the sequencer in d_cosim), and the core's own configuration with its two layout faults took under a minute. The datasheet is generated from that run.
 

@@ -73,13 +73,17 @@ The table gives the wake-up with the sequencer in the loop at count 10 (312.5 ns
 
 ## Behavioural model
 
-`termdualband/model.py` gives gain, noise figure and IIP3 against frequency from a nodal analysis of the whole amplifier. It takes every small-signal parameter of the core from the operating point of the extracted core at the same corner, and its IIP3 from a DC sweep of M1's gm, gm2 and gm3. The table compares it with the transistors at 2.44 and 5.25 GHz.
+`termdualband/model.py` gives gain, noise figure and IIP3 against frequency from a nodal analysis of the whole amplifier. It takes every small-signal parameter of the core from the operating point of the extracted core at the same corner. Its IIP3 is computed by nonlinear currents on the same network, with the drain currents of M1 and M2 expanded to third order in their gate-source and drain-source voltages from DC sweeps at that corner. The device capacitances are kept linear. The table compares the model with the transistors at 2.44 and 5.25 GHz, and gives its IIP3 for two tones 40 MHz apart in each band.
 
 {{model}}
 
-![Model against the transistors, and the model's IIP3](datasheet_model.png)
+## Linearity
 
-The model's IIP3 counts only M1's third-order term. A transistor two-tone run on the extracted core at tt (`make two-tone`, outside the sign-off) gives -6.3 dBm at 2.44 and 2.48 GHz and -0.8 dBm at 5.24 and 5.28 GHz for tones of -35 dBm, 12.6 and 13.4 dB below the model at tt. Take the two-tone figures when you plan the blocking budget.
+The transistor IIP3 comes from a two-tone transient of the extracted core at tt, with two tones 40 MHz apart of -35 dBm each, and again at -25 dBm. The model's figure beside it is for the same tones at the same corner, and the distance is the difference of the two. The IM3 slope between the two levels is 3 where the amplifier is cubic, and a slope above 3 shows higher orders setting in at -25 dBm, which is why the intercept is read at -35 dBm. Take the transistor figures when you plan the blocking budget.
+
+{{iip3}}
+
+![Model against the transistors, and IIP3](datasheet_model.png)
 
 ## Layout
 

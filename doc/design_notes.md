@@ -94,6 +94,37 @@ The side-by-side figures at the five corners follow. "Schematic, own network" is
 
 The schematic with 48-finger devices no longer predicts the input match of the drawn core, so the extracted core is the one that the rows judge.
 
+The extra capacitance of this entry came from the split itself, and the next entry removes it by joining the fingers. The figures of this entry belong to the third release's network.
+
+## The per-finger extraction overstated the gate capacitance
+
+The networks of the entries above were tuned on Magic's netlist, where M1 and M2 are each 48 devices of one finger. The kit's MOS model divides the outer fringe capacitance by the finger count (`cfrw = 2e-16/ng`), so each one-finger device carries a whole fringe, and the 48 devices carry 47 fringes more than the drawn 48-finger device. With the fingers of the netlist joined back into the drawn devices and every extracted capacitor kept, the shipped networks gave S11 of -6.04 dB at tt (`signoff sim signoff/lna.toml sparam`, first search evaluation), against the -8 dB row.
+
+Fix: `termdualband/fingers.py` joins the fingers of each drawn transistor (same nets once drain and source are oriented, same model, length and finger width, with w, ng, as, ad, ps and pd summed), and `make joined` writes `build/extracted/lna_core_joined.spice`, which `signoff/lna.toml` gives `lna_core` as its `extracted` netlist. `make tune` retuned both networks on that view over the five corners and the two hot crossings at 1.08 V. Three recorded searches were run, each judged on `sparam`, `noise` and `sparam_wires`.
+
+| Attempt | Objective | Evaluations | Worst S21 | Worst S11 | Worst NF |
+|---|---|---|---|---|---|
+| 1 | lowest S21, S11 held to -9.3 dB and NF to 3.9 dB (the targets of the per-finger search) | 160 | 13.75 dB (ff_hot) | -10.80 dB (ss_cold) | 3.77 dB (ss_hot) |
+| 2 | from attempt 1, S11 held to -11.4 dB and NF to 3.40 dB | 108 | 13.88 dB (ss_hot) | -11.44 dB (ff_hot) | 3.81 dB (ss_hot) |
+| 3 | from attempt 2, highest NF minimised with S21 held above 12.3 dB (11.0 dB at the crossings) | 45 | 13.62 dB (ss_hot) | -11.43 dB (ff_hot) | 3.81 dB (ss_hot) |
+
+Attempt 2 is kept. Its margins at the worst corner are 3.88 dB of S21 and 3.44 dB of S11, both above the third release's (2.02 and 3.27 dB), and 1.19 dB of noise figure, short of the third release's 1.55 dB. The noise figure at ss_hot stayed at 3.81 dB in every search, at the 2.48 GHz band edge, while the other corners sit at or under 2.99 dB. The joined device has a third less gate capacitance, so the input loop needs more inductance (Lg rose from 4.42 to 5.67 nH), and with a Q of 10 the coils' loss at the 0.6 times current of ss_hot sets the figure. The same network on the per-finger view gives 4.07 dB there, so the per-finger view did not hide a better noise figure.
+
+The two views at the five corners with the kept network follow. "Joined" is `signoff sim signoff/lna.toml sparam`, `noise` and `devices` with `--samples 0`. "Per finger" is the same with a scratch copy of `signoff/lna.toml` that drops the `extracted` key, so signoff simulates Magic's own netlist. Both are extracted layouts. M1's gate-source capacitance with overlap and its transit frequency come from the `devices` bench, which runs at tt and ff_hot.
+
+| Corner | Joined: S21 / S11 / NF (dB) | Per finger: S21 / S11 / NF (dB) |
+|---|---|---|
+| tt | 16.57 / -16.08 / 2.88 | 13.24 / -6.79 / 2.98 |
+| ss_cold | 14.54 / -11.53 / 2.93 | 11.00 / -5.45 / 3.13 |
+| ss_hot | 13.88 / -11.91 / 3.81 | 10.29 / -5.67 / 4.07 |
+| ff_cold | 17.81 / -12.60 / 2.24 | 15.24 / -8.32 / 2.28 |
+| ff_hot | 17.02 / -11.44 / 2.99 | 14.40 / -8.65 / 3.08 |
+
+| View | M1 Cgs with overlap, tt | M1 fT, tt | M1 Cgs with overlap, ff_hot | M1 fT, ff_hot |
+|---|---|---|---|---|
+| Joined | 109.4 fF | 98.0 GHz | 112.3 fF | 114.2 GHz |
+| Per finger | 146.9 fF | 73.0 GHz | 149.8 fF | 85.6 GHz |
+
 ## Doubled route wires took the input match past its row
 
 With the first network tuned on the extracted core, the `sparam_wires` bench, which doubles the wire estimate between the core's ports and the coils, gave -7.85 dB of S11 at ss_cold against the -8 dB of the project row `input_match_wire_margin`.
@@ -137,7 +168,35 @@ Fix: the schematic lists Cdc as `g1 gin`, and the layout brings the bottom plate
 
 ## Input and cascode devices keep the plain model
 
-The kit's RF variant of sg13_lv_nmos (rfmode=1) adds gate resistance and a non-quasi-static charge, and it changes the device length by a term that applies only to devices of fewer than three fingers. The extracted core gives M1 and M2 as single-finger devices, so with rfmode=1 the extracted devices would carry a different gate charge from the 48-finger schematic devices. M1 and M2 therefore keep rfmode=0, so that the schematic and the extracted core use the same model. This is a risk that stays open. A scratch run at tt on the schematic core, with rfmode=1 on M1 and M2 alone and the network tuned for the extracted core, gave a noise figure of 4.13 dB against 2.44 dB and 2.5 dB less S21 at 5.25 GHz. Every figure of this project uses the plain model and says so, and the noise figure at ss_hot would not keep its margin under the RF model.
+M1 and M2 are drawn with the kit's plain `nmos` PCell, and the plain model (rfmode=0) is the one that describes that PCell. The RF variant (rfmode=1) belongs to the `rfnmos` PCell and its own gate connection, so M1 and M2 keep the plain model.
+
+An earlier version of this note rejected the RF model because a scratch run at tt on the schematic core gave 4.13 dB of noise figure with it, against 2.44 dB. That run put the RF model on one device of 48 fingers. The model adds its fixed gate resistance (rgo, 40 ohm) once for each device whatever its finger count, so that device had 41 ohm at its gate. The same width gives 5.8 ohm as 8 devices of 6 fingers and 2.0 ohm as 48 devices of one finger. With the third release's network and the RF model on each finger of the extracted core, one device a finger, the noise figure was 2.53 dB at tt and 3.42 dB at ss_hot, against 2.52 and 3.45 dB with the plain model.
+
+The capacitance-only extraction leaves out the resistance of the drawn gate, so it is estimated from the layout with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14). Each finger of M1 is contacted at its lower end only, by one contact on the g1 gate bar. The Metal1 strap over those contacts is fed at its left end through a single Via1 from the Metal2 lead that comes from Cdc.
+
+| Part | Geometry | Resistance |
+|---|---|---|
+| Poly over the channel, one finger | 4 um by 0.13 um at 7.0 ohm/sq, one end contacted (1/3) | 71.8 ohm |
+| Poly from the channel to the contact, one finger | 0.18 um by 0.13 um, then 0.21 um by 0.16 um | 18.9 ohm |
+| Contact on GatPoly, one finger | one cut | 15 ohm |
+| Gate, 48 fingers in parallel | | 2.20 ohm |
+| Metal1 strap over the contacts | 24 um by 0.26 um at 0.11 ohm/sq, fed from one end (1/3), and 0.8 um to the first finger | 3.72 ohm |
+| Via1 on the g1 lead | one cut | 9 ohm |
+| Metal2 from the stack under Cdc | 6.65 um by 0.5 um at 0.088 ohm/sq | 1.17 ohm |
+| Gate and lead from Cdc | | 16.1 ohm |
+
+`make gate-resistance` runs the noise bench with `signoff sim` at tt and ss_hot and then runs the same deck again with the estimate in series with M1's gate, outside CI. Every figure below is from that run, on the extracted core with its fingers joined and the network kept in the entry on the per-finger extraction, and the resistances are the estimates above.
+
+| Corner | Resistance in series with M1's gate | Highest NF | NF at 2.44 GHz | NF at 5.25 GHz |
+|---|---|---|---|---|
+| tt | none | 2.88 dB | 2.75 dB | 2.34 dB |
+| tt | gate, 2.2 ohm | 2.93 dB | 2.80 dB | 2.40 dB |
+| tt | gate and lead, 16.1 ohm | 3.24 dB | 3.13 dB | 2.80 dB |
+| ss_hot | none | 3.81 dB | 3.60 dB | 2.78 dB |
+| ss_hot | gate, 2.2 ohm | 3.86 dB | 3.65 dB | 2.85 dB |
+| ss_hot | gate and lead, 16.1 ohm | 4.14 dB | 3.95 dB | 3.24 dB |
+
+The gate alone costs 0.05 dB at both corners. The lead costs about 0.3 dB more, most of it in the single Via1, and takes the highest noise figure at ss_hot to 4.14 dB against the 5.0 dB row. The rows are judged without either resistance, so this margin is a risk that stays open. A Via1 array on a wider lead and a Metal2 strap over the gate bar, tied down along its length, would bring the lead to about 4 ohm.
 
 ## Rollett mu keeps falling above 12 GHz
 
@@ -173,16 +232,41 @@ The first two-tone run used tones of -25 and -15 dBm each. At -25 dBm the low ba
 
 Fix: the run uses -35 and -25 dBm, and the IM3 slope between the two levels is printed so that compression shows.
 
-## The model's IIP3 is 10 to 13 dB above the transistors
+## The model's IIP3 was 10 to 13 dB above the transistors
 
-The model's IIP3 comes from M1's gm3 alone, referred through the input network. A transistor two-tone run on the extracted core at tt (`make two-tone`, tones 40 MHz apart) gives the following for the present design. The model figures are from the `model` bench of the sign-off run at tt.
+The first model took its IIP3 from M1's gm3 alone, referred to the source through the input network, and read 12.6 dB (low band) and 13.4 dB (high band) above a transistor two-tone run on the extracted core at tt. M1's gm3 is not the main source of third-order distortion. At M1's bias the cubic term in the gate-source voltage is small (k3g of -27 mA/V^3 against gm of 67 mS), and the products come from the terms in the drain-source voltage of M1 and M2 and from second-order products mixed back.
 
-| Band | Tones | Two-tone, -35 dBm each | Two-tone, -25 dBm each | IM3 slope | Model at tt |
-|---|---|---|---|---|---|
-| low | 2.44 and 2.48 GHz | -6.26 dBm | -9.04 dBm | 3.51 | +6.3 dBm at 2.44 GHz |
-| high | 5.24 and 5.28 GHz | -0.77 dBm | -1.73 dBm | 3.18 | +12.6 dBm at 5.25 GHz |
+Fix: the model computes the products by nonlinear currents on its own network. The drain currents of M1 and M2 are expanded to third order in their gate-source and drain-source voltages, from DC sweeps of both at the same corner. The transistor two-tone run became the `two_tone` bench of the sign-off, which runs the transients and the model at tt and prints the distance between them. Both come from `signoff sim signoff/lna.toml two_tone --corner tt` on the joined extraction, the transistors from its transients and the model from its operating point and sweeps.
 
-At -35 dBm the transistors are 12.6 dB below the model in the low band and 13.4 dB below it in the high band. Before the crossings were mended (cascode gate at 0.82 vdd), the same check gave -7.59 and -3.63 dBm against +2.1 and +8.3 dBm, 9.7 and 11.9 dB apart. Raising the cascode gate made M1's own third-order term smaller (its A_IIP3 at tt rose from 1.10 to 1.84 V), while the transistors gained only 1.3 and 2.9 dB. The IM3 slope near 3 at the high band shows that run in the cubic region, and the low band's slope of 3.5 shows higher orders setting in at -25 dBm. M1's gm3 is therefore not the main source of third-order distortion. The drain swing on M2 and the output network add more. The stretch row `iip3` is met by the model figure only. On transistors at tt, IIP3 still clears -10 dBm in both bands, by 3.7 dB in the low band. This check runs outside CI and its result is recorded here only.
+| Band | Tones | Transistors, -35 dBm | Transistors, -25 dBm | IM3 slope | Model | Distance |
+|---|---|---|---|---|---|---|
+| low | 2.44 and 2.48 GHz | -5.64 dBm | -6.34 dBm | 3.11 | -4.71 dBm | 0.93 dB |
+| high | 5.24 and 5.28 GHz | -2.17 dBm | -3.48 dBm | 3.25 | -1.17 dBm | 1.00 dB |
+
+What-if evaluations of the model alone on the sweeps of that run, outside the sign-off, show where the products come from.
+
+| Nonlinear terms kept | Low band | High band |
+|---|---|---|
+| all terms of M1 and M2 | -4.71 dBm | -1.17 dBm |
+| M1 alone | -5.31 dBm | +1.37 dBm |
+| M2 alone | -3.19 dBm | +0.10 dBm |
+| gate-source terms alone (k2g, k3g) of both | +0.46 dBm | +3.56 dBm |
+
+The model stays about 1 dB above the transistors in both bands. It leaves out the bulk terms of M1 and M2, whose sources move while their bulk is at vss, and the nonlinear capacitances of every device. Neither has been checked as the cause of the remaining decibel. The stretch row `iip3` still judges the model at every corner, and in the `model` bench at ss_cold it reads -7.36 dBm.
+
+## Gear integration read the high band's IIP3 0.4 dB high
+
+The two-tone run used Gear integration with a 2 ps step, as the other transient benches do. Runs of the bench's deck at tt by hand, with only the step or the method changed, gave the following IIP3 in the high band. The low band moved by less than 0.01 dB, and the gain by 0.02 dB.
+
+| Method | Largest step | High band, -35 dBm |
+|---|---|---|
+| Gear | 2 ps | -1.76 dBm |
+| Gear | 1 ps | -2.17 dBm |
+| Gear | 0.5 ps | -2.17 dBm |
+| trapezoidal | 4 ps | -1.80 dBm |
+| trapezoidal | 2 ps | -2.16 dBm |
+
+Fix: the bench uses the trapezoidal rule at 2 ps. A steady two-tone run shows none of the ringing that the trapezoidal rule gave after the power-down edge. The settling before the 25 ns record was cut from 50 to 20 ns. With 20, 30, 40, 50 and 100 ns of settling, the IIP3 read -5.64, -5.58, -5.60, -5.63 and -5.62 dBm in the low band and -2.17, -2.13, -2.14, -2.16 and -2.15 dBm in the high band, within 0.06 dB and with no trend. The bench now takes 59 s at tt in `signoff sim`, against 86 s for the four Gear transients of 75 ns.
 
 ## The sequencer bench expected fc to end on a clock edge
 
@@ -207,3 +291,9 @@ Fix: the deck sets xtrtol=7, which keeps the tolerance of the `wakeup` bench, an
 A bench of five transients from 1.08 to 1.32 V was added for the datasheet, but `signoff run` runs only the benches that a row uses, so it was skipped and the datasheet had no table to read.
 
 Fix: the project row `powerdown_current_range` runs the supply bench at five supplies from 1.08 to 1.32 V at every corner, and holds the power-down current to 2 uA at each. The datasheet reads the enabled current from the same runs, and the separate bench was removed.
+
+## The main command stopped on a fresh clone
+
+On a fresh clone, `make typical` stopped with "layout of lna_core: there is no file build/layout/lna_core.gds", because the target ran the benches without building the drawn core. CI drew the core before anything else, so it never ran the command as a new user does.
+
+Fix: `make typical` builds the joined extraction, which builds the layout, and so do `make signoff`, `make datasheet`, `make crossings`, `make montecarlo` and `make model`. CI now runs `make typical` and then `make test` right after its tool checks, before it builds anything else. On a fresh clone with an empty HOME, both commands passed.
