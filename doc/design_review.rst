@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand arithmetic and small nodal calculations, with no circuit simulation. Each finding below keeps its number and is covered by the test or run named in its row. Results are from ``signoff run signoff/lna.toml`` with ``lna_core`` as its extracted layout (capacitance only) and the rest of the amplifier as its schematic, with 20 mismatch samples at tt where a row asks for them, unless the row names another run. Findings whose part belongs to a later release say so.
+The plan was reviewed before design work by hand arithmetic and small nodal calculations, with no circuit simulation. Each finding below keeps its number and is covered by the test or run named in its row. Results are from ``signoff run signoff/lna.toml`` with ``lna_core`` as its extracted layout (capacitance only, with the fingers of each drawn transistor joined, since R19) and the rest of the amplifier as its schematic, with 20 mismatch samples at tt where a row asks for them, unless the row names another run. Findings whose part belongs to a later release say so.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - high
      - Transmission gates across RG and RC, driven by the local fc inverter. A PMOS alone across RC was tried first and left vcas 43 mV short at ss_cold, because the PMOS is off while vcas is still low. The divider was also made twice as stiff (5.6 and 34 kohm). Its top leg was later cut to 1.5 kohm, which raises vcas to 0.92 vdd so that M1 stays saturated at 1.08 V (design notes, crossings).
      - ``wakeup`` at every corner prints the step of vcas after fc falls. Project row ``vcas_at_fc_release``, at most 20 mV.
-     - 4.8 to 12.1 mV over the five corners. Wake-up 300 to 302 ns at every corner.
+     - 3.2 to 6.0 mV over the five corners. Wake-up 300 to 301.6 ns at every corner.
    * - R3
      - With count 15, a dropout of wake from 240 to 300 ns re-enables with only 5 cycles (156 ns) of fast charge.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The edge is taken where the core's own pd pin falls through half the supply, and a missing crossing fails the run. The figure fails unless the settled gain reaches 10 dB. The run lasts to 2.1 us after the edge.
      - Tests of the wake-up measurement: a tone 30 dB low, pd that never falls and fc never released each fail, and an exponential envelope with its edge at 190 ns gives its known settle time.
-     - The tests pass. Settled gain at tt is 18.5 dB. With the sequencer in ``wakeup_seq``, the core's pd pin falls 87.9 ns after wake rises at tt, and the settle time is counted from that fall.
+     - The tests pass. Settled gain at tt is 19.3 dB. With the sequencer in ``wakeup_seq``, the core's pd pin falls 87.9 ns after wake rises at tt, and the settle time is counted from that fall.
    * - R5
      - With drn fed from its own source or left open, the leakage of the cascode stack is not counted.
      - low
@@ -48,43 +48,43 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - high
      - Series notch Lx parallel Cx with a 5 pF DC block, first at 3.65 GHz and at 3.4 GHz since the crossings were mended.
      - ``tones`` at every corner prints the drain swing, M2's peak VDS and the 5.25 GHz gain with and without the 2.44 GHz tone. Project row ``desense``, within 0.5 dB.
-     - Desense 0.08 dB at tt and 0.12 dB at ff_hot, the largest. M2 VDS peaks at 1.13 V (ff_cold). The drain swing is 0.36 V at tt and 0.45 V at ff_cold, above the 0.3 V budget, because the 2.44 GHz gain is above the 5.25 GHz gain. It is 0.26 V at ss_cold.
+     - Desense 0.07 dB at tt and 0.09 dB at ss_hot, the largest. M2 VDS peaks at 1.08 V (ff_cold). The drain swing is 0.31 V at tt and 0.40 V at ff_cold, above the 0.3 V budget, because the 2.44 GHz gain is above the 5.25 GHz gain. It is 0.22 V at ss_cold.
    * - R7
      - With Q = 10 drain coils, the 5.25 GHz gain was estimated at 9.4 to 12.9 dB at tt and 8.2 to 8.7 dB at the slow corners.
      - high
      - M1 and M2 at 192 um each, 8.5 mA, and an output network tuned in ngspice over four corners. M1 was first drawn at 384 um, where the Miller multiplied gate-drain overlap held S21 at 5.25 GHz to 11.7 dB.
      - ``sparam`` at every corner prints S21 at 5.15, 5.25 and 5.35 GHz, and ``devices`` prints M1's gm and Cgs. Project row ``m1_ft``, at least 30 GHz at tt.
-     - M1 reaches 73.0 GHz at tt on the extracted core (94 GHz on the schematic in the first release). The lowest S21 is 14.67 dB at tt and 12.02 dB at ss_hot.
+     - M1 reaches 98.0 GHz at tt on the joined extraction (73.0 GHz on the per-finger extraction, 94 GHz on the schematic in the first release). The lowest S21 is 16.57 dB at tt and 13.88 dB at ss_hot.
    * - R8
      - At 0.1 GHz rfout sees a series capacitor into a few ohms of coil loss, so mu sits at 1.00001.
      - medium
      - 1 kohm rppd from rfout to vss.
      - ``sparam`` prints mu_min and its frequency at every corner.
-     - mu_min is 1.119 at tt and 1.106 at ff_cold. The lowest is 1.103 at ff_hot. The budget of 1.2 from 1 to 12 GHz is missed, and the design notes say how mu behaves above 12 GHz.
+     - mu_min is 1.116 at tt and 1.128 at ff_cold. The lowest is 1.107 at ss_hot. The budget of 1.2 from 1 to 12 GHz is missed, and the design notes say how mu behaves above 12 GHz.
    * - R9
      - The resistor reference moves the current to about 1.54 times typical at ff_hot and 0.6 times at ss_cold.
      - medium
      - Gain at the slow corners is budgeted at 0.6 of the current. The typical total is held under 9.0 mA so that 20 mismatch samples stay under 10 mA.
      - ``supply`` at all five corners, and the row ``supply_current_mismatch`` with 20 samples.
-     - 8.96 mA at tt. The highest of the 20 mismatch samples is 9.32 mA, and the highest of 200 in ``make montecarlo`` is 9.80 mA. The five corners before and after the fix of R13 are in the design notes.
+     - 8.96 mA at tt. The highest of the 20 mismatch samples is 9.50 mA, and the highest of 200 in ``make montecarlo`` is 9.65 mA. The five corners before and after the fix of R13 are in the design notes.
    * - R10
      - At ss_hot, 5.35 GHz and 25% less gm, the noise figure was estimated at 4.86 dB against the 4.6 dB budget.
      - medium
      - The higher gm of R7.
      - ``noise`` at every corner prints NF at 2.40, 2.48, 5.15 and 5.35 GHz.
-     - At ss_hot the worst is 3.45 dB.
+     - At ss_hot the worst is 3.81 dB, at 2.48 GHz (3.45 dB on the third release's per-finger view and network).
    * - R11
      - The plan counted about 50 CI runs where about 250 are made.
      - low
      - Recounted.
      - The wall time of the whole CI run is recorded in the README.
-     - 964 s for the whole CI run on the extracted core, with the sequencer's benches, its flow and ten wake-up transients (see the README).
+     - 549 s for the whole CI run on the joined extraction, with the sequencer's benches, its flow, ten wake-up transients and the two-tone bench (see the README).
    * - R12
      - Once the core is extracted, the only wire estimate (the core's own ports) goes, so the wires from gin, src and drn to the coils and the nodes inside both matching networks carry no capacitance. 50 fF at gin moves S11 at 5.25 GHz from -9 dB to about -7 dB.
      - medium
      - The estimate is split. ``core_wires`` covered the wires inside the core, with estimates at g1 and mid added before drawing, and left the benches once the core was extracted. ``route_wires`` covers the wires from the core's ports to the coils and stays, and both matching networks carry their own estimates on their inner nodes.
      - Bench ``sparam_wires`` doubles ``route_wires``. Project row ``input_match_wire_margin``, at most -8 dB at every corner.
-     - Worst -9.43 dB at ss_cold (-11.27 dB there with the estimate as drawn). The first extracted network gave -7.85 dB, so the matching search now holds this case to -8.6 dB.
+     - Worst -8.66 dB at ss_cold (-11.53 dB there with the estimate as drawn). The first extracted network gave -7.85 dB, so the matching search now holds this case to -8.6 dB.
    * - R13
      - At tt the reference's power-down PMOS drops 0.26 V of the 0.51 V between vdd and vb, so its on-resistance sets about half the bias current.
      - medium
@@ -96,13 +96,13 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - high
      - Plain decks probe nets and ports only. The command bench ``devices`` finds M1 and the power-down switches in ``$SIGNOFF_NETLIST`` by their terminal nets and sums their fingers.
      - ``devices`` at every corner, rows ``m1_ft`` and ``powerdown_branches``. Tests of the finder on a schematic and an extracted-style netlist.
-     - On the extracted core it finds M1's 48 fingers. ``m1_ft`` 73.0 GHz at tt, ``powerdown_branches`` 2.52 nA at ff_hot.
+     - On the extracted core it finds M1's 48 fingers. ``m1_ft`` 98.0 GHz at tt on the joined extraction, ``powerdown_branches`` 2.52 nA at ff_hot.
    * - R15
      - Extracted MOS take pre_layout=0, whose smaller overlap takes M1's gate capacitance from 164 to 111 fF and S11 at tt to -4.2 dB.
      - high
      - The core's MOS take pre_layout=0 in the schematic. A gate-source MIM beside Ls (24 fF, now 12 fF) trims the loop capacitance, and ``make tune`` retuned the networks over the five corners, first on the schematic with estimates at g1 and mid, then on the extracted core. The extracted core's single-finger devices add another 37 fF to M1, which the design notes describe.
      - ``sparam`` and ``noise`` at the five corners, schematic and extracted, recorded side by side in the design notes.
-     - Extracted core: worst S21 12.02 dB, S11 -11.27 dB, noise figure 3.45 dB. The first release's margin on S21 (2.8 dB) is not kept (2.02 dB left), and the attempts are in the design notes.
+     - Joined extraction (R19): worst S21 13.88 dB, S11 -11.44 dB, noise figure 3.81 dB. On the per-finger extraction of the third release they were 12.02 dB, -11.27 dB and 3.45 dB.
    * - R16
      - A tie ring left open cannot be caught, because the whole cascode lies within 14 um of the remaining sides.
      - medium
@@ -114,10 +114,50 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The model takes every capacitance at gin, g1, mid and drn.
      - ``model`` at the five corners. Locked row ``model_agreement``.
-     - S21 of the model within 0.056 to 0.066 dB of the transistors at 2.44 and 5.25 GHz over the five corners (largest at ff_hot). The first model also took the cascode gate as AC ground and read 0.6 to 0.8 dB high, because M2's Cgd with the vcas MIM loads the drain. The model keeps vcas as a node.
+     - S21 of the model within 0.052 to 0.070 dB of the transistors at 2.44 and 5.25 GHz over the five corners (largest at ss_hot). The first model also took the cascode gate as AC ground and read 0.6 to 0.8 dB high, because M2's Cgd with the vcas MIM loads the drain. The model keeps vcas as a node.
    * - R18
      - A model-moving fault planted in the drawn core changes nothing once the core is extracted.
      - medium
      - The circuit faults lie in blocks that stay schematic. One puts Cn across Lg in ``match_in``, and the other types the degeneration coil Ls ten times too large, which moves the model's S21 with the transistors'.
      - The faults of ``signoff/lna.toml``.
-     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.61 nH instead of 0.161 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch `signoff sim` run of the fault on the extracted core gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.
+     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.67 nH instead of 0.167 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch `signoff sim` run of the fault on the extracted core gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.
+
+Review of the third release
+---------------------------
+
+The third release was read as built, with scratch runs of the input match on the drawn devices in the kit's own model, of the RF model on the extracted fingers, of M1's gate impedance written four ways, and of a two-tone transient against the model's IIP3. The README's two commands were run on a fresh clone. Results below are from the CI run named in the README unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R19
+     - Magic gives M1 and M2 as 48 one-finger devices, and the kit's model gives each a whole finger's fringe (``cfrw = 2e-16/ng``), so M1's gate reads 236 fF against 161 fF for the drawn 48-finger device. With the networks tuned on that netlist and the fingers joined back, S11 is -6.08 dB at tt, -8.28 dB at ss_cold and -4.58 dB at ff_hot.
+     - high
+     - ``termdualband/fingers.py`` joins the fingers of each drawn transistor in the netlist of ``signoff extract`` and keeps every capacitor, and ``signoff/lna.toml`` gives the result to ``lna_core`` as its ``extracted`` netlist. ``make tune`` retuned both networks on that view over the five corners and the two hot crossings at 1.08 V.
+     - Every row of ``signoff/lna.toml`` on the joined view. Tests of the joiner on small netlists of known answer. ``make crossings`` and ``make montecarlo`` on the joined view. The per-finger view's ``sparam``, ``noise`` and ``devices`` at the five corners, recorded in the design notes.
+     - Every row of ``signoff/lna.toml`` is met at the five corners on the joined view. Worst corner S21 13.88 dB (ss_hot), S11 -11.44 dB (ff_hot) and noise figure 3.81 dB (ss_hot), against 12.02, -11.27 and 3.45 dB in the third release. The noise figure's margin is 0.36 dB smaller after three recorded searches (design notes). M1's gate-source capacitance with overlap is 109.4 fF joined and 146.9 fF per finger at tt. Crossings: every binding row met, lowest S21 13.93 dB. Mismatch over 200 samples at tt: every row met, highest supply current 9.65 mA.
+   * - R20
+     - The design notes rejected the RF model for a noise figure of 4.13 dB that came from its 40 ohm gate offset counted once on a 48-finger device (41 ohm at the gate).
+     - medium
+     - M1 and M2 keep the plain model because they are drawn with the plain ``nmos`` PCell. The note is corrected, and the drawn gate's resistance is estimated from the layout and the kit's sheet and contact resistances.
+     - ``make gate-resistance``, the noise bench at tt and ss_hot with the estimate in series with M1's gate, outside CI.
+     - Gate alone 2.2 ohm, gate with its lead from Cdc (one Via1) 16.1 ohm. Highest noise figure 2.88, 2.93 and 3.24 dB at tt and 3.81, 3.86 and 4.14 dB at ss_hot, with nothing, the gate and the gate with its lead added. The lead stays as drawn, and the design notes give the via array that would bring it to about 4 ohm.
+   * - R21
+     - The model's IIP3 came from M1's gm3 alone and read 12.6 dB (low band) and 13.4 dB (high band) above a transistor two-tone run at tt.
+     - high
+     - Third-order products by the method of nonlinear currents on the model's nodal network, with M1's and M2's drain currents expanded to third order in their gate-source and drain-source voltages from DC sweeps at each corner.
+     - The ``two_tone`` bench at tt, with project rows on the transistor IIP3 in each band (at least -10 dBm) and the model's distance from it (at most 2 dB). Tests of the nonlinear model on a degenerated transconductor with a closed form.
+     - Transistors -5.64 dBm (low band) and -2.17 dBm (high band) with -35 dBm tones, IM3 slopes 3.11 and 3.25. Model -4.71 and -1.17 dBm, 0.93 and 1.00 dB above them. The model's S21 stays within 0.07 dB of the transistors at every corner.
+   * - R22
+     - ``make typical`` stopped on a fresh clone, because it did not build the drawn core, and CI never ran the README's commands as a new user does.
+     - medium
+     - ``make typical`` builds the drawn core and its joined extraction first, and ``.ci/run`` runs ``make typical`` and ``make test`` before anything else is built.
+     - CI's first steps on a clean clone with an empty HOME.
+     - ``make typical`` and ``make test`` pass as CI's first steps on a clean clone of commit 864f7f5 with an empty HOME, and the whole CI run took 549 s.

@@ -348,8 +348,8 @@ def fill(template, values):
         if match[1] not in values:
             raise MeasureError(f"the template names {{{{{match[1]}}}}}, which has no value")
         return values[match[1]]
-    text = re.sub(r"\{\{([a-z_]+)\}\}", one, template)
-    unused = set(values) - set(re.findall(r"\{\{([a-z_]+)\}\}", template))
+    text = re.sub(r"\{\{([a-z0-9_]+)\}\}", one, template)
+    unused = set(values) - set(re.findall(r"\{\{([a-z0-9_]+)\}\}", template))
     if unused:
         raise MeasureError(f"the template does not use {', '.join(sorted(unused))}")
     return text

@@ -26,6 +26,10 @@ def test_fill_replaces_every_name():
     assert fill("a {{one}} b {{two}}", {"one": "1", "two": "2"}) == "a 1 b 2"
 
 
+def test_fill_takes_names_with_digits():
+    assert fill("{{iip3}} and {{s21}}", {"iip3": "-5", "s21": "16"}) == "-5 and 16"
+
+
 def test_fill_with_a_name_without_value_fails():
     with pytest.raises(MeasureError, match="names {{two}}"):
         fill("a {{one}} b {{two}}", {"one": "1"})

@@ -2,7 +2,7 @@
 
 termdualband is a concurrent dual-band low-noise amplifier for the radio of a wearable health patch. It amplifies 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, with no band switch, on IHP SG13G2 with sg13_lv MOS devices from a 1.2 V supply. A power-down pin turns it off between bursts, and a fast-charge pin lets the bias settle within a guaranteed wake-up time.
 
-The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 12 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
+The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 10 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
 
 The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 fingers), fed to both gates through rhigh resistors and decoupled by MIM capacitors. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors.
 
@@ -34,28 +34,31 @@ The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only, and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only and with the fingers of each drawn transistor joined back into one device (`make joined`), and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Lowest S21 over both bands | 14.67 dB | 12.02 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 and 5.25 GHz | 18.98 and 15.01 dB | | |
-| Highest S11 over both bands | -14.77 dB | -11.27 dB (ss_cold) | at most -8 dB |
-| Highest noise figure over both bands | 2.52 dB | 3.45 dB (ss_hot) | at most 5.0 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.119 | 1.103 (ff_hot) | above 1 |
-| Wake-up from the enable edge | 300 ns | 302 ns (ff_hot) | at most 1000 ns |
-| Supply current | 8.96 mA | 9.32 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
-| Power-down current | 0.5 nA | 0.11 uA (ff_hot) | at most 2 uA |
+| Lowest S21 over both bands | 16.57 dB | 13.88 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 19.67 and 16.92 dB | | |
+| Highest S11 over both bands | -16.08 dB | -11.44 dB (ff_hot) | at most -8 dB |
+| Highest noise figure over both bands | 2.88 dB | 3.81 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.116 | 1.107 (ss_hot) | above 1 |
+| Wake-up from the enable edge | 300 ns | 301.6 ns (ff_cold) | at most 1000 ns |
+| Supply current | 8.96 mA | 9.50 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
+| Power-down current | 0.6 nA | 0.11 uA (ff_hot) | at most 2 uA |
 | Power-down current, core alone | 1.8 nA | 0.11 uA (ff_hot) | at most 2 uA |
-| Gain of two -30 dBm tones, lower of the two | 14.78 dB | 12.23 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 GHz less S21 at 3.7 GHz | 37.4 dB | | at least 10 dB (stretch) |
-| Wake-up with the sequencer at count 10 | 313.1 ns | 313.1 ns (tt, ff_cold, ff_hot) | at most 1000 ns |
-| Model S21 against the transistors, 2.44 and 5.25 GHz | 0.06 dB | 0.07 dB (ff_hot) | at most 1 dB |
-| Model IIP3, lower of both bands | 5.81 dBm | 2.33 dBm (ff_hot) | at least -10 dBm (stretch) |
+| Gain of two -30 dBm tones, lower of the two | 16.69 dB | 14.09 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 GHz less S21 at 3.7 GHz | 38.3 dB | | at least 10 dB (stretch) |
+| Wake-up with the sequencer at count 10 | 313.1 ns | 313.1 ns (every corner) | at most 1000 ns |
+| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.64 dBm | | at least -10 dBm |
+| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.17 dBm | | at least -10 dBm |
+| Model S21 against the transistors, 2.44 and 5.25 GHz | 0.05 dB | 0.07 dB (ss_hot) | at most 1 dB |
+| Model IIP3 against the transistors, low and high band | 0.93 and 1.00 dB | | at most 2 dB |
+| Model IIP3, lower of both bands | -4.98 dBm | -7.36 dBm (ss_cold) | at least -10 dBm (stretch) |
 
 The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
 
-S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.36 V peak against 0.3 V, and Rollett mu stays between 1.10 and 1.12 from 1 to 12 GHz against a budget of 1.2. The first release's margin on S21 at the worst corner (2.8 dB) shrank to 2.02 dB on the extracted core, and the design notes give the cause and the attempts. The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 11.99 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
+S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.31 V peak against 0.3 V, and the lowest Rollett mu is 1.107 (ss_hot) against a budget of 1.2. Against the third release, the margins at the worst corner grew to 3.88 dB on S21 and 3.44 dB on S11, while the noise figure's margin fell from 1.55 to 1.19 dB, and the design notes give the cause and the three searches. The extraction carries no resistance, and the estimated resistance of M1's gate and its lead (16 ohm) would add about 0.3 dB of noise figure (design notes). The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 13.93 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
 
 ![S21, S11, S22 and noise figure at tt](doc/lna_tt.png)
 
@@ -67,8 +70,14 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 ### Behavioural model
 
-`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 comes from a DC sweep of M1's gm, gm2 and gm3. The `model` bench compares it with the transistors in each run. A transistor two-tone run on the extracted core at tt (`make two-tone`, outside CI) gives IIP3 of -6.3 dBm in the low band and -0.8 dBm in the high band, 12.6 and 13.4 dB below the model, because M1's third-order term is not the main source of distortion (see the design notes). The IIP3 stretch row is met by the model figure only.
+`termdualband/model.py` is a nodal model of the whole amplifier: coils, MIMs, pads and every small-signal element of the core, taken from the operating point of the extracted core at the same corner. It gives S-parameters, noise figure and IIP3 against frequency. Its IIP3 is computed by the method of nonlinear currents on the same nodal network, with the drain currents of M1 and M2 expanded to third order in their own gate-source and drain-source voltages. The coefficients come from DC sweeps of each device at its operating point, made by the `model` bench at each corner. The device capacitances and the bulk terms stay linear. The `model` bench compares the model's S21 with the transistors at every corner, and the `two_tone` bench compares its IIP3 with a transistor two-tone transient at tt (`make two-tone` runs it alone).
 
+| Band | Tones | Transistors, -35 dBm | Transistors, -25 dBm | IM3 slope | Model |
+|---|---|---|---|---|---|
+| low | 2.44 and 2.48 GHz | -5.64 dBm | -6.34 dBm | 3.11 | -4.71 dBm |
+| high | 5.24 and 5.28 GHz | -2.17 dBm | -3.48 dBm | 3.25 | -1.17 dBm |
+
+The table comes from the `two_tone` bench at tt in the CI run below, on the extracted core and the model at the same corner. The model stays about 1 dB above the transistors in both bands.
 ### Wake-up sequencer
 
 `rtl/wake_sequencer.sv` drives pd and fc from an asynchronous wake request on a 32 MHz clock. The wake request passes a two-flip-flop synchroniser. pd falls one clock after the synchronised wake rises, and fc is held high for `count[3:0]` cycles from that edge, so a count of 0 gives no fast charge and 15 gives 469 ns. One clock after the synchronised wake falls, pd rises, fc falls and the count is cleared, so every wake-up gets the full fast charge. Both outputs come straight from flip-flops and carry no glitches to the amplifier.
@@ -109,11 +118,10 @@ These targets run outside CI, and their results are committed:
 |---|---|
 | `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives, and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
-| `make two-tone` | runs a transistor two-tone test at tt in each band, the check of the model's IIP3 |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 | `make gate-resistance` | runs the noise bench at tt and ss_hot with the estimated resistance of M1's drawn gate and its lead in series with the gate, the estimate in the design notes |
 
-A whole CI run (`.ci/run`: the Python environment built from scratch, the tests, the drawn core, the compiled sequencer and both sign-off configurations) took 964 s of wall time by its own clock on a clean clone of commit 3ad5186 with an empty HOME on an 8-core machine. The amplifier's rows took 890 s of it, most of that in the ten wake-up transients on the extracted core (about 9 to 10 minutes each, five with the sequencer in d_cosim), and the core's own configuration with its two layout faults took under a minute. The datasheet is generated from that run.
+A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 549 s of wall time by its own clock on a clean clone of commit 864f7f5 with an empty HOME on an 8-core machine. The wake-up transients take about 3 minutes each on the joined extraction, and the two-tone bench about a minute. The datasheet is generated from that run.
 
 ## Layout of the repository
 
@@ -124,7 +132,6 @@ A whole CI run (`.ci/run`: the Python environment built from scratch, the tests,
 | `termdualband/` | design equations, measurements of each bench, plots |
 | `rtl/` | the wake-up sequencer and its testbenches |
 | `flow/` | the sequencer's configuration and script for the stock OpenROAD flow |
-| `checks/` | the configuration of the two-tone check, kept out of CI |
 | `layout/` | the script that draws `lna_core`, its plot and the project's own rule measures |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
