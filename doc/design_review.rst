@@ -148,7 +148,7 @@ The third release was read as built, with scratch runs of the input match on the
      - medium
      - M1 and M2 keep the plain model because they are drawn with the plain ``nmos`` PCell. The note is corrected, and the drawn gate's resistance is estimated from the layout and the kit's sheet and contact resistances.
      - ``make gate-resistance``, the noise bench at tt and ss_hot with the estimate in series with M1's gate, outside CI.
-     - Gate alone 2.2 ohm, gate with its lead from Cdc (one Via1) 16.1 ohm. Highest noise figure 2.88, 2.93 and 3.24 dB at tt and 3.81, 3.86 and 4.14 dB at ss_hot, with nothing, the gate and the gate with its lead added. The lead stays as drawn, and the design notes give the via array that would bring it to about 4 ohm.
+     - Gate alone 2.2 ohm, gate with its wiring from Cdc (one Via1) 16.1 ohm. Highest noise figure 2.88, 2.93 and 3.24 dB at tt and 3.81, 3.86 and 4.14 dB at ss_hot, with nothing, the gate and the gate with its wiring added. The wiring stays as drawn, and the design notes give the via array that would bring it to about 4 ohm.
    * - R21
      - The model's IIP3 came from M1's gm3 alone and read 12.6 dB (low band) and 13.4 dB (high band) above a transistor two-tone run at tt.
      - high

@@ -224,7 +224,7 @@ label("Metal2", "mid", M1_X + 1, M1_Y + 4.2, M1_X + 2, M1_Y + 4.4, port=False)
 g1_bar = gate_bar(M1_X, M1_Y, FINGER, fingers, below=True)
 vcas_bar = gate_bar(M2_X, M2_Y, FINGER, fingers)
 
-# lead g1 out under the mirror, to Cdc and up to the channel
+# route g1 out under the mirror, to Cdc and up to the channel
 g1_y = (g1_bar[0] + g1_bar[1]) / 2
 rect("Metal1", M1_X - 0.55, g1_bar[0], M1_X + 0.3, g1_bar[1])
 via("Metal1", M1_X - 0.40, g1_y)
@@ -252,7 +252,7 @@ rect("Metal1", RING[0], g1_bar[0], MB_X + 2.96, g1_bar[1])
 via("Metal1", MB_X + 1.77, M1_Y + 4.41)
 drop("vb", MB_X + 1.77, M1_Y + 4.41, width=0.3)
 
-# lead vcas up to the channel
+# route vcas up to the channel
 vcas_x = M2_X + width - 1.0
 via("Metal1", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2)
 drop("vcas", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2, width=0.3)

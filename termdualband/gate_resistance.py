@@ -30,7 +30,7 @@ BAR = 0.21  # gate bar from the finger to its contact, taken at the contact's wi
 CUT = 0.16
 STRAP = (23.97, 0.26)  # Metal1 over the contacts, first to last finger
 FEED = (0.8, 0.26)  # Metal1 from the Via1 to the first finger
-LEAD = (6.65, 0.5)  # Metal2 from the stack under Cdc to the Via1
+RISER = (6.65, 0.5)  # Metal2 from the stack under Cdc to the Via1
 
 
 def finger_resistance():
@@ -46,11 +46,11 @@ def gate_resistance():
     return finger_resistance() / FINGERS
 
 
-def lead_resistance():
+def wiring_resistance():
     """Metal from Cdc to the contacts: the strap feeds the fingers along its length from one end
     (1/3), the rest is lumped."""
     strap = METAL1 * STRAP[0] / STRAP[1] / 3
-    return strap + METAL1 * FEED[0] / FEED[1] + VIA1 + METAL2 * LEAD[0] / LEAD[1]
+    return strap + METAL1 * FEED[0] / FEED[1] + VIA1 + METAL2 * RISER[0] / RISER[1]
 
 
 def with_resistor(text, ohms):
@@ -112,9 +112,9 @@ def with_gate(folder, target, ohms):
 
 def main():
     cases = {"none": 0.0, "gate": gate_resistance()}
-    cases["gate and lead"] = cases["gate"] + lead_resistance()
+    cases["gate and wiring"] = cases["gate"] + wiring_resistance()
     print(f"gate_resistance: finger {finger_resistance():.1f} ohm, gate {cases['gate']:.2f} ohm, "
-          f"lead {lead_resistance():.2f} ohm")
+          f"wiring {wiring_resistance():.2f} ohm")
     rows = []
     try:
         for corner in CORNERS:

@@ -2,7 +2,7 @@ import pytest
 
 from termdualband import MeasureError
 from termdualband.gate_resistance import GATE, finger_resistance, gate_resistance, \
-    lead_resistance, temperature, with_resistor
+    wiring_resistance, temperature, with_resistor
 
 M1 = "X0 src g1 mid vss sg13_lv_nmos l=0.13u w=192u ng=48"
 CELLS = "\n".join([
@@ -32,10 +32,10 @@ def test_finger_and_gate_by_hand():
     assert gate_resistance() == pytest.approx(2.20, abs=0.01)
 
 
-def test_lead_by_hand():
-    print("gate_resistance: strap, via and Metal2 lead")
+def test_wiring_by_hand():
+    print("gate_resistance: strap, via and Metal2 riser")
     strap = 0.110 * 23.97 / 0.26 / 3 + 0.110 * 0.8 / 0.26
-    assert lead_resistance() == pytest.approx(strap + 9.0 + 0.088 * 6.65 / 0.5, rel=1e-9)
+    assert wiring_resistance() == pytest.approx(strap + 9.0 + 0.088 * 6.65 / 0.5, rel=1e-9)
 
 
 def test_resistor_moves_only_m1_gate():

@@ -156,5 +156,5 @@ The drawn core contains the cascode pair, the bias mirror, the power-down switch
 - The five corners tie the MIM corner to the MOS corner. At four crossings of the ranges (`make crossings`, `doc/crossings.md`) every binding row holds, and the lowest S21 is 13.93 dB, with slow MOS and best-case passives at 1.08 V and 85 C.
 - The supply current is bounded at tt only. With fast MOS at 1.32 V it reaches the values in the supply table above.
 - M1 and M2 use the kit's plain MOS model, which describes the `nmos` PCell they are drawn with. The extracted core is simulated with the fingers of each drawn transistor joined back into one device.
-- The extraction has no resistance. The estimated resistance of M1's gate and its lead from Cdc (16 ohm) adds about 0.3 dB to the noise figure (4.14 dB at ss_hot, from `make gate-resistance`), which the noise figure row above leaves out.
+- The extraction has no resistance. The estimated resistance of M1's gate and its wiring from Cdc (16 ohm) adds about 0.3 dB to the noise figure (4.14 dB at ss_hot on the joined extraction, from `make gate-resistance`), which the noise figure row above leaves out.
 - The model's IIP3 is about 1 dB above the transistors' at tt in both bands.

@@ -172,7 +172,7 @@ M1 and M2 are drawn with the kit's plain `nmos` PCell, and the plain model (rfmo
 
 An earlier version of this note rejected the RF model because a scratch run at tt on the schematic core gave 4.13 dB of noise figure with it, against 2.44 dB. That run put the RF model on one device of 48 fingers. The model adds its fixed gate resistance (rgo, 40 ohm) once for each device whatever its finger count, so that device had 41 ohm at its gate. The same width gives 5.8 ohm as 8 devices of 6 fingers and 2.0 ohm as 48 devices of one finger. With the third release's network and the RF model on each finger of the extracted core, one device a finger, the noise figure was 2.53 dB at tt and 3.42 dB at ss_hot, against 2.52 and 3.45 dB with the plain model.
 
-The capacitance-only extraction leaves out the resistance of the drawn gate, so it is estimated from the layout with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14). Each finger of M1 is contacted at its lower end only, by one contact on the g1 gate bar. The Metal1 strap over those contacts is fed at its left end through a single Via1 from the Metal2 lead that comes from Cdc.
+The capacitance-only extraction leaves out the resistance of the drawn gate, so it is estimated from the layout with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14). Each finger of M1 is contacted at its lower end only, by one contact on the g1 gate bar. The Metal1 strap over those contacts is fed at its left end through a single Via1 from the Metal2 riser that comes from Cdc.
 
 | Part | Geometry | Resistance |
 |---|---|---|
@@ -181,9 +181,9 @@ The capacitance-only extraction leaves out the resistance of the drawn gate, so 
 | Contact on GatPoly, one finger | one cut | 15 ohm |
 | Gate, 48 fingers in parallel | | 2.20 ohm |
 | Metal1 strap over the contacts | 24 um by 0.26 um at 0.11 ohm/sq, fed from one end (1/3), and 0.8 um to the first finger | 3.72 ohm |
-| Via1 on the g1 lead | one cut | 9 ohm |
+| Via1 on the g1 riser | one cut | 9 ohm |
 | Metal2 from the stack under Cdc | 6.65 um by 0.5 um at 0.088 ohm/sq | 1.17 ohm |
-| Gate and lead from Cdc | | 16.1 ohm |
+| Gate and wiring from Cdc | | 16.1 ohm |
 
 `make gate-resistance` runs the noise bench with `signoff sim` at tt and ss_hot and then runs the same deck again with the estimate in series with M1's gate, outside CI. Every figure below is from that run, on the extracted core with its fingers joined and the network kept in the entry on the per-finger extraction, and the resistances are the estimates above.
 
@@ -191,12 +191,12 @@ The capacitance-only extraction leaves out the resistance of the drawn gate, so 
 |---|---|---|---|---|
 | tt | none | 2.88 dB | 2.75 dB | 2.34 dB |
 | tt | gate, 2.2 ohm | 2.93 dB | 2.80 dB | 2.40 dB |
-| tt | gate and lead, 16.1 ohm | 3.24 dB | 3.13 dB | 2.80 dB |
+| tt | gate and wiring, 16.1 ohm | 3.24 dB | 3.13 dB | 2.80 dB |
 | ss_hot | none | 3.81 dB | 3.60 dB | 2.78 dB |
 | ss_hot | gate, 2.2 ohm | 3.86 dB | 3.65 dB | 2.85 dB |
-| ss_hot | gate and lead, 16.1 ohm | 4.14 dB | 3.95 dB | 3.24 dB |
+| ss_hot | gate and wiring, 16.1 ohm | 4.14 dB | 3.95 dB | 3.24 dB |
 
-The gate alone costs 0.05 dB at both corners. The lead costs about 0.3 dB more, most of it in the single Via1, and takes the highest noise figure at ss_hot to 4.14 dB against the 5.0 dB row. The rows are judged without either resistance, so this margin is a risk that stays open. A Via1 array on a wider lead and a Metal2 strap over the gate bar, tied down along its length, would bring the lead to about 4 ohm.
+The gate alone costs 0.05 dB at both corners. The wiring costs about 0.3 dB more, most of it in the single Via1, and takes the highest noise figure at ss_hot to 4.14 dB against the 5.0 dB row. The rows are judged without either resistance, so this margin is a risk that stays open. A Via1 array on a wider riser and a Metal2 strap over the gate bar, tied down along its length, would bring the wiring to about 4 ohm.
 
 ## Rollett mu keeps falling above 12 GHz
 
@@ -297,3 +297,15 @@ Fix: the project row `powerdown_current_range` runs the supply bench at five sup
 On a fresh clone, `make typical` stopped with "layout of lna_core: there is no file build/layout/lna_core.gds", because the target ran the benches without building the drawn core. CI drew the core before anything else, so it never ran the command as a new user does.
 
 Fix: `make typical` builds the joined extraction, which builds the layout, and so do `make signoff`, `make datasheet`, `make crossings`, `make montecarlo` and `make model`. CI now runs `make typical` and then `make test` right after its tool checks, before it builds anything else. On a fresh clone with an empty HOME, both commands passed.
+
+## The datasheet generator refused the IIP3 table
+
+The first `make datasheet` after the two-tone bench joined the sign-off stopped with "the template does not use iip3", although the template holds `{{iip3}}`. The generator matched template names with `[a-z_]+`, which leaves out names with a digit.
+
+Fix: names may hold digits, and a test fills a template with `{{iip3}}` and `{{s21}}`. The datasheet was then generated from the CI run of commit 864f7f5.
+
+## The finger joiner let a garbled length through
+
+The first cut of `termdualband/fingers.py` compared a finger's length and other kept parameters as text, so `l=0.13u?` passed, and `l=0.13u` and `l=130n` stayed apart. A misspelt model name passed as some other element, and a finger without one of the summed parameters could join the others and leave a short sum.
+
+Fix: every parameter is read as a number and compared by value, a name close to a kit MOS fails, and a finger that lacks a summed parameter stays apart. Its tests cover each case, and on the extracted core the joiner still gives 15 devices from 112 fingers.
