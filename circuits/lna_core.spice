@@ -13,14 +13,18 @@ xrg vb g1 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, isolate
 * bias mirror, reference opened at vdd in power-down
 * The core's MOS take pre_layout=0, the gate overlap that the extracted core is simulated with.
 xmpref ref pd vdd vdd sg13_lv_pmos w=40u l=0.25u ng=1 pre_layout=0   ; drops 36 mV, so Rref sets the current; one wide finger leaks under 1 nA at ff_hot
-xrref ref vb vss rppd w=1.04u l=9u                        ; 2.3 kohm, 0.2 mA, so M1 carries 8.7 mA
+xrref ref vb vss rppd w=1.04u l=9.6u                        ; 2.4 kohm, 0.18 mA, so M1 carries 8.35 mA and 10 mA sits 4.5 sigma above the mean
 xmb vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0     ; M1 / 48, one of its fingers
 xcvb vb vss cap_cmim w=30u l=30u                        ; 1.35 pF, quiets the mirror noise
 
 * cascode gate divider, opened at vdd in power-down
-xmpdiv divp pd vdd vdd sg13_lv_pmos w=2u l=0.25u pre_layout=0        ; switch, long to leak under 10 nA at ff_hot
-xrtop divp vdiv vss rhigh w=1u l=1u                     ; about 1.5 kohm, one square, so vcas lifts mid and M1 stays saturated at 1.08 V
-xrbot vdiv vss vss rhigh w=0.5u l=12.5u                ; about 34 kohm, vcas near 0.92 vdd
+* Two of each of the switch, Rtop and Rbot in parallel halve the divider's impedance at the same
+* ratio, so vcas charges in a few ns while fc is high.
+xmpdiv divp pd vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2 pre_layout=0   ; two 2 um fingers, long to leak under 10 nA at ff_hot
+xrtop1 divp vdiv vss rhigh w=1u l=1u                    ; about 1.5 kohm, one square, so vcas lifts mid and M1 stays saturated at 1.08 V
+xrtop2 divp vdiv vss rhigh w=1u l=1u
+xrbot1 vdiv vss vss rhigh w=0.5u l=12.5u               ; about 34 kohm, vcas near 0.92 vdd
+xrbot2 vdiv vss vss rhigh w=0.5u l=12.5u
 xrc vdiv vcas vss rhigh w=0.5u l=3.6u                   ; about 10 kohm, isolates the cascode gate
 xcvcas vcas vss cap_cmim w=50u l=50u                    ; 3.75 pF, AC ground for M2 up to 12 GHz
 
