@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet gate-resistance
+	two-tone flow rtl datasheet
 
 all: test typical
 
@@ -98,10 +98,6 @@ two-tone: venv joined
 datasheet: venv joined rtl
 	signoff run signoff/lna.toml || true
 	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml doc
-
-# M1's drawn gate resistance, estimated, in the noise bench at tt and ss_hot, outside CI
-gate-resistance: venv joined
-	$(PY) -m termdualband.gate_resistance
 
 pending:
 	@cat signoff/pending

@@ -32,9 +32,36 @@ def test_yield_counts_and_worst_sample(write, order):
 
 
 def test_limit_edges_count_as_met(write):
-    records = read_values(write("values.csv", values_csv([("gain", "tt", 10.0), ("input_match", "tt", -8.0)])))
+    records = read_values(write("values.csv", values_csv([
+        ("gain", "tt sample 1", 10.0), ("gain", "tt sample 2", 11.0),
+        ("input_match", "tt sample 1", -8.0), ("input_match", "tt sample 2", -9.0)])))
     got = mismatch_yield(records, ROWS)
-    assert got["gain"]["met"] == 1 and got["input_match"]["met"] == 1
+    assert got["gain"]["met"] == 2 and got["input_match"]["met"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mean_sigma_and_distance_to_limit(write, order):
+    print("tables: mean, sigma and sigmas to the limit of four samples")
+    records = read_values(write("values.csv", values_csv((GAIN + MATCH)[::order])))
+    got = mismatch_yield(records, ROWS)
+    # gain 12.5, 9.5, 14, 11: mean 11.75, squares about the mean sum to 11.25 over 3
+    assert got["gain"]["mean"] == pytest.approx(11.75)
+    assert got["gain"]["sigma"] == pytest.approx((11.25 / 3) ** 0.5)
+    assert got["gain"]["sigmas"] == pytest.approx(1.75 / (11.25 / 3) ** 0.5)
+    # match -12, -7.5, -9, -7.9: mean -9.1, an upper bound of -8 lies above it
+    assert got["input_match"]["mean"] == pytest.approx(-9.1)
+    sigma = (((-12 + 9.1) ** 2 + (-7.5 + 9.1) ** 2 + 0.1 ** 2 + 1.2 ** 2) / 3) ** 0.5
+    assert got["input_match"]["sigmas"] == pytest.approx(1.1 / sigma)
+
+
+def test_mean_outside_the_limit_is_negative_and_one_sample_fails(write):
+    records = read_values(write("values.csv", values_csv([
+        ("gain", "tt sample 1", 9.0), ("gain", "tt sample 2", 8.0),
+        ("input_match", "tt sample 1", -9.0)])))
+    with pytest.raises(MeasureError, match="too few"):
+        mismatch_yield(records, ROWS)
+    got = mismatch_yield(records, {"gain": ROWS["gain"]})
+    assert got["gain"]["sigmas"] == pytest.approx(-1.5 / 0.5 ** 0.5)
 
 
 def test_crossings_keep_corner_order_and_mark_misses(write, tmp_path):
