@@ -40,13 +40,16 @@ VSS_WIDTH = 2.0
 PAD = 3.0                            # side of the src and drn pads
 FINGER = 4.0                         # finger width of M1, M2 and MB
 
-# resistors: kind, x of the right end, w, l, net at the left end, net at the right end
+# resistors: kind, x of the right end, copy, w, l, net at the left end, net at the right end
+# A second copy lies right above the first, its SalBlock 0.42 um away (Sal.b).
 RESISTORS = {
-    "rg": ("rhigh", 49.0, 0.5, 3.6, "g1", "vb"),
-    "rref": ("rppd", 60.2, 1.04, 9.0, "vb", "ref"),
-    "rc": ("rhigh", 65.4, 0.5, 3.6, "vdiv", "vcas"),
-    "rtop": ("rhigh", 69.6, 1.0, 1.0, "divp", "vdiv"),
-    "rbot": ("rhigh", 84.3, 0.5, 12.5, "vss", "vdiv"),
+    "rg": ("rhigh", 49.0, 0, 0.5, 3.6, "g1", "vb"),
+    "rref": ("rppd", 60.2, 0, 1.04, 9.6, "vb", "ref"),
+    "rc": ("rhigh", 65.4, 0, 0.5, 3.6, "vdiv", "vcas"),
+    "rtop1": ("rhigh", 69.6, 0, 1.0, 1.0, "divp", "vdiv"),
+    "rtop2": ("rhigh", 69.6, 1, 1.0, 1.0, "divp", "vdiv"),
+    "rbot1": ("rhigh", 84.3, 0, 0.5, 12.5, "vss", "vdiv"),
+    "rbot2": ("rhigh", 84.3, 1, 0.5, 12.5, "vss", "vdiv"),
 }
 # switches: x, w, l, net of each source and drain strip from the left, gate
 NMOS = {
@@ -59,12 +62,14 @@ NMOS = {
 }
 PMOS = {
     "mptg": (62.6, 8, 0.13, ["vb", "g1", "vb"], "fcb"),
-    "mpdiv": (68.3, 2, 0.25, ["vdd", "divp"], "pd"),
+    "mpdiv": (68.3, 4, 0.25, ["vdd", "divp", "vdd"], "pd"),
     "mpi": (71.0, 2, 0.13, ["vdd", "fcb"], "fc"),
     "mpfc": (78.7, 8, 0.13, ["vcas", "vdiv", "vcas"], "fcb"),
 }
-# NMOS groups: left and right end of their vss bar, x of its strap down to the ring
-NMOS_GROUPS = [(50.0, 59.8, 50.0), (75.0, 79.4, 75.4)]
+# NMOS groups: left and right end of their vss bar, centre of its strap down to the ring
+# The first strap passes between the heads of rg and rref.
+NMOS_GROUPS = [(49.67, 59.8, 49.8), (75.0, 79.4, 75.6)]
+STRAP_WIDTH = 0.26
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -293,9 +298,10 @@ rect("TopMetal1", drn_x, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
 label("TopMetal1", "drn", RIGHT - 1.0, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
 
 # lay the bias resistors down above the ring, vss ends straight onto it
-for kind, x, w, length, left, right in RESISTORS.values():
-    place(kind, x, RES_Y, rotation=90, w=f"{w}u", l=f"{length}u")
-    middle = RES_Y + w / 2
+for kind, x, copy, w, length, left, right in RESISTORS.values():
+    y = RES_Y + copy * (w + 0.82)
+    place(kind, x, y, rotation=90, w=f"{w}u", l=f"{length}u")
+    middle = y + w / 2
     for net, end in ((right, x + 0.28), (left, x - length - 0.28)):
         if net == "vss":
             rect("Metal1", end - 0.13, RING[3] - 0.4, end + 0.13, middle)
@@ -309,7 +315,7 @@ for x, w, length, strips, gate in NMOS.values():
     switch("nmos", x, NMOS_Y, w, length, strips, gate, rail)
 for left, right, strap in NMOS_GROUPS:
     rect("Metal1", left, rail, right, rail + 0.26)
-    rect("Metal1", strap, RING[3] - 0.4, strap + 0.4, rail + 0.26)
+    rect("Metal1", strap - STRAP_WIDTH / 2, RING[3] - 0.4, strap + STRAP_WIDTH / 2, rail + 0.26)
     place("ptap1", right - 0.8, NMOS_Y, w="0.8u", l="0.8u")
     rect("Metal1", right - 0.8, rail, right, NMOS_Y + 0.8)
 
