@@ -49,7 +49,8 @@ montecarlo: venv joined
 	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
 		montecarlo/lna_montecarlo.toml doc/montecarlo.md
 
-# Drawn core: GDS from the kit's PCells, and its plot for the documents
+# Drawn core: GDS from the kit's PCells with the description of g1's path beside it
+# (lna_core_g1.json, read by termdualband.gate_path), and its plot for the documents
 # The PCell library writes its preprocessed modules to a fixed name in TMPDIR, so each build
 # takes its own to avoid a race between fault copies built at the same time.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)

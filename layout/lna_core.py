@@ -1,4 +1,5 @@
 # LNA core layout
+import json
 import os
 import sys
 
@@ -10,6 +11,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds"
+G1_PATH = os.path.splitext(OUT)[0] + "_g1.json"
 
 # floorplan (um), origin at the lower left corner
 RIGHT = 87.0                         # right edge: drn, pd, fc and vdd
@@ -21,7 +23,9 @@ M2_X, M2_Y = M1_X, M1_Y + 4.6        # cascode above it
 MB_X = M1_X - 4.03                   # dummy, MB, dummy
 RING = (44.5, 3.9, 76.9, 16.8)       # outer edge of the tie ring around M1, M2 and MB
 RING_WIDTH = 0.8
-G1_X = 42.85                         # g1 riser between Cdc and the ring
+G1_STACK = (42.2, 1.0, 48.2)         # left, bottom and right of g1's stack from Metal2 to TopMetal1
+G1_X = 42.85                         # g1 drop from the stack up to the channel
+G1_RISER = 1.5                       # width of the Metal2 riser from the stack to the gate bar
 RES_Y = 18.0                         # bias resistors, lying down
 NMOS_Y = 20.5
 TRACK_Y, TRACK_PITCH = 26.0, 0.7     # Metal3 channel between the NMOS and the PMOS
@@ -75,7 +79,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "MIM": (36, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # cut above each metal: name, size, space, enclosure
@@ -107,6 +111,16 @@ def rect(layer, x1, y1, x2, y2, datatype=None):
 def place(kind, x, y, rotation=0, **params):
     cell = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+    return cell
+
+
+def extent(cell, layer, x, y):
+    """Bounding box of one layer of a placed, unrotated PCell"""
+    return cell.dbbox_per_layer(layout.layer(*LAYERS[layer])).moved(x, y)
+
+
+def box(x1, y1, x2, y2):
+    return [round(value, 3) for value in (x1, y1, x2, y2)]
 
 
 def cuts(lower, x1, y1, x2, y2):
@@ -229,12 +243,35 @@ label("Metal2", "mid", M1_X + 1, M1_Y + 4.2, M1_X + 2, M1_Y + 4.4, port=False)
 g1_bar = gate_bar(M1_X, M1_Y, FINGER, fingers, below=True)
 vcas_bar = gate_bar(M2_X, M2_Y, FINGER, fingers)
 
-# route g1 out under the mirror, to Cdc and up to the channel
-g1_y = (g1_bar[0] + g1_bar[1]) / 2
-rect("Metal1", M1_X - 0.55, g1_bar[0], M1_X + 0.3, g1_bar[1])
-via("Metal1", M1_X - 0.40, g1_y)
-rect("Metal2", G1_X - 0.25, g1_y - 0.25, M1_X - 0.255, g1_y + 0.25)
-drop("g1", G1_X, g1_y, width=0.5)
+# widen g1's Metal1 strap down towards the ring, from a feed pad beside MB's dummy
+# Both straps keep a wide-line space of 0.24 um from the ring, the vss strap and M1's src band.
+gates = [M1_X + 0.405 + k * 0.51 for k in range(fingers)]
+g1_strap = (gates[0] - 0.13, gates[-1] + 0.13)
+g1_top = M1_Y + 0.05 - 0.24
+g1_bottom = RING[1] + RING_WIDTH + 0.24
+g1_feed = MB_X + 2.96 + 0.22
+rect("Metal1", g1_feed, g1_bottom, g1_strap[1], g1_bar[1])
+
+# run Metal2 from the stack over a riser into two straps over the gate bar
+# The src strap crosses the gate bar on Metal2 and Metal3, so the Metal2 strap stops short of it
+# on both sides and the widened Metal1 alone carries the right half's current across its 3.5 um.
+# A Metal4 bridge would put Via2 and Via3 cuts of 9 ohm in series and gain under 0.1 ohm.
+g1_riser = (G1_STACK[2], g1_top - G1_RISER, g1_strap[0], g1_top)
+g1_halves = [(g1_strap[0], g1_bottom, SRC_X - SRC_WIDTH / 2 - 0.24, g1_top),
+             (SRC_X + SRC_WIDTH / 2 + 0.24, g1_bottom, g1_strap[1], g1_top)]
+rect("Metal2", *g1_riser)
+for half in g1_halves:
+    rect("Metal2", *half)
+
+# tie the straps together with two rows of Via1 between the gate contacts, the riser's end included
+g1_vias = [(g1_feed, g1_bottom, g1_halves[0][2], g1_bar[1]),
+           (g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1])]
+for k in range(-2, fingers):
+    x = gates[0] + (k + 0.5) * 0.51
+    if any(left + 0.145 <= x <= right - 0.145 for left, _, right, _ in g1_vias):
+        for y in (g1_bottom + 0.05, g1_bottom + 0.46):
+            rect("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+drop("g1", G1_X, g1_top, width=0.5)
 
 # place MB between two dummies, all on vss but MB's drain and gate
 for k in range(3):
@@ -344,12 +381,19 @@ drop("ref", 46.8, y + 0.78)
 
 # place Cdc: bottom plate on gin, out to a pin under the corner; top plate on g1
 x, y = CDC
-place("cmim", x, y, w="40u", l="40u")
+cdc = place("cmim", x, y, w="40u", l="40u")
 rect("Metal5", 0.0, 0.0, 3.0, y)
 cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
 label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
-rect("TopMetal1", x + 38.5, g1_y - 0.85, G1_X + 0.45, g1_y + 0.85)
-stack("Metal2", "TopMetal1", G1_X - 0.9, g1_y - 0.85, G1_X + 0.45, g1_y + 0.85)
+
+# run the top plate's TopMetal1 out to g1's stack
+# It leaves from the plate's own lower edge, because a step there would make a TopMetal1 notch
+# beside the taller stack (TM1.b, 1.64 um).
+plate = extent(cdc, "TopMetal1", x, y)
+mim = extent(cdc, "MIM", x, y)
+g1_stack = (G1_STACK[0], G1_STACK[1], G1_STACK[2], g1_top)
+rect("TopMetal1", mim.right - 1.5, plate.bottom, G1_STACK[0], g1_top)
+stack("Metal2", "TopMetal1", *g1_stack)
 
 # place Cvb: top plate out into the gap, Metal4 round to vb's track
 x, y = CVB
@@ -392,6 +436,28 @@ for net in ("g1", "vb", "ref", "vcas", "vdiv"):
     x = min(reach[net]) + 0.5
     label("Metal3", net, x, track_y(net) - 0.15, x + 0.3, track_y(net) + 0.15, port=False)
 
+# describe g1's path for its resistance estimate, in the order that the current takes
+# It begins at the MIM's edge, because the process specification gives no value for the Vmim cuts
+# between the plate and its TopMetal1.
+g1_path = {"cell": "lna_core", "parts": [
+    {"name": "TopMetal1 from Cdc", "kind": "metal", "flow": "+x",
+     "segments": [{"TopMetal1": box(mim.right, plate.bottom, G1_STACK[0], g1_top)}]},
+    *({"name": f"{cut} in the stack", "kind": "cuts", "layer": cut, "boxes": [box(*g1_stack)]}
+      for cut in ("TopVia1", "Via4", "Via3", "Via2")),
+    {"name": "Metal2 riser", "kind": "metal", "flow": "+x", "segments": [{"Metal2": box(*g1_riser)}]},
+    {"name": "Via1 to the gate strap", "kind": "cuts", "layer": "Via1",
+     "boxes": [box(*area) for area in g1_vias]},
+    {"name": "gate strap", "kind": "line", "flow": "+x", "segments": [
+        {"Metal1": box(g1_strap[0], g1_bottom, g1_halves[0][2], g1_bar[1]), "Metal2": box(*g1_halves[0])},
+        {"Metal1": box(g1_halves[0][2], g1_bottom, g1_halves[1][0], g1_bar[1])},
+        {"Metal1": box(g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1]), "Metal2": box(*g1_halves[1])}]},
+    {"name": "gate", "kind": "fingers", "flow": "+y",
+     "box": box(M1_X, M1_Y, M1_X + width, M1_Y + FINGER),
+     "bar": box(gates[0] - 0.15, M1_Y - 0.62, gates[-1] + 0.15, M1_Y - 0.18)},
+]}
+
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
-print(f"lna_core: wrote {OUT}")
+with open(G1_PATH, "w") as file:
+    json.dump(g1_path, file, indent=1)
+print(f"lna_core: wrote {OUT} and {G1_PATH}")
