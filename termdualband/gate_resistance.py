@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import MeasureError, noise
 from .devices import classify, run_deck, spiceinit, transistors
+from .gate_path import g1_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
@@ -13,44 +14,14 @@ RUNS = ROOT / "build" / "signoff" / "lna.sim.noise"
 OUT = ROOT / "build" / "gate_resistance"
 CORNERS = ("tt", "ss_hot")
 GATE = "g1_gate"
-
-# typical values of the SG13G2 Process Specification, sections 2.7, 2.13 and 2.14
-POLY = 7.0  # salicided n+ GatPoly, ohm/sq
-CONTACT = 15.0  # Metal1 to silicide on GatPoly, ohm per contact
-METAL1 = 0.110  # ohm/sq
-METAL2 = 0.088  # ohm/sq
-VIA1 = 9.0  # ohm per cut
-
-# M1 as layout/lna_core.py draws it (um)
-FINGERS = 48
-WIDTH = 4.0
-LENGTH = 0.13
-END = 0.18  # PCell poly past the active edge, up to the gate bar
-BAR = 0.21  # gate bar from the finger to its contact, taken at the contact's width
-CUT = 0.16
-STRAP = (23.97, 0.26)  # Metal1 over the contacts, first to last finger
-FEED = (0.8, 0.26)  # Metal1 from the Via1 to the first finger
-RISER = (6.65, 0.5)  # Metal2 from the stack under Cdc to the Via1
+GDS = ROOT / "build" / "layout" / "lna_core.gds"
 
 
-def finger_resistance():
-    """One finger contacted at one end: the channel's poly as a distributed line (1/3), then the
-    poly outside the channel and the contact, lumped."""
-    channel = POLY * WIDTH / LENGTH / 3
-    outside = POLY * END / LENGTH + POLY * BAR / CUT
-    return channel + outside + CONTACT
-
-
-def gate_resistance():
-    """Poly and contacts of the 48 fingers in parallel."""
-    return finger_resistance() / FINGERS
-
-
-def wiring_resistance():
-    """Metal from Cdc to the contacts: the strap feeds the fingers along its length from one end
-    (1/3), the rest is lumped."""
-    strap = METAL1 * STRAP[0] / STRAP[1] / 3
-    return strap + METAL1 * FEED[0] / FEED[1] + VIA1 + METAL2 * RISER[0] / RISER[1]
+def drawn(gds, temp):
+    """Gate (poly and contacts) and wiring of M1's drawn gate path at temp, from the GDS"""
+    parts = g1_resistance(gds, temp)
+    gate = sum(ohms for _, kind, ohms, _ in parts if kind == "fingers")
+    return gate, sum(ohms for _, _, ohms, _ in parts) - gate
 
 
 def with_resistor(text, ohms):
@@ -111,15 +82,14 @@ def with_gate(folder, target, ohms):
 
 
 def main():
-    cases = {"none": 0.0, "gate": gate_resistance()}
-    cases["gate and wiring"] = cases["gate"] + wiring_resistance()
-    print(f"gate_resistance: finger {finger_resistance():.1f} ohm, gate {cases['gate']:.2f} ohm, "
-          f"wiring {wiring_resistance():.2f} ohm")
     rows = []
     try:
         for corner in CORNERS:
             folder = signoff_run(corner)
             temp = temperature((folder / "run.sp").read_text())
+            gate, wiring = drawn(GDS, temp)
+            print(f"gate_resistance: {corner} at {temp:g} C, gate {gate:.2f} ohm, wiring {wiring:.2f} ohm")
+            cases = {"none": 0.0, "gate": gate, "gate and wiring": gate + wiring}
             for case, ohms in cases.items():
                 if ohms:
                     target = OUT / corner / case.replace(" ", "_")
@@ -135,7 +105,7 @@ def main():
     print("\n| Corner | Resistance in series with M1's gate | Highest NF | NF at 2.44 GHz "
           "| NF at 5.25 GHz |\n|---|---|---|---|---|")
     for corner, case, ohms, figures in rows:
-        print(f"| {corner} | {case}, {ohms:.1f} ohm | {figures['nf_max_db']:.2f} dB "
+        print(f"| {corner} | {case}, {ohms:.2f} ohm | {figures['nf_max_db']:.2f} dB "
               f"| {figures['nf_2g44_db']:.2f} dB | {figures['nf_5g25_db']:.2f} dB |")
     return 0
 

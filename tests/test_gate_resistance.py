@@ -1,8 +1,8 @@
 import pytest
 
 from termdualband import MeasureError
-from termdualband.gate_resistance import GATE, finger_resistance, gate_resistance, \
-    wiring_resistance, temperature, with_resistor
+from termdualband.gate_resistance import GATE, drawn, temperature, with_resistor
+from test_gate_path import by_hand, write_case
 
 M1 = "X0 src g1 mid vss sg13_lv_nmos l=0.13u w=192u ng=48"
 CELLS = "\n".join([
@@ -23,19 +23,19 @@ CELLS = "\n".join([
     ""])
 
 
-def test_finger_and_gate_by_hand():
-    print("gate_resistance: one finger and 48 in parallel")
-    channel = 7.0 * 4.0 / 0.13 / 3
-    outside = 7.0 * 0.18 / 0.13 + 7.0 * 0.21 / 0.16
-    assert finger_resistance() == pytest.approx(channel + outside + 15.0, rel=1e-9)
-    assert gate_resistance() == pytest.approx(finger_resistance() / 48, rel=1e-9)
-    assert gate_resistance() == pytest.approx(2.20, abs=0.01)
+@pytest.mark.parametrize("temp", [27.0, 85.0])
+def test_drawn_gate_and_wiring(tmp_path, temp):
+    print(f"gate_resistance: gate and wiring of a small drawn path at {temp} C")
+    gate, wiring = drawn(write_case(tmp_path), temp)
+    parts = by_hand(temp)
+    assert gate == pytest.approx(parts["gate"], rel=1e-9)
+    assert wiring == pytest.approx(sum(parts.values()) - parts["gate"], rel=1e-9)
 
 
-def test_wiring_by_hand():
-    print("gate_resistance: strap, via and Metal2 riser")
-    strap = 0.110 * 23.97 / 0.26 / 3 + 0.110 * 0.8 / 0.26
-    assert wiring_resistance() == pytest.approx(strap + 9.0 + 0.088 * 6.65 / 0.5, rel=1e-9)
+def test_drawn_without_layout_fails(tmp_path):
+    print("gate_resistance: no drawn layout")
+    with pytest.raises(MeasureError):
+        drawn(tmp_path / "lna_core.gds", 27.0)
 
 
 def test_resistor_moves_only_m1_gate():

@@ -58,7 +58,7 @@ Every figure below comes from one run of `signoff run signoff/lna.toml` with `ln
 
 The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
 
-S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.31 V peak against 0.3 V, and the lowest Rollett mu is 1.107 (ss_hot) against a budget of 1.2. Against the third release, the margins at the worst corner grew to 3.88 dB on S21 and 3.44 dB on S11, while the noise figure's margin fell from 1.55 to 1.19 dB, and the design notes give the cause and the three searches. The extraction carries no resistance, and the estimated resistance of M1's gate and its wiring from Cdc (16 ohm) would add about 0.3 dB of noise figure (design notes). The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 13.93 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
+S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.31 V peak against 0.3 V, and the lowest Rollett mu is 1.107 (ss_hot) against a budget of 1.2. Against the third release, the margins at the worst corner grew to 3.88 dB on S21 and 3.44 dB on S11, while the noise figure's margin fell from 1.55 to 1.19 dB, and the design notes give the cause and the three searches. The extraction carries no resistance, and the drawn resistance of M1's gate and its wiring from Cdc (3.3 ohm at 27 C, 4.0 ohm at 85 C) would add 0.07 to 0.08 dB of noise figure (design notes). The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 13.93 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
 
 ![S21, S11, S22 and noise figure at tt](doc/lna_tt.png)
 
@@ -110,7 +110,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`. `make joined` extracts it and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice`, the core that every bench of the amplifier simulates.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`. `make joined` extracts it and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice`, the core that every bench of the amplifier simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it.
 
 These targets run outside CI, and their results are committed:
 
@@ -119,7 +119,7 @@ These targets run outside CI, and their results are committed:
 | `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives, and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
-| `make gate-resistance` | runs the noise bench at tt and ss_hot with the estimated resistance of M1's drawn gate and its wiring in series with the gate, the estimate in the design notes |
+| `make gate-resistance` | runs the noise bench at tt and ss_hot with the resistance of M1's drawn gate and its wiring, estimated from the GDS at the corner's temperature, in series with the gate |
 
 A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 549 s of wall time by its own clock on a clean clone of commit 864f7f5 with an empty HOME on an 8-core machine. The wake-up transients take about 3 minutes each on the joined extraction, and the two-tone bench about a minute. The datasheet is generated from that run.
 

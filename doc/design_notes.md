@@ -172,31 +172,39 @@ M1 and M2 are drawn with the kit's plain `nmos` PCell, and the plain model (rfmo
 
 An earlier version of this note rejected the RF model because a scratch run at tt on the schematic core gave 4.13 dB of noise figure with it, against 2.44 dB. That run put the RF model on one device of 48 fingers. The model adds its fixed gate resistance (rgo, 40 ohm) once for each device whatever its finger count, so that device had 41 ohm at its gate. The same width gives 5.8 ohm as 8 devices of 6 fingers and 2.0 ohm as 48 devices of one finger. With the third release's network and the RF model on each finger of the extracted core, one device a finger, the noise figure was 2.53 dB at tt and 3.42 dB at ss_hot, against 2.52 and 3.45 dB with the plain model.
 
-The capacitance-only extraction leaves out the resistance of the drawn gate, so it is estimated from the layout with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14). Each finger of M1 is contacted at its lower end only, by one contact on the g1 gate bar. The Metal1 strap over those contacts is fed at its left end through a single Via1 from the Metal2 riser that comes from Cdc.
+The capacitance-only extraction leaves out the resistance of the drawn gate, so `termdualband/gate_path.py` estimates it from the GDS with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14), which are measured at 27 C (section 1.2). `make layout` writes the boxes of g1's path beside the GDS (`build/layout/lna_core_g1.json`), and the estimate counts the cuts in each box and checks that every metal box is drawn. You run it with:
 
-| Part | Geometry | Resistance |
-|---|---|---|
-| Poly over the channel, one finger | 4 um by 0.13 um at 7.0 ohm/sq, one end contacted (1/3) | 71.8 ohm |
-| Poly from the channel to the contact, one finger | 0.18 um by 0.13 um, then 0.21 um by 0.16 um | 18.9 ohm |
-| Contact on GatPoly, one finger | one cut | 15 ohm |
-| Gate, 48 fingers in parallel | | 2.20 ohm |
-| Metal1 strap over the contacts | 24 um by 0.26 um at 0.11 ohm/sq, fed from one end (1/3), and 0.8 um to the first finger | 3.72 ohm |
-| Via1 on the g1 riser | one cut | 9 ohm |
-| Metal2 from the stack under Cdc | 6.65 um by 0.5 um at 0.088 ohm/sq | 1.17 ohm |
-| Gate and wiring from Cdc | | 16.1 ohm |
+```
+.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85
+```
 
-`make gate-resistance` runs the noise bench with `signoff sim` at tt and ss_hot and then runs the same deck again with the estimate in series with M1's gate, outside CI. Every figure below is from that run, on the extracted core with its fingers joined and the network kept in the entry on the per-finger extraction, and the resistances are the estimates above.
+Each finger of M1 is contacted at its lower end only, by one contact on the g1 gate bar. The Metal1 strap over those contacts is widened to 0.72 um, and a Metal2 strap above it is tied down by two rows of Via1. The src strap crosses the gate bar on Metal2 and Metal3 at the middle of M1, so the Metal2 strap is split there and the Metal1 alone carries the right half's current across 3.5 um. A bridge on Metal4 would put Via2 and Via3 cuts in series and gain under 0.1 ohm. The strap is fed at its left end by a Metal2 riser 1.5 um wide from a stack beside Cdc.
+
+| Part | Drawn | 27 C | 85 C |
+|---|---|---|---|
+| TopMetal1 from Cdc's MIM edge to the stack | 1.2 um long, 2.34 um wide | 0.009 ohm | 0.011 ohm |
+| TopVia1 in the stack | 30 cuts | 0.073 ohm | 0.089 ohm |
+| Via4, Via3 and Via2 in the stack | 120 cuts each | 0.225 ohm | 0.271 ohm |
+| Metal2 riser | 2.4 um long, 1.5 um wide | 0.142 ohm | 0.171 ohm |
+| Via1 from the riser and the Metal2 strap | 84 cuts | 0.107 ohm | 0.129 ohm |
+| Gate strap, fed from one end | 24.2 um of Metal1 0.72 um wide, with Metal2 0.87 um wide beside the src strap | 0.572 ohm | 0.686 ohm |
+| Gate, 48 fingers in parallel | 105.7 ohm a finger at 27 C: 71.8 ohm of channel poly (1/3), 18.9 ohm out to the contact, 15 ohm of contact | 2.202 ohm | 2.600 ohm |
+| Gate and wiring from Cdc | | 3.33 ohm | 3.96 ohm |
+
+Each metal follows its own coefficient of section 2.13 and the salicided poly its TC1 and TC2 of section 2.7. Section 2.14 gives no temperature coefficient for contacts and vias, so each via is taken to follow the metal above it and the contact the salicided poly. The strap is weighted by the square of the current that it carries, which gives a third of its end-to-end resistance where it is even. The path begins at the MIM's edge, because the specification gives no value for the Vmim cuts under the plate's TopMetal1.
+
+`make gate-resistance` runs the noise bench with `signoff sim` at tt and ss_hot, and then runs the same deck again with the estimate at the corner's temperature in series with M1's gate, outside CI. Every figure below is from that run, on the joined extraction of this layout with the networks in `circuits/`.
 
 | Corner | Resistance in series with M1's gate | Highest NF | NF at 2.44 GHz | NF at 5.25 GHz |
 |---|---|---|---|---|
-| tt | none | 2.88 dB | 2.75 dB | 2.34 dB |
-| tt | gate, 2.2 ohm | 2.93 dB | 2.80 dB | 2.40 dB |
-| tt | gate and wiring, 16.1 ohm | 3.24 dB | 3.13 dB | 2.80 dB |
-| ss_hot | none | 3.81 dB | 3.60 dB | 2.78 dB |
-| ss_hot | gate, 2.2 ohm | 3.86 dB | 3.65 dB | 2.85 dB |
-| ss_hot | gate and wiring, 16.1 ohm | 4.14 dB | 3.95 dB | 3.24 dB |
+| tt | none | 2.88 dB | 2.75 dB | 2.37 dB |
+| tt | gate, 2.20 ohm | 2.93 dB | 2.80 dB | 2.43 dB |
+| tt | gate and wiring, 3.33 ohm | 2.95 dB | 2.82 dB | 2.46 dB |
+| ss_hot | none | 3.83 dB | 3.61 dB | 2.83 dB |
+| ss_hot | gate, 2.60 ohm | 3.88 dB | 3.66 dB | 2.91 dB |
+| ss_hot | gate and wiring, 3.96 ohm | 3.91 dB | 3.69 dB | 2.94 dB |
 
-The gate alone costs 0.05 dB at both corners. The wiring costs about 0.3 dB more, most of it in the single Via1, and takes the highest noise figure at ss_hot to 4.14 dB against the 5.0 dB row. The rows are judged without either resistance, so this margin is a risk that stays open. A Via1 array on a wider riser and a Metal2 strap over the gate bar, tied down along its length, would bring the wiring to about 4 ohm.
+The gate alone costs 0.05 dB at both corners and the wiring 0.02 to 0.03 dB more, against about 0.3 dB with the single Via1 of the earlier feed. The rows are still judged without either resistance. The wider feed adds 12 fF of wiring capacitance to g1 (4.7 fF to src and 7.3 fF to vss), which on the networks as tuned lowers the lowest S21 by 0.2 to 0.3 dB and raises the highest S11 at ss_hot from -11.9 to -10.9 dB.
 
 ## Rollett mu keeps falling above 12 GHz
 
