@@ -57,7 +57,7 @@ def measure():
     temp_c = float(environment("SIGNOFF_TEMP"))
 
     # estimate the wiring at this corner's temperature
-    ohms = gate_path.estimate(LAYOUT, temp_c)["total"]
+    ohms = sum(part[2] for part in gate_path.g1_resistance(LAYOUT, temp_c))
     print(f"{BENCH}: {ohms:.3f} ohm from Cdc to M1's gate at {temp_c:g} C", file=sys.stderr)
 
     # add it to the core and run both benches
