@@ -5,9 +5,13 @@
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* pd falls at 100 ns, fc pulsed for 300 ns from the same edge
+* fast-charge length in cycles of the sequencer's 31.25 ns clock, 1 to 15
+.param count=2
+.param tclk=31.25n
+
+* pd falls at 100 ns, fc pulsed for count cycles from the same edge
 vpdin pdin 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-vfcin fcin 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0)
+vfcin fcin 0 pwl(0 0 100n 0 100.1n {vdd} {100n + count * tclk} {vdd} {100.1n + count * tclk} 0)
 xbpd pdcore pdin vdl 0 sg13g2_buf_4
 xbfc fc fcin vdl 0 sg13g2_buf_4
 
@@ -23,15 +27,14 @@ xdut rfin rfout pdcore fc vdd 0 lna
 * gear integration, the trapezoidal rule rings on the coils
 .options method=gear reltol=1e-4
 
+.csparam count_set={count}
 .save v(rfout) v(pdcore) v(xdut.xcore.vcas) v(fc)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10p 2.2u 0 20p
-wrdata wakeup.txt v(rfout) v(pdcore)
-meas tran vcas_at_fc_fall find v(xdut.xcore.vcas) when v(fc)=0.6 fall=1
-meas tran vcas_final find v(xdut.xcore.vcas) at=2.1u
-let vcas_step_mv = abs(vcas_final - vcas_at_fc_fall) * 1000
-print vcas_step_mv
+wrdata wakeup.txt v(rfout) v(pdcore) v(xdut.xcore.vcas) v(fc)
+let fc_count = count_set
+print fc_count
 .endc
 .end

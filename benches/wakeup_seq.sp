@@ -2,7 +2,7 @@
 .include ../circuits/lna.spice
 
 * fast-charge length in clock cycles of 31.25 ns, 0 to 15
-.param count=10
+.param count=2
 .param treset=20n twake=100n
 
 * supplies, the logic drivers have their own
@@ -58,21 +58,18 @@ xdut rfin rfout pdcore fc vdd 0 lna
 set wr_singlescale
 set wr_vecnames
 tran 10p 2.25u 0 20p
-wrdata wakeup.txt v(rfout) v(pdcore)
+wrdata wakeup.txt v(rfout) v(pdcore) v(xdut.xcore.vcas) v(fc)
 let vhalf = v(vdd)[0] / 2
 * each figure below uses its measures, so a measure that fails voids the run
+* fc is measured by the post step instead, because at count 0 it never rises
 meas tran t_wake when v(wake)=$&vhalf rise=1
 meas tran t_pd when v(pdcore)=$&vhalf fall=1
-meas tran t_fc_rise when v(fc)=$&vhalf rise=1
-meas tran t_fc_fall when v(fc)=$&vhalf fall=1
 meas tran t_vcas_down when v(xdut.xcore.vcas)=1m fall=1
 * wake at 100 ns is taken at 125 and 156.25 ns, so pd falls at 187.5 ns
 let wake_to_pd_ns = (t_pd - t_wake) * 1e9
-let fc_width_ns = (t_fc_fall - t_fc_rise) * 1e9
 let reset_down_ns = (t_wake - t_vcas_down) * 1e9
 let fc_count = count_set
 print wake_to_pd_ns
-print fc_width_ns
 print reset_down_ns
 print fc_count
 .endc

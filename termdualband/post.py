@@ -22,6 +22,8 @@ BENCHES = {
     "supply": lambda run: supply.figures(run / "supply.txt"),
     "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
     "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
+    "wakeup_seq": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD"),
+                                             pulse_optional=True),
     "core_leak": lambda run: leak.figures(run / "leak.txt"),
 }
 

@@ -60,10 +60,30 @@ def tones_record(a1, a2, stop=150e-9, step=3e-12, seed=1):
             "v(xdut.xcore.mid)": 0.5 + 0.1 * s}
 
 
-def wakeup_record(envelope, t_edge=190e-9, after=2.1e-6, step=10e-12, vdd=1.2, seed=2):
+def ramp(t, t_mid, length, vdd, rising):
+    """A straight edge of the given length centred on t_mid, from 0 to vdd or back."""
+    share = np.clip(0.5 + (t - t_mid) / length, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def settled_cascode(t_edge, final=0.95, tau=12e-9):
+    """vcas at 0 until t_edge, then final (1 - exp(-x / tau))."""
+    return lambda t: np.where(t > t_edge, final * (1 - np.exp(-(t - t_edge) / tau)), 0.0)
+
+
+def wakeup_record(envelope, t_edge=190e-9, after=2.1e-6, step=10e-12, vdd=1.2, seed=2,
+                  fc_width=62.5e-9, vcas=None):
     """wakeup.txt: pd falls linearly over 10 ns through vdd / 2 at t_edge; rfout carries a slow
-    bias transient and a 2.44 GHz tone of amplitude envelope(t)."""
+    bias transient and a 2.44 GHz tone of amplitude envelope(t); fc rises through vdd / 2 at
+    t_edge and falls through it fc_width later, each over 200 ps (flat at 0 for a width of 0);
+    v(xdut.xcore.vcas) is vcas(t), by default settled_cascode."""
     t = unequal_steps(t_edge + after, step, seed)
     pd = vdd * np.clip(0.5 - (t - t_edge) / 10e-9, 0, 1)
     rfout = 0.4 + 0.2 * (1 - np.exp(-t / 300e-9)) + envelope(t) * np.sin(W1 * t + 0.7)
-    return {"time": t, "v(rfout)": rfout, "v(pdcore)": pd}
+    fc = np.zeros_like(t)
+    if fc_width:
+        fc = np.minimum(ramp(t, t_edge, 200e-12, vdd, True),
+                        ramp(t, t_edge + fc_width, 200e-12, vdd, False))
+    vcas = (vcas or settled_cascode(t_edge))(t)
+    return {"time": t, "v(rfout)": rfout, "v(pdcore)": pd, "v(xdut.xcore.vcas)": vcas,
+            "v(fc)": fc}

@@ -20,7 +20,10 @@ NAMES = {
     "supply": ["idd_ma", "ipd_ua"],
     "tones": ["gain_2g44_db", "gain_5g25_db", "gain_min_db", "gain_5g25_alone_db",
               "desense_db", "drain_swing_pk_v", "m2_vds_pk_v"],
-    "wakeup": ["settle_ns", "settled_gain_db", "edge_ns"],
+    "wakeup": ["settle_ns", "settled_gain_db", "edge_ns", "fc_width_ns", "vcas_before_mv",
+               "vcas_after_mv", "vcas_step_mv"],
+    "wakeup_seq": ["settle_ns", "settled_gain_db", "edge_ns", "fc_width_ns", "vcas_before_mv",
+                   "vcas_after_mv", "vcas_step_mv"],
     "core_leak": ["ipd_ua", "i_vdd_na", "i_drn_na", "i_src_na", "i_gin_na", "i_pd_na",
                   "i_fc_na"],
 }
@@ -44,9 +47,10 @@ def bench_files(bench):
     if bench == "tones":
         return {"tones.txt": tones_record(0.05, 0.02, stop=110e-9),
                 "tone_alone.txt": tones_record(0.0, 0.025, stop=110e-9)}
-    if bench == "wakeup":
+    if bench in ("wakeup", "wakeup_seq"):
         return {"wakeup.txt": wakeup_record(lambda t: np.where(t > 190e-9, 0.05, 0.0),
-                                            t_edge=190e-9, step=25e-12)}
+                                            t_edge=190e-9, step=25e-12,
+                                            fc_width=62.5e-9 if bench == "wakeup" else 0)}
     t = unequal_steps(1e-6, 2e-9)
     return {"leak.txt": {"time": t, **{name: np.full(t.shape, -1e-9) for name in
                                        ["i(vvdd)", "i(vdrn)", "i(vsrc)", "i(vgin)",
@@ -83,7 +87,8 @@ def test_each_bench_prints_its_figures(tmp_path, bench):
     assert list(got) == NAMES[bench]
     want = {"sparam": ("s21_min_db", 15.0), "noise": ("nf_max_db", 3.0103),
             "supply": ("idd_ma", 5.0), "tones": ("gain_min_db", 6.0206),
-            "wakeup": ("settled_gain_db", 13.9794), "core_leak": ("ipd_ua", 0.002)}[bench]
+            "wakeup": ("settled_gain_db", 13.9794), "wakeup_seq": ("fc_width_ns", 0.0),
+            "core_leak": ("ipd_ua", 0.002)}[bench]
     assert got[want[0]] == pytest.approx(want[1], abs=2e-4)
 
 

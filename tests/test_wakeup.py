@@ -1,9 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
-from signals import unequal_steps, wakeup_record
+from signals import W1, unequal_steps, wakeup_record
 from termdualband import MeasureError
-from termdualband.wakeup import BLOCK_PERIODS, figures, measure
+from termdualband.wakeup import BLOCK_PERIODS, cascode_step, figures, measure
 
 EDGE = 190e-9
 BLOCK_NS = BLOCK_PERIODS / 2.44  # 1.64 ns
@@ -80,3 +82,94 @@ def test_files(write):
     rec = wakeup_record(exponential, t_edge=EDGE, step=25e-12)
     got = figures(write("wakeup.txt", rec), vdd=1.2)
     assert abs(got["settle_ns"] - SETTLE_NS) < BLOCK_NS
+    assert got["fc_width_ns"] == pytest.approx(62.5, abs=1e-3)
+
+
+# Cascode gate at the release of the fast charge
+
+HOLD = 4 / 2.44e9  # the windows at the release, whole periods of the tone
+WIDTH = 62.5e-9  # fc pulse from the edge, two sequencer cycles
+FALL = EDGE + WIDTH  # fc falls through vdd / 2 over 200 ps, so 90% and 10% lie 80 ps either side
+FINAL, TAU = 0.95, 12e-9  # settled exponential from the edge
+BUMP, BUMP_TAU = 0.015, 40e-9  # charge injected as fc falls, decaying through RC
+TONE = 0.005  # 2.44 GHz tone on vcas from the edge
+
+
+def injected_cascode(t):
+    fc_low = np.clip(0.5 + (t - FALL) / 200e-12, 0, 1)
+    charge = FINAL * (1 - np.exp(-(t - EDGE) / TAU))
+    bump = BUMP * fc_low * np.exp(-np.maximum(t - FALL, 0) / BUMP_TAU)
+    tone = TONE * np.sin(W1 * t + 1.1)
+    return np.where(t > EDGE, charge + bump + tone, 0.0)
+
+
+def exponential_mean(amplitude, tau, start, stop):
+    """Mean of amplitude exp(-x / tau) over x from start to stop."""
+    return amplitude * tau / (stop - start) * (np.exp(-start / tau) - np.exp(-stop / tau))
+
+
+def test_cascode_windows_average_out_the_tone():
+    rec = wakeup_record(exponential, t_edge=EDGE, fc_width=WIDTH, vcas=injected_cascode)
+    got = cascode_step(rec["time"], rec["v(xdut.xcore.vcas)"], rec["v(fc)"], rec["v(pdcore)"],
+                       vdd=1.2)
+    high, low = FALL - 80e-12, FALL + 80e-12
+    before = -exponential_mean(FINAL, TAU, high - HOLD - EDGE, high - EDGE)
+    start = low + 2e-9
+    after = -exponential_mean(FINAL, TAU, start - EDGE, start + HOLD - EDGE) \
+        + exponential_mean(BUMP, BUMP_TAU, start - FALL, start + HOLD - FALL)
+    print(f"expected {before * 1e3:.4f} mV before and {after * 1e3:.4f} mV after the release")
+    assert before * 1e3 == pytest.approx(-5.61, abs=0.01)
+    assert after * 1e3 == pytest.approx(9.87, abs=0.01)
+    assert got["vcas_before_mv"] == pytest.approx(before * 1e3, abs=0.02)
+    assert got["vcas_after_mv"] == pytest.approx(after * 1e3, abs=0.02)
+    assert got["vcas_step_mv"] == pytest.approx(after * 1e3, abs=0.02)
+    assert got["fc_width_ns"] == pytest.approx(62.5, abs=1e-3)
+
+
+def test_cascode_step_is_the_larger_distance():
+    # no injection: the residue of the charge is larger before the release than after it
+    def vcas(t):
+        return np.where(t > EDGE, FINAL * (1 - np.exp(-(t - EDGE) / TAU)), 0.0)
+    rec = wakeup_record(exponential, t_edge=EDGE, fc_width=WIDTH, vcas=vcas)
+    got = cascode_step(rec["time"], rec["v(xdut.xcore.vcas)"], rec["v(fc)"], rec["v(pdcore)"],
+                       vdd=1.2)
+    assert got["vcas_before_mv"] < got["vcas_after_mv"] < 0
+    assert got["vcas_step_mv"] == pytest.approx(-got["vcas_before_mv"])
+
+
+def test_fc_that_never_falls_fails(write):
+    rec = wakeup_record(exponential, t_edge=EDGE, fc_width=5e-6, step=25e-12)
+    with pytest.raises(MeasureError, match=r"v\(fc\) never falls through 0.6 V"):
+        figures(write("wakeup.txt", rec), vdd=1.2)
+
+
+def test_bench_without_fc_pulse_fails(write):
+    rec = wakeup_record(exponential, t_edge=EDGE, fc_width=0, step=25e-12)
+    with pytest.raises(MeasureError, match=r"v\(fc\) never rises"):
+        figures(write("wakeup.txt", rec), vdd=1.2)
+
+
+def test_fc_short_of_90_percent_fails():
+    rec = wakeup_record(exponential, t_edge=EDGE, vdd=1.2)
+    with pytest.raises(MeasureError, match=r"v\(fc\) never falls through 1.08 V"):
+        cascode_step(rec["time"], rec["v(xdut.xcore.vcas)"], 0.85 * rec["v(fc)"],
+                     rec["v(pdcore)"], vdd=1.2)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.xcore.vcas)", "v(fc)"])
+def test_missing_cascode_column_fails(write, column):
+    rec = wakeup_record(exponential, t_edge=EDGE, step=25e-12)
+    del rec[column]
+    with pytest.raises(MeasureError, match=rf"no column '{re.escape(column)}'"):
+        figures(write("wakeup.txt", rec), vdd=1.2)
+
+
+def test_garbled_cascode_column_fails(write):
+    path = write("wakeup.txt", wakeup_record(exponential, t_edge=EDGE, step=25e-12))
+    lines = path.read_text().splitlines()
+    cells = lines[4000].split()
+    cells[3] = "0.9x1"
+    lines[4000] = " ".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="wakeup.txt"):
+        figures(path, vdd=1.2)

@@ -3,7 +3,12 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from signals import settled_cascode, wakeup_record
+from termdualband import MeasureError
+from termdualband.wakeup import cascode_step, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
@@ -212,3 +217,37 @@ def test_module_with_a_missing_port_fails():
 def test_garbled_module_fails(rtl):
     with pytest.raises(WiringError):
         ports(rtl)
+
+
+# Count 0: fc never rises
+
+def test_deck_measures_nothing_on_fc():
+    lines = logical_lines(DECK.read_text())
+    measures = [line for line in lines if line.lower().startswith("meas")]
+    assert len(measures) == 3
+    assert not [line for line in measures if "v(fc)" in line.lower()]
+    printed = [line.split()[1] for line in lines if line.lower().startswith("print")]
+    assert printed == ["wake_to_pd_ns", "reset_down_ns", "fc_count"]
+
+
+def test_count_0_gives_every_figure_from_the_enable_edge(write):
+    edge, hold = 190e-9, 4 / 2.44e9
+    rec = wakeup_record(lambda t: np.where(t > edge, 0.05, 0.0), t_edge=edge, fc_width=0,
+                        step=25e-12, vcas=settled_cascode(edge, final=0.95, tau=40e-9))
+    got = figures(write("wakeup.txt", rec), vdd=1.2, pulse_optional=True)
+    assert got["fc_width_ns"] == 0.0
+    assert got["settle_ns"] < 2 and got["settled_gain_db"] > 10
+
+    # pd falls over 10 ns, so its 90% and 10% points lie 4 ns either side of the edge
+    start = 4e-9 + 2e-9
+    after = -0.95 * 40e-9 / hold * (np.exp(-start / 40e-9) - np.exp(-(start + hold) / 40e-9))
+    assert got["vcas_before_mv"] == pytest.approx(-950.0, abs=0.01)
+    assert got["vcas_after_mv"] == pytest.approx(after * 1e3, abs=0.02)
+    assert got["vcas_step_mv"] == pytest.approx(950.0, abs=0.01)
+
+
+def test_count_0_without_an_enable_edge_fails():
+    rec = wakeup_record(lambda t: np.full_like(t, 0.05), fc_width=0)
+    with pytest.raises(MeasureError, match="never falls"):
+        cascode_step(rec["time"], rec["v(xdut.xcore.vcas)"], rec["v(fc)"],
+                     np.full_like(rec["time"], 1.2), vdd=1.2, pulse_optional=True)
