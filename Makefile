@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet gate-resistance
+	two-tone flow rtl datasheet gate-resistance wakeup-table
 
 all: test typical
 
@@ -102,6 +102,11 @@ datasheet: venv joined rtl
 # M1's drawn gate resistance, estimated, in the noise bench at tt and ss_hot, outside CI
 gate-resistance: venv joined
 	$(PY) -m termdualband.gate_resistance
+
+# Wake-up and cascode gate against the sequencer's count, 0 to 15 at the five corners, outside CI.
+# It writes doc/wakeup.md and doc/wakeup.json, the data of the datasheet's table.
+wakeup-table: venv joined rtl
+	$(PY) -m termdualband.wakeup_table
 
 pending:
 	@cat signoff/pending

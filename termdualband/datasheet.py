@@ -2,27 +2,26 @@
 
 RUN is the run folder of `signoff run signoff/lna.toml` (build/signoff/lna), CONFIG the
 configuration, OUT the documents folder. It fills the template datasheet_template.md of OUT
-with the tables of the run, draws the datasheet's curves into OUT and copies the Touchstone
-file of each corner to build/datasheet.
+with the tables of the run and the count table that `make wakeup-table` left in OUT/wakeup.json,
+draws the datasheet's curves into OUT and copies the Touchstone file of each corner to
+build/datasheet.
 """
 import json
 import re
 import shutil
-import subprocess
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, noise, sparam, wakeup
+from . import MeasureError, noise, sparam, wakeup, wakeup_table
 from .bands import BANDS
 from .modelbench import PAIRS, SPACING
-from .tables import limit_text, read_values
+from .runs import bench_figures, commit, config_rows
+from .tables import limit_text, meets, read_values
 from .wrdata import read
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?\d+)?|[-+]?inf|nan)$")
 TOUCHSTONE = Path("build/datasheet")
 SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)  # V, the at= list of powerdown_current_range
 
@@ -37,58 +36,6 @@ SOURCE = {
 }
 TWO_TONE_CORNER = "tt"  # the only corner of the two-tone rows
 EXTRACTED = "extracted core"
-
-
-def load(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise MeasureError(f"{path}: {err}") from None
-
-
-def config_rows(config):
-    """[[spec]] rows of the included limits and of the configuration, and the corners by name."""
-    top = load(config)
-    base = load(top["include"]) if "include" in top else {}
-    rows = base.get("spec", []) + top.get("spec", [])
-    corners = {c["name"]: c for c in base.get("corner", []) + top.get("corner", [])}
-    if not rows or not corners:
-        raise MeasureError(f"{config}: no [[spec]] rows or no corners")
-    return rows, corners
-
-
-def printed(path):
-    """name = value lines of a post or command log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as err:
-        raise MeasureError(f"{path}: cannot read ({err.strerror})") from None
-    found = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    if not found:
-        raise MeasureError(f"{path}: no figures")
-    return found
-
-
-def bench_figures(run, bench, corner):
-    """Figures of one bench at one corner: what the deck printed (run.log) and what its post
-    script or command printed (post.log, command.log)."""
-    folder = Path(run) / "spec" / bench / corner
-    logs = [folder / name for name in ("run.log", "post.log", "command.log")
-            if (folder / name).is_file()]
-    if not any(log.name != "run.log" for log in logs):
-        raise MeasureError(f"{folder}: no post.log or command.log")
-    found = {}
-    for log in logs:
-        try:
-            found.update(printed(log))
-        except MeasureError:
-            if log.name != "run.log":
-                raise
-    return found
 
 
 def number(value, unit=""):
@@ -264,7 +211,24 @@ def envelope_db(path, vdd):
     return np.asarray(mid) - t_edge, 20 * np.log10(np.asarray(amp) / (wakeup.SOURCE_PK / 2))
 
 
+def pulse_titles(run, corners, benches=("wakeup", "wakeup_seq")):
+    """Title of each wake-up plot, with the count that its deck ran at every corner."""
+    titles = {}
+    for bench in benches:
+        counts = {bench_figures(run, bench, corner).get("fc_count") for corner in corners}
+        if len(counts) != 1 or None in counts:
+            raise MeasureError(f"{bench} ran counts {sorted(counts, key=str)} over the corners, "
+                               f"not one")
+        count = round(counts.pop())
+        cycles = f"{count} cycle{'s' if count != 1 else ''} of {wakeup_table.CLOCK_NS:g} ns"
+        titles[bench] = {"wakeup": f"Wake-up, fc pulsed by the bench for {cycles}",
+                         "wakeup_seq": f"Wake-up driven by the sequencer through d_cosim, "
+                                       f"fc for {cycles}"}[bench]
+    return titles
+
+
 def plot_wakeup(run, corners, out, benches=("wakeup", "wakeup_seq")):
+    titles = pulse_titles(run, corners, benches)
     plt = pyplot()
     figure, axes = plt.subplots(len(benches), 1, figsize=(7, 3.2 * len(benches)), sharex=True)
     axes = np.atleast_1d(axes)
@@ -277,13 +241,67 @@ def plot_wakeup(run, corners, out, benches=("wakeup", "wakeup_seq")):
         axis.set_ylabel("Gain at 2.44 GHz (dB)")
         axis.set_ylim(-20, 25)
         axis.grid(True, linewidth=0.3)
-        axis.set_title({"wakeup": "Wake-up, fast charge pulsed by the bench for 300 ns",
-                        "wakeup_seq": "Wake-up driven by the sequencer through d_cosim"}[bench])
+        axis.set_title(titles[bench])
     axes[0].legend(ncol=5, fontsize=8, loc="lower right")
     axes[-1].set_xlabel("Time after the core's pd edge (ns)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
+
+
+def plot_wakeup_count(data, out):
+    """Wake-up against the count at each corner, filled where the count keeps the cascode-gate
+    rows at that corner; returns the title."""
+    plt = pyplot()
+    counts, corners = data["counts"], data["corners"]
+    cells = wakeup_table.grid(data["results"], counts, corners)
+    gate_rows = [row for row in data["rows"] if row["figure"] == "vcas_step_mv"]
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner in corners:
+        settle = [cells[c, corner]["settle_ns"] for c in counts]
+        line, = axis.plot(counts, settle, linewidth=1, label=corner)
+        for count, value in zip(counts, settle):
+            keeps = all(meets(row, cells[count, corner]["vcas_step_mv"])
+                        for row in gate_rows)
+            axis.plot(count, value, marker="o", markersize=4, color=line.get_color(),
+                      markerfacecolor=line.get_color() if keeps else "white")
+    top = max(r["settle_ns"] for r in data["results"])
+    for row in data["rows"]:
+        if row["figure"] == "settle_ns" and "max" in row and row["max"] <= 1.2 * top:
+            axis.axhline(row["max"], color="k", linewidth=0.6, linestyle="--")
+    count, _ = wakeup_table.recommendation_text(data)
+    if count is not None:
+        axis.axvline(count, color="0.5", linewidth=0.8, linestyle=":")
+    axis.set_xticks(counts)
+    axis.set_xlabel("Count (cycles of 31.25 ns)")
+    axis.set_ylabel("Wake-up (ns)")
+    axis.set_ylim(bottom=0)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(ncol=5, fontsize=8)
+    title = (f"Wake-up against the count, extracted core\n"
+             f"run {data['run']} of {data['config']} at {data['source']}")
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    return title
+
+
+def count_values(data):
+    """The recommended count with where it comes from, and the tables of the count."""
+    count, text = wakeup_table.recommendation_text(data)
+    subset = ""
+    if data["all_corners"] != data["corners"] or list(data["counts"]) != list(wakeup_table.COUNTS):
+        subset = (f" That run holds counts {', '.join(str(c) for c in data['counts'])} at "
+                  f"{', '.join(data['corners'])} only.")
+    source = (f"The tables below come from `{data['command']}` (`doc/wakeup.md`), run in "
+              f"`{data['run']}` on `{data['config']}` at {data['source']}.{subset}")
+    tables_text = "\n\n".join(
+        f"{heading} ({wakeup_table.UNITS[figure]}):\n\n"
+        + wakeup_table.figure_table(data["results"], data["rows"], data["counts"],
+                                    data["corners"], figure)
+        for figure, heading in wakeup_table.HEADINGS.items())
+    return {"wakeup_count": f"{text} {source}", "wakeup_count_tables": tables_text}
 
 
 def plot_model(run, corners, out):
@@ -331,17 +349,6 @@ def plot_model(run, corners, out):
 
 # Assembly
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
-
-
 def fill(template, values):
     """Replace every {{name}} of the template; a name without a value is an error."""
     def one(match):
@@ -382,6 +389,8 @@ def build(run, config, out):
     plot_sparams(run, corners, out / "datasheet_sparams.png")
     plot_noise(run, corners, out / "datasheet_noise.png")
     plot_wakeup(run, corners, out / "datasheet_wakeup.png")
+    count_data = wakeup_table.load(out / "wakeup.json")
+    plot_wakeup_count(count_data, out / "datasheet_wakeup_count.png")
     plot_model(run, corners, out / "datasheet_model.png")
 
     stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc)
@@ -398,7 +407,8 @@ def build(run, config, out):
             ("mu_min", "mu, lowest", "")]),
         "wakeup": figure_table(run, "wakeup_seq", corners, [
             ("fc_count", "count", ""), ("wake_to_pd_ns", "wake to pd", "ns"),
-            ("fc_width_ns", "fc width", "ns"), ("settle_ns", "settled after pd", "ns")]),
+            ("fc_width_ns", "fc width", "ns"), ("settle_ns", "settled after pd", "ns"),
+            ("vcas_step_mv", "vcas at release", "mV")]),
         "model": figure_table(run, "model", corners, [
             ("s21_model_2g44_db", "S21 2.44 model", "dB"), ("s21_tr_2g44_db", "transistors", "dB"),
             ("s21_model_5g25_db", "S21 5.25 model", "dB"), ("s21_tr_5g25_db", "transistors", "dB"),
@@ -406,6 +416,7 @@ def build(run, config, out):
             ("iip3_model_low_dbm", "IIP3 2.44 and 2.48", "dBm"),
             ("iip3_model_high_dbm", "IIP3 5.24 and 5.28", "dBm")]),
         "iip3": iip3_table(run),
+        **count_values(count_data),
     }
     template = (out / "datasheet_template.md").read_text()
     (out / "datasheet.md").write_text(fill(template, values))

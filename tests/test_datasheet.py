@@ -1,8 +1,15 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from termdualband import MeasureError
-from termdualband.datasheet import (bench_figures, fill, iip3_table, printed, rows_table,
-                                    supply_table, verdict_of)
+from termdualband.datasheet import (count_values, fill, iip3_table, plot_wakeup_count,
+                                    pulse_titles, rows_table, supply_table, verdict_of)
+from termdualband.runs import bench_figures, printed
+from test_wakeup_table import data as count_data
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "doc" / "datasheet_template.md"
 
 CORNERS = ["tt", "ss_hot", "ff_hot"]
 GAIN = {"name": "gain", "figure": "sparam.s21_min_db", "min": 10, "unit": "dB"}
@@ -182,3 +189,58 @@ def test_verdict_is_read(write):
 def test_garbled_report_fails(write, text):
     with pytest.raises(MeasureError):
         verdict_of(write("report.json", text))
+
+
+# Wake-up plots and the count table
+
+def wakeup_runs(tmp_path, counts):
+    for bench in ("wakeup", "wakeup_seq"):
+        for corner, count in counts.items():
+            folder = tmp_path / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"fc_count = {count}\n")
+            (folder / "post.log").write_text(f"settle_ns = 63.9\nfc_width_ns = {31.25 * count}\n")
+    return tmp_path
+
+
+def test_wakeup_titles_give_the_count_of_the_run(tmp_path):
+    titles = pulse_titles(wakeup_runs(tmp_path, {"tt": 2, "ss_hot": 2}), ["tt", "ss_hot"])
+    assert titles["wakeup"] == "Wake-up, fc pulsed by the bench for 2 cycles of 31.25 ns"
+    assert titles["wakeup_seq"].endswith("fc for 2 cycles of 31.25 ns")
+
+
+def test_wakeup_titles_with_unequal_counts_fail(tmp_path):
+    with pytest.raises(MeasureError, match="not one"):
+        pulse_titles(wakeup_runs(tmp_path, {"tt": 2, "ss_hot": 3}), ["tt", "ss_hot"])
+
+
+def test_count_plot_is_small_and_names_its_run(tmp_path):
+    out = tmp_path / "datasheet_wakeup_count.png"
+    title = plot_wakeup_count(count_data(), out)
+    size = out.stat().st_size
+    print(f"count plot: {size} bytes")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and size < 200e3
+    assert "extracted core" in title and "build/wakeup_table" in title
+    assert "commit 0000000" in title
+
+
+def test_count_values_give_the_recommended_count_and_both_tables():
+    values = count_values(count_data())
+    assert values["wakeup_count"].startswith("The recommended count is 2 (62.5 ns")
+    assert "`make wakeup-table`" in values["wakeup_count"]
+    assert "only" not in values["wakeup_count"]
+    tables = values["wakeup_count_tables"]
+    assert "Wake-up after the core's pd edge (ns):" in tables
+    assert "Cascode gate from its final value at the release (mV):" in tables
+    assert "| 0 | 0 ns | 126 | 213 | 213 (ss_cold) | yes | no |" in tables
+
+
+def test_count_values_of_a_subset_say_so():
+    assert "That run holds counts 0, 2 at tt, ss_cold only." in \
+        count_values(count_data(counts=(0, 2)))["wakeup_count"]
+
+
+def test_template_takes_the_count_table():
+    names = set(re.findall(r"\{\{([a-z0-9_]+)\}\}", TEMPLATE.read_text()))
+    assert {"wakeup", "wakeup_count", "wakeup_count_tables"} <= names
+    assert "datasheet_wakeup_count.png" in TEMPLATE.read_text()

@@ -66,7 +66,7 @@ S11 at tt is inside its -12 dB budget. The drain swing with both tones applied i
 
 The first plot is made by `make typical` on the extracted core at tt, and the layout plot by `make layout-png` from the GDS that `make layout` builds.
 
-The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and curves at every corner. `make datasheet` writes it from one sign-off run, with the Touchstone file of each corner under `build/datasheet/`.
+The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and curves at every corner. `make datasheet` writes it from one sign-off run and the count table that `make wakeup-table` left in `doc/wakeup.json`, with the Touchstone file of each corner under `build/datasheet/`.
 
 ### Behavioural model
 
@@ -92,7 +92,7 @@ The table comes from the `two_tone` bench at tt in the CI run below, on the extr
 
 The testbench figures come from the RTL in Icarus and the slack and violations from the routed sequencer, all in the same sign-off run as the amplifier's figures above.
 
-The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. The script works in `build/flow` (or in the folder that signoff gives it), writes nothing into `$FLOW_HOME`, and prints the worst setup and hold slack over the slow and fast library corners, the routing violations, the cell count and the core area. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers.
+The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. The script works in `build/flow` (or in the folder that signoff gives it), writes nothing into `$FLOW_HOME`, and prints the worst setup and hold slack over the slow and fast library corners, the routing violations, the cell count and the core area. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers. The `wakeup` bench pulses fc from its own sources for the same number of 31.25 ns cycles. Each deck sets the count with `.param count` (2, which is 62.5 ns of fast charge), and `signoff sim signoff/lna.toml wakeup_seq --at count=N` overrides it. The deck prints the count it ran as `fc_count`.
 
 ## Use
 
@@ -120,6 +120,9 @@ These targets run outside CI, and their results are committed:
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 | `make gate-resistance` | runs the noise bench at tt and ss_hot with the estimated resistance of M1's drawn gate and its wiring in series with the gate, the estimate in the design notes |
+| `make wakeup-table` | runs `wakeup_seq` at counts 0 to 15 at the five corners in one `signoff sim` call and writes `doc/wakeup.md`, the wake-up and the vcas figure at each count and corner with the count it recommends, and `doc/wakeup.json` for the datasheet |
+
+`make wakeup-table` runs 80 transients of 2 to 4 minutes each. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
 
 A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 549 s of wall time by its own clock on a clean clone of commit 864f7f5 with an empty HOME on an 8-core machine. The wake-up transients take about 3 minutes each on the joined extraction, and the two-tone bench about a minute. The datasheet is generated from that run.
 

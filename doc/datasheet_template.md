@@ -63,13 +63,23 @@ Current from vdd with the amplifier on, at each corner's process and temperature
 
 Assert pd to power the amplifier down. The current falls to the power-down row above. To wake the amplifier, release pd and hold fc high while the bias settles, so the cascode and input gates charge through the transmission gates instead of the feed resistors. With the sequencer, raise wake. pd falls one clock after the synchronised wake rises, which is two to three clock cycles after wake, and fc is held for `count` cycles from that edge. When wake falls, pd rises, fc falls and the count is cleared, so every wake-up gets the full fast charge.
 
-While fc is high, the gain at 2.44 GHz is 1.5 to 3 dB below its settled value, because the transmission gates bypass the feed resistors that isolate the gates from their decoupling. The wake-up therefore ends when fc falls, and the count sets it once the bias has settled. Count 10 is the only setting simulated here. The design review estimated that vcas settles in about 83 ns at ss_cold with fc high, so a shorter count may serve, but check it on your own corners before you use it.
+While fc is high, the gain at 2.44 GHz is 1.8 dB (ss_cold) to 4.4 dB (ff_cold) below its settled value, because the transmission gates bypass the feed resistors that isolate the gates from their decoupling. The wake-up therefore ends no earlier than the fall of fc. If fc falls before the cascode gate (vcas) has charged, the rest of the charge goes through the feed resistor, and the gain settles later.
 
-The table gives the wake-up with the sequencer in the loop at count 10 (312.5 ns of fast charge). The settle time is measured from the fall of the core's own pd pin until the 2.44 GHz output tone stays within 1 dB of its mean amplitude from 1.5 to 2 us.
+The table gives the wake-up with the sequencer in the loop at the count of the sign-off run. The settle time is measured from the fall of the core's own pd pin until the 2.44 GHz output tone stays within 1 dB of its mean amplitude from 1.5 to 2 us. The vcas figure is the larger distance of vcas from its final value, averaged over whole periods of the tone just before fc falls and again from 2 ns after it has fallen.
 
 {{wakeup}}
 
 ![Wake-up envelope over the corners](datasheet_wakeup.png)
+
+### Choosing the count
+
+{{wakeup_count}}
+
+{{wakeup_count_tables}}
+
+![Wake-up against the count](datasheet_wakeup_count.png)
+
+Open markers are counts that miss the vcas row at that corner, and the dotted line is the recommended count.
 
 ## Behavioural model
 
