@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet
+	two-tone flow rtl datasheet wakeup-table
 
 all: test typical
 
@@ -99,6 +99,11 @@ two-tone: venv joined
 datasheet: venv joined rtl
 	signoff run signoff/lna.toml || true
 	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml doc
+
+# Wake-up and cascode gate against the sequencer's count, 0 to 15 at the five corners, outside CI.
+# It writes doc/wakeup.md and doc/wakeup.json, the data of the datasheet's table.
+wakeup-table: venv joined rtl
+	$(PY) -m termdualband.wakeup_table
 
 pending:
 	@cat signoff/pending
