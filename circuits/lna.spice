@@ -13,10 +13,10 @@ xcore gin src drn pd fc vdd vss lna_core
 xout drn rfout vdd vss match_out
 
 * source degeneration
-xls src vss coil l=0.167n
+xls src vss coil l=0.159n
 
 * gate-source MIM ahead of the DC block, trims the loop capacitance
-xcex gin src cap_cmim w=2.64u l=2.64u                   ; 10 fF
+xcex gin src cap_cmim w=2.69u l=2.69u                   ; 11 fF
 
 * wire loads from the core's ports to the coils
 xrw gin src drn vss route_wires scale={wires}

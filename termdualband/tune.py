@@ -163,7 +163,8 @@ def corner_figures(config, corners=CORNERS, cores=CORES):
     return figures
 
 
-def objective(figures, s11_target=S11_TARGET_DB, nf_target=NF_TARGET_DB):
+def objective(figures, s11_target=S11_TARGET_DB, nf_target=NF_TARGET_DB,
+              wires_target=WIRES_S11_TARGET_DB):
     """Lowest S21 over both bands and corners, less penalties for S11 (also with doubled route
     wires), NF and mu past their targets at the worst corner (minimised). The crossings hold S11
     to their own target and leave the doubled wires to the five corners."""
@@ -176,7 +177,7 @@ def objective(figures, s11_target=S11_TARGET_DB, nf_target=NF_TARGET_DB):
     mu = min(f["mu"] for f in figures.values())
     s11_crossing = max((f["s11"] for f in crossings), default=CROSSING_S11_TARGET_DB)
     return (-s21 + PENALTY * max(0.0, s11 - s11_target) + PENALTY * max(0.0, nf - nf_target)
-            + PENALTY * max(0.0, s11_wires - WIRES_S11_TARGET_DB)
+            + PENALTY * max(0.0, s11_wires - wires_target)
             + PENALTY * max(0.0, s11_crossing - CROSSING_S11_TARGET_DB)
             + 10 * PENALTY * max(0.0, MU_TARGET - mu))
 
@@ -226,6 +227,8 @@ def main(argv):
                         help="highest S11 at the worst corner before the gain search pays for it, dB")
     parser.add_argument("--nf-target", type=float, default=NF_TARGET_DB,
                         help="highest noise figure before the gain search pays for it, dB")
+    parser.add_argument("--wires-s11-target", type=float, default=WIRES_S11_TARGET_DB,
+                        help="highest S11 with doubled route wires before the search pays, dB")
     args = parser.parse_args(argv)
     corners = CORNERS + (CROSSINGS if args.crossings else ())
 
@@ -250,7 +253,7 @@ def main(argv):
             print(f"tune: evaluation failed: {err}", flush=True)
             return 1e3
         value = (noise_objective(figures) if args.noise
-                 else objective(figures, args.s11_target, args.nf_target))
+                 else objective(figures, args.s11_target, args.nf_target, args.wires_s11_target))
         history.append((value, values, figures))
         print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
         if value <= min(entry[0] for entry in history):

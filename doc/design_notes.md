@@ -172,7 +172,13 @@ M1 and M2 are drawn with the kit's plain `nmos` PCell, and the plain model (rfmo
 
 An earlier version of this note rejected the RF model because a scratch run at tt on the schematic core gave 4.13 dB of noise figure with it, against 2.44 dB. That run put the RF model on one device of 48 fingers. The model adds its fixed gate resistance (rgo, 40 ohm) once for each device whatever its finger count, so that device had 41 ohm at its gate. The same width gives 5.8 ohm as 8 devices of 6 fingers and 2.0 ohm as 48 devices of one finger. With the third release's network and the RF model on each finger of the extracted core, one device a finger, the noise figure was 2.53 dB at tt and 3.42 dB at ss_hot, against 2.52 and 3.45 dB with the plain model.
 
-The capacitance-only extraction leaves out the resistance of the drawn gate, so `termdualband/gate_path.py` estimates it from the GDS with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14), which are measured at 27 C (section 1.2). `make layout` writes the boxes of g1's path beside the GDS (`build/layout/lna_core_g1.json`), and the estimate counts the cuts in each box and checks that every metal box is drawn. You run it with:
+The capacitance-only extraction leaves out the resistance of the drawn gate. The next entry estimates it from the drawn geometry.
+
+## M1's gate was fed through a single Via1
+
+The first estimate of M1's gate and its wiring from Cdc, typed from the layout script's dimensions, gave 2.2 ohm of gate and 13.9 ohm of wiring, 9 ohm of it in the single Via1 cut on the g1 riser, and it began below the stack under Cdc and took room-temperature values. With 16.1 ohm in series with M1's gate, the noise bench at ss_hot gave 4.14 dB against 3.81 dB without it. The same resistance is a loss in the series input loop, so it also costs S21.
+
+Fix: the feed was redrawn, and `termdualband/gate_path.py` estimates it from the GDS with the typical values of the SG13G2 Process Specification (sections 2.7, 2.13 and 2.14), which are measured at 27 C (section 1.2). `make layout` writes the boxes of g1's path beside the GDS (`build/layout/lna_core_g1.json`), and the estimate counts the cuts in each box and checks that every metal box is drawn. You run it with:
 
 ```
 .venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85
@@ -193,7 +199,7 @@ Each finger of M1 is contacted at its lower end only, by one contact on the g1 g
 
 Each metal follows its own coefficient of section 2.13 and the salicided poly its TC1 and TC2 of section 2.7. Section 2.14 gives no temperature coefficient for contacts and vias, so each via is taken to follow the metal above it and the contact the salicided poly. The strap is weighted by the square of the current that it carries, which gives a third of its end-to-end resistance where it is even. The path begins at the MIM's edge, because the specification gives no value for the Vmim cuts under the plate's TopMetal1.
 
-`make gate-resistance` runs the noise bench with `signoff sim` at tt and ss_hot, and then runs the same deck again with the estimate at the corner's temperature in series with M1's gate, outside CI. Every figure below is from that run, on the joined extraction of this layout with the networks in `circuits/`.
+A scratch run of the noise bench at tt and ss_hot, on the joined extraction of this layout with the networks of the previous release, put the estimate at the corner's temperature in series with M1's gate.
 
 | Corner | Resistance in series with M1's gate | Highest NF | NF at 2.44 GHz | NF at 5.25 GHz |
 |---|---|---|---|---|
@@ -204,7 +210,7 @@ Each metal follows its own coefficient of section 2.13 and the salicided poly it
 | ss_hot | gate, 2.60 ohm | 3.88 dB | 3.66 dB | 2.91 dB |
 | ss_hot | gate and wiring, 3.96 ohm | 3.91 dB | 3.69 dB | 2.94 dB |
 
-The gate alone costs 0.05 dB at both corners and the wiring 0.02 to 0.03 dB more, against about 0.3 dB with the single Via1 of the earlier feed. The rows are still judged without either resistance. The wider feed adds 12 fF of wiring capacitance to g1 (4.7 fF to src and 7.3 fF to vss), which on the networks as tuned lowers the lowest S21 by 0.2 to 0.3 dB and raises the highest S11 at ss_hot from -11.9 to -10.9 dB.
+The gate alone costs 0.05 dB at both corners and the wiring 0.02 to 0.03 dB more, against about 0.3 dB with the single Via1 of the earlier feed. The signed-off rows stay without either resistance, and the `gate_wiring` bench runs `noise` and `sparam` at every corner with the estimate in series with g1 for the project rows `gate_wiring_noise_figure` and `gate_wiring_gain`, with `gate_wiring_resistance` on the estimate itself (at most 6 ohm). The wider feed adds 12 fF of wiring capacitance to g1 (4.7 fF to src and 7.3 fF to vss), which on the networks as tuned lowers the lowest S21 by 0.2 to 0.3 dB and raises the highest S11 at ss_hot from -11.9 to -10.9 dB.
 
 ## Rollett mu keeps falling above 12 GHz
 
@@ -317,3 +323,21 @@ Fix: names may hold digits, and a test fills a template with `{{iip3}}` and `{{s
 The first cut of `termdualband/fingers.py` compared a finger's length and other kept parameters as text, so `l=0.13u?` passed, and `l=0.13u` and `l=130n` stayed apart. A misspelt model name passed as some other element, and a finger without one of the summed parameters could join the others and leave a short sum.
 
 Fix: every parameter is read as a number and compared by value, a name close to a kit MOS fails, and a finger that lacks a summed parameter stays apart. Its tests cover each case, and on the extracted core the joiner still gives 15 devices from 112 fingers.
+
+## The fast charge held the gain down until fc fell
+
+While fc is high, the transmission gate across RG ties g1 to the decoupled vb, so the 2.44 GHz gain sits 1.8 dB (ss_cold) to 4.4 dB (ff_cold) under its settled value and the tone cannot settle before fc falls. With the 300 ns pulse of the earlier `wakeup` bench, the wake-up was 300 to 302 ns at every corner, and 313 ns with the sequencer at count 10, where the bias alone settles in 89 to 213 ns with no fast charge. A shorter pulse did not help on its own. While fc is high, RC is already bypassed, and vcas charges through the divider's own top leg (mpdiv and Rtop, about 21 ns at ss_cold). At count 2 (62.5 ns) on the drawn core of that release, vcas was 91 mV from its final value at ss_cold and 24 mV at tt when fc fell, against the 20 mV of `vcas_at_fc_release`.
+
+Fix: the divider's impedance is halved at the same ratio, with mpdiv drawn as two fingers and two of each of Rtop and Rbot in parallel. The divider draws about 30 uA more. A bypass around the divider would land vcas high (by the Rtop drop from divp), and a device from vdd gated by fc alone would conduct with pd high, so neither is used. g1 keeps its bypass. With the halved divider, count 2 keeps vcas within 7.6 mV at ss_cold, and count 1 (31.25 ns) leaves it 137 mV away (`make wakeup-table`). The `wakeup` bench now pulses fc for a whole number of the sequencer's 31.25 ns cycles, set by its `count` parameter, and both wake-up benches run at count 2.
+
+## The cascode gate figure read the tone
+
+`vcas_step_mv` was two instantaneous samples of vcas with the 2.44 GHz tone running, and M2's gate-drain capacitance puts 3 to 7 mV of the tone on vcas, so the figure moved with the tone's phase at fc's fall and missed the charge that the gates inject as they open. At count 0 fc never rises, so the fc measures of `wakeup_seq` failed and voided the run.
+
+Fix: the post step averages vcas over four whole periods of the tone ending where fc falls through 90% of vdd, and over four periods starting 2 ns after fc falls through 10%, each against vcas averaged over 1.9 to 2.0 us after the enable edge. The figure is the larger distance. The fc width is measured in the post step too, and is 0 where fc never rises, in which case the enable edge is taken as the release. The first cut of the averaging sampled each step at its start, which read 0.13 mV off on a steep slope in its test, so it samples the middle of each step.
+
+## The second divider resistors broke the implant rules
+
+The second Rtop and Rbot were first drawn right above the first ones. The PCell's implants stop 0.02 um inside its EXTBlock, so two abutting copies left a 0.04 um gap, and the kit's DRC flagged pSD.b and EXTB.b. Closer spacings then failed EXTB.c and Sal.b.
+
+Fix: the second copy sits w + 0.82 um above the first, so that the SalBlocks are 0.42 um apart. The longer Rref would also have run its head into the vss strap of the first NMOS group, so that strap is 0.26 um wide and passes between the heads of RG and Rref. DRC is clean and LVS matches (`signoff run signoff/lna_core.toml`).
