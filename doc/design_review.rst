@@ -18,19 +18,19 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - high
      - The divider and the reference are opened at their vdd ends by PMOS switches gated by pd. Both switches are 0.25 um long, because the 0.13 um reference switch alone leaked 28 nA at ff_hot.
      - ``devices`` at ff_hot prints each pull-down, the divider's top leg and the reference switch, summed over their fingers. Project row ``powerdown_branches``, at most 10 nA. Locked rows ``powerdown_current`` and ``core_powerdown_current``.
-     - Largest branch 2.52 nA (vcas pull-down), divider top leg 1.15 nA, reference switch 0.38 nA. Core alone 0.107 uA (``signoff run signoff/lna_core.toml``). Whole amplifier 0.107 uA at ff_hot.
+     - Largest branch 3.03 nA (vcas pull-down), divider top leg 2.30 nA with its two fingers (R30), reference switch 0.38 nA. Core alone 0.108 uA (``signoff run signoff/lna_core.toml``). Whole amplifier 0.108 uA at ff_hot.
    * - R2
      - At ss_cold an NMOS fast-charge switch passes only about 0.49 V, so vcas (0.85 to 0.95 V) finishes charging through RC and settles in 0.8 to 1.1 us.
      - high
      - Transmission gates across RG and RC, driven by the local fc inverter. A PMOS alone across RC was tried first and left vcas 43 mV short at ss_cold, because the PMOS is off while vcas is still low. The divider was also made twice as stiff (5.6 and 34 kohm). Its top leg was later cut to 1.5 kohm, which raises vcas to 0.92 vdd so that M1 stays saturated at 1.08 V (design notes, crossings).
-     - ``wakeup`` at every corner prints the step of vcas after fc falls. Project row ``vcas_at_fc_release``, at most 20 mV.
-     - 3.2 to 6.0 mV over the five corners. Wake-up 300 to 301.6 ns at every corner.
+     - ``wakeup`` and ``wakeup_seq`` at every corner print vcas averaged over whole periods of the tone before fc falls and after it has fallen, against its final value (R31). Project rows ``vcas_at_fc_release`` and ``vcas_at_fc_release_sequenced``, at most 20 mV.
+     - At count 2 (62.5 ns of fast charge) with the halved divider of R30: 0.65 mV at tt and 7.66 mV at ss_cold, the largest. Wake-up 62.3 to 63.9 ns at every corner.
    * - R3
      - With count 15, a dropout of wake from 240 to 300 ns re-enables with only 5 cycles (156 ns) of fast charge.
      - medium
      - Clear the count when pd rises and load the full count at every fall of pd.
      - ``sequencer`` (Icarus): every count from 0 to 15, 1- and 2-cycle dropouts of wake, a 3 ns glitch across a clock edge and reset in the middle of a fast charge, with project rows ``sequencer_bench`` and ``sequencer_reset``. The fault ``count_kept_across_dropout`` in ``signoff/lna.toml``. ``wakeup_seq`` runs the sequencer in d_cosim with the amplifier at every corner.
-     - 0 failures and no unknown output after reset. The fault is caught with 950 failures, and under it the dropout case gives 9 cycles of fast charge, not 15. With count 10, ``wakeup_seq`` settles 313.1 ns after the core's pd edge at every corner, against 1000 ns.
+     - 0 failures and no unknown output after reset. The fault is caught with 950 failures, and under it the dropout case gives 9 cycles of fast charge, not 15. With count 2, ``wakeup_seq`` settles 62.3 to 63.9 ns after the core's pd edge over the five corners, against 1000 ns, and ``make wakeup-table`` runs every count from 0 to 15.
    * - R4
      - With pd held high, or fc never released, the output is a steady feedthrough tone, so the settle time reads a few ns. A fixed 100 ns edge is 63 to 94 ns wrong once the sequencer drives pd.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - Gain at the slow corners is budgeted at 0.6 of the current. The typical total is held under 9.0 mA so that 20 mismatch samples stay under 10 mA.
      - ``supply`` at all five corners, and the row ``supply_current_mismatch`` with 20 samples.
-     - 8.96 mA at tt. The highest of the 20 mismatch samples is 9.50 mA, and the highest of 200 in ``make montecarlo`` is 9.65 mA. The five corners before and after the fix of R13 are in the design notes.
+     - 8.61 mA at tt since the current was lowered (R29). The highest of the 20 mismatch samples is 9.10 mA, and the highest of 200 in ``make montecarlo`` is 9.39 mA. The five corners before and after the fix of R13 are in the design notes.
    * - R10
      - At ss_hot, 5.35 GHz and 25% less gm, the noise figure was estimated at 4.86 dB against the 4.6 dB budget.
      - medium
@@ -120,7 +120,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - medium
      - The circuit faults lie in blocks that stay schematic. One puts Cn across Lg in ``match_in``, and the other types the degeneration coil Ls ten times too large, which moves the model's S21 with the transistors'.
      - The faults of ``signoff/lna.toml``.
-     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.67 nH instead of 0.167 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain``. On the earlier network (Ls 0.153 nH), a scratch `signoff sim` run of the fault on the extracted core gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.
+     - The match_in fault is caught by ``input_match``. The fault ``degeneration_coil_decimal_slip`` types Ls as 1.59 nH instead of 0.159 nH in ``circuits/lna.spice``, which stays schematic, and it is caught by ``gain`` (7.12 dB at ff_hot, every corner outside). On the earlier network (Ls 0.153 nH), a scratch `signoff sim` run of the fault on the extracted core gave a lowest S21 of 6.71 dB at tt, and the model followed it to within 0.09 dB.
 
 Review of the third release
 ---------------------------
@@ -147,8 +147,8 @@ The third release was read as built, with scratch runs of the input match on the
      - The design notes rejected the RF model for a noise figure of 4.13 dB that came from its 40 ohm gate offset counted once on a 48-finger device (41 ohm at the gate).
      - medium
      - M1 and M2 keep the plain model because they are drawn with the plain ``nmos`` PCell. The note is corrected, and the drawn gate's resistance is estimated from the layout and the kit's sheet and contact resistances.
-     - ``make gate-resistance``, the noise bench at tt and ss_hot with the estimate in series with M1's gate, outside CI.
-     - Gate alone 2.2 ohm, gate with its wiring from Cdc (one Via1) 16.1 ohm. Highest noise figure 2.88, 2.93 and 3.24 dB at tt and 3.81, 3.86 and 4.14 dB at ss_hot, with nothing, the gate and the gate with its wiring added. The wiring stays as drawn, and the design notes give the via array that would bring it to about 4 ohm.
+     - A scratch run of the noise bench at tt and ss_hot with the estimate in series with M1's gate, recorded in the design notes. The estimate is now taken from the drawn geometry, and the ``gate_wiring`` bench runs it at every corner (R27, R33).
+     - Gate alone 2.2 ohm, gate with its wiring from Cdc (one Via1) 16.1 ohm. Highest noise figure 2.88, 2.93 and 3.24 dB at tt and 3.81, 3.86 and 4.14 dB at ss_hot, with nothing, the gate and the gate with its wiring added. The wiring was redrawn under R27.
    * - R21
      - The model's IIP3 came from M1's gm3 alone and read 12.6 dB (low band) and 13.4 dB (high band) above a transistor two-tone run at tt.
      - high
@@ -161,3 +161,67 @@ The third release was read as built, with scratch runs of the input match on the
      - ``make typical`` builds the drawn core and its joined extraction first, and ``.ci/run`` runs ``make typical`` and ``make test`` before anything else is built.
      - CI's first steps on a clean clone with an empty HOME.
      - ``make typical`` and ``make test`` pass as CI's first steps on a clean clone of commit 864f7f5 with an empty HOME, and the whole CI run took 549 s.
+
+Review of the release on the joined extraction
+----------------------------------------------
+
+The release was read as built, with held-out runs of its own circuits and scratch copies of the ``wakeup`` bench with other fast-charge pulses, and the plan of the repairs was then reviewed again by reading and numpy arithmetic. R27 to R29 come from the first reading and R30 to R34 from the review of the plan. Results are from the CI run named in the README unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R27
+     - M1's gate was fed through a single Via1 cut, which the capacitance-only extraction cannot see. The estimate from the drawn geometry gave 2.2 ohm of gate and 13.9 ohm of wiring, and with it in series with g1 the noise figure at ss_hot was 4.14 dB against 3.81 dB signed off.
+     - medium
+     - The feed is redrawn: a stack of 30 TopVia1 cuts and 120 cuts each of Via4, Via3 and Via2 beside Cdc, a Metal2 riser 1.5 um wide with a Via1 array, a Metal1 gate strap widened to 0.72 um and Metal2 straps over it on both sides of the src strap, tied down by two rows of Via1.
+     - Project rows ``gate_wiring_noise_figure`` (at most 5.0 dB) and ``gate_wiring_gain`` (at least 10 dB): the ``gate_wiring`` bench runs ``noise`` and ``sparam`` at every corner with the estimate at the corner's temperature in series with M1's gate. ``signoff run signoff/lna_core.toml`` for DRC and LVS.
+     - 3.33 ohm at 27 C and 3.96 ohm at 85 C. Highest noise figure with it 2.92 dB at tt and 3.86 dB at ss_hot, lowest S21 16.31 dB at tt and 13.56 dB at ss_hot. DRC clean and LVS matched. The feed adds 12 fF to g1.
+   * - R28
+     - While fc is high its transmission gate ties g1 to the decoupled vb, so the gain sits 1.8 to 4.4 dB under its settled value and the wake-up equals the 300 ns pulse (313 ns with the sequencer at count 10), where the bias alone settles in 89 to 213 ns.
+     - medium
+     - The pulse is set to the count with the shortest wake-up that keeps every row at every corner, with vcas charged faster (R30). Both wake-up benches run at that count, and the count table goes into the datasheet.
+     - Project rows ``fast_wakeup`` and ``fast_wakeup_sequenced``, at most 100 ns at every corner, beside the locked rows of 1000 ns. ``make wakeup-table``, outside CI, runs ``wakeup_seq`` at counts 0 to 15 at the five corners and writes ``doc/wakeup.md``.
+     - Count 2 is recommended. Wake-up 62.3 to 63.9 ns at every corner in both benches. In the table, count 0 wakes within 200 ns (ss_cold) and meets the 1000 ns row at every corner, count 1 wakes within 72 ns but leaves vcas 137 mV away at ss_cold, and count 3 gives 95.1 ns.
+   * - R29
+     - With MB one finger of 4 um, the 200-sample run spans 7.88 to 9.65 mA around 8.9 mA, so the 10 mA row sits about 3.4 sigma above the mean.
+     - low
+     - The nominal current is lowered (R32).
+     - ``make montecarlo``, 200 samples at tt, with the mean and sigma of each row in ``doc/montecarlo.md``.
+     - Mean 8.54 mA, sigma 0.29 mA, so 10 mA is 4.95 sigma above the mean. Every row met in every sample.
+   * - R30
+     - While fc is high RC is already bypassed, so vcas charges through the divider's own top leg (mpdiv and Rtop), about 21 ns at ss_cold, and a stronger path around RC cannot speed it.
+     - medium
+     - Two of each of mpdiv, Rtop and Rbot in parallel halve the divider's impedance at the same ratio. Nothing is switched in from vdd, and g1 keeps its bypass.
+     - The vcas figure of R31 at the recommended count at every corner. ``powerdown_branches`` and the power-down rows.
+     - At count 2, vcas is within 7.66 mV at ss_cold, where the old divider left it 91 mV away (design notes). The divider's top leg leaks 2.30 nA at ff_hot and the largest branch is 3.03 nA, against 10 nA.
+   * - R31
+     - ``vcas_step_mv`` took two instantaneous samples of vcas while the tone ran, and M2's gate-drain capacitance puts 3 to 7 mV of the tone on vcas.
+     - medium
+     - vcas is averaged over four whole periods of the tone just before fc falls through 90% of vdd and from 2 ns after it falls through 10%, each against its average over 1.9 to 2.0 us after the enable edge, and the figure is the larger distance.
+     - Project rows ``vcas_at_fc_release`` and ``vcas_at_fc_release_sequenced``. A test of the averaging on a settled exponential with a tone of known phase and an injected step.
+     - The tests pass. 0.65 mV at tt and 7.66 mV at ss_cold in ``wakeup``, 7.69 mV at ss_cold in ``wakeup_seq``.
+   * - R32
+     - A wider MB cannot bring the supply current to 4.5 sigma: N fingers give at best 4.0 sigma (N = 2), where the reference switch drops about 70 mV against the 50 mV of the R13 row.
+     - medium
+     - Rref lengthened from 9 to 9.6 um, so M1 carries 8.35 mA with MB of one finger.
+     - The 200-sample run (R29). ``ref_switch_drop``.
+     - 4.95 sigma. The switch drops 33.2 mV at tt. With the redrawn gate feed (R27) the lowest S21 fell from 13.88 to 13.70 dB at ss_hot after three recorded searches of the networks, while the S11 and noise-figure margins were kept (design notes).
+   * - R33
+     - The gate-wiring row as first planned could not show the repair: the estimate began below the Cdc stack, took room-temperature values, and the same resistance costs S21 in the series input loop, which no row saw.
+     - medium
+     - ``termdualband/gate_path.py`` computes the resistance from the GDS along the whole g1 net from Cdc's plate through the gate poly, every cut counted, with the process specification's values at the corner's temperature. The layout script writes the path's boxes beside the GDS.
+     - Project row ``gate_wiring_resistance`` (at most 6 ohm) and the rows of R27. Tests of the estimate on small drawn cases with answers worked by hand.
+     - 3.96 ohm at 85 C. The tests pass.
+   * - R34
+     - At count 0 fc never rises, so the fc measures of ``wakeup_seq`` failed and voided the run, and the deck did not measure vcas.
+     - low
+     - The fc width and the vcas figure are measured in the post step. Where fc never rises the width is 0 and the enable edge is taken as the release.
+     - A test of the post step at count 0. The wake-up table against the count.
+     - The test passes. At count 0 the table gives 67 to 200 ns of wake-up and about 1 V of vcas at the release over the five corners.

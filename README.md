@@ -4,7 +4,7 @@ termdualband is a concurrent dual-band low-noise amplifier for the radio of a we
 
 The amplifier is a single-ended cascode with inductive source degeneration. A parallel LC notch tuned between the bands sits in series with the gate coil, so the gate loop is series resonant in both bands. A 10 fF MIM from gin to src trims the loop capacitance. At the output, the drain branch carries a second notch, and a third notch in series with the output presents about the same resistance to the drain in both bands.
 
-The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 fingers), fed to both gates through rhigh resistors and decoupled by MIM capacitors. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors.
+The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 fingers), fed to both gates through rhigh resistors and decoupled by MIM capacitors. M1 carries 8.35 mA at tt, so that the supply current's 10 mA row sits about 5 sigma above its mean under mismatch. The cascode gate vcas comes from a divider whose legs are each two devices in parallel, a low impedance that charges vcas in a few ns while fc is high. In power-down, PMOS switches open the reference and the cascode divider at their vdd ends and NMOS switches pull the gates to vss. Every switch takes pd with the polarity it needs, so the core has no local pd inverter. While fc is high, transmission gates driven by a local fc inverter bypass both feed resistors. M1's gate is fed from the DC block Cdc through a via stack of 30 TopVia1 cuts, a wide Metal2 riser and Metal2 straps over the gate bar, tied down by two rows of Via1, for about 4 ohm from Cdc through the gate poly at 85 C.
 
 ```
             pad        +----------- match_in -----------+       +------------------ lna_core -------------------+
@@ -34,31 +34,37 @@ The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only and with the fingers of each drawn transistor joined back into one device (`make joined`), and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only and with the fingers of each drawn transistor joined back into one device (`make joined`), and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. That run is the CI run named at the end of this section. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Lowest S21 over both bands | 16.57 dB | 13.88 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 and 5.25 GHz | 19.67 and 16.92 dB | | |
-| Highest S11 over both bands | -16.08 dB | -11.44 dB (ff_hot) | at most -8 dB |
-| Highest noise figure over both bands | 2.88 dB | 3.81 dB (ss_hot) | at most 5.0 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.116 | 1.107 (ss_hot) | above 1 |
-| Wake-up from the enable edge | 300 ns | 301.6 ns (ff_cold) | at most 1000 ns |
-| Supply current | 8.96 mA | 9.50 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
+| Lowest S21 over both bands | 16.44 dB | 13.70 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 19.66 and 16.79 dB | | |
+| Highest S11 over both bands | -17.37 dB | -11.61 dB (ss_cold) | at most -8 dB |
+| Highest noise figure over both bands | 2.84 dB | 3.78 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.117 | 1.108 (ss_hot) | above 1 |
+| Wake-up from the enable edge, fc pulsed for 2 cycles (62.5 ns) | 63.9 ns | 63.9 ns (tt, ff_cold, ff_hot) | at most 1000 ns, and 100 ns (own row) |
+| Wake-up with the sequencer at count 2 | 63.9 ns | 63.9 ns (tt, ff_cold, ff_hot) | at most 1000 ns, and 100 ns (own row) |
+| vcas from its final value when fc falls, averaged over whole periods of the tone | 0.65 mV | 7.66 mV (ss_cold) | at most 20 mV (own row) |
+| Supply current | 8.61 mA | 9.10 mA (highest of 20 mismatch samples) | at most 10 mA at tt |
 | Power-down current | 0.6 nA | 0.11 uA (ff_hot) | at most 2 uA |
 | Power-down current, core alone | 1.8 nA | 0.11 uA (ff_hot) | at most 2 uA |
-| Gain of two -30 dBm tones, lower of the two | 16.69 dB | 14.09 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 GHz less S21 at 3.7 GHz | 38.3 dB | | at least 10 dB (stretch) |
-| Wake-up with the sequencer at count 10 | 313.1 ns | 313.1 ns (every corner) | at most 1000 ns |
-| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.64 dBm | | at least -10 dBm |
-| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.17 dBm | | at least -10 dBm |
+| Gain of two -30 dBm tones, lower of the two | 16.55 dB | 13.92 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 GHz less S21 at 3.7 GHz | 39.4 dB | | at least 10 dB (stretch) |
+| Resistance from Cdc through M1's gate wiring and poly, from the drawn geometry | 3.33 ohm | 3.96 ohm (85 C) | at most 6 ohm (own row) |
+| Highest noise figure with that resistance in series with M1's gate | 2.92 dB | 3.86 dB (ss_hot) | at most 5.0 dB (own row) |
+| Lowest S21 with that resistance in series with M1's gate | 16.31 dB | 13.56 dB (ss_hot) | at least 10 dB (own row) |
+| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.61 dBm | | at least -10 dBm |
+| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | | at least -10 dBm |
 | Model S21 against the transistors, 2.44 and 5.25 GHz | 0.05 dB | 0.07 dB (ss_hot) | at most 1 dB |
-| Model IIP3 against the transistors, low and high band | 0.93 and 1.00 dB | | at most 2 dB |
-| Model IIP3, lower of both bands | -4.98 dBm | -7.36 dBm (ss_cold) | at least -10 dBm (stretch) |
+| Model IIP3 against the transistors, low and high band | 1.04 and 1.01 dB | | at most 2 dB |
+| Model IIP3, lower of both bands | -4.83 dBm | -7.05 dBm (ss_cold) | at least -10 dBm (stretch) |
 
-The core alone comes from `signoff run signoff/lna_core.toml`, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
+The core alone comes from `signoff run signoff/lna_core.toml` in the same CI run, which also gives zero DRC errors in the kit's deck, an LVS match and 8335 um2 of area. The project's own rule measures give 5.4 um from the farthest N+ point to a substrate tie (LU.b, 20 um) and no wide-line spacing violation.
 
-S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.31 V peak against 0.3 V, and the lowest Rollett mu is 1.107 (ss_hot) against a budget of 1.2. Against the third release, the margins at the worst corner grew to 3.88 dB on S21 and 3.44 dB on S11, while the noise figure's margin fell from 1.55 to 1.19 dB, and the design notes give the cause and the three searches. The extraction carries no resistance, and the drawn resistance of M1's gate and its wiring from Cdc (3.3 ohm at 27 C, 4.0 ohm at 85 C) would add 0.07 to 0.08 dB of noise figure (design notes). The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 13.93 dB, at 1.08 V and 85 C with slow MOS and low-side passives. The mismatch yield over 200 samples at tt is in `doc/montecarlo.md`.
+S11 at tt is inside its -12 dB budget. The drain swing with both tones applied is 0.33 V peak at tt and 0.42 V at ff_cold against a budget of 0.3 V, and the lowest Rollett mu is 1.108 (ss_hot) against a budget of 1.2. Against the release before, the margins at the worst corner are 3.61 dB on S11 (3.44 dB before) and 1.22 dB on the noise figure (1.19 dB before), while the margin on S21 fell from 3.88 to 3.70 dB. The redrawn gate feed adds 12 fF to g1 and M1 carries 4% less current, and three recorded searches of the networks did not win the gain back (design notes). Over 200 fixed-seed mismatch samples at tt (`make montecarlo`, `doc/montecarlo.md`), the supply current has a mean of 8.54 mA and a sigma of 0.29 mA, which puts the 10 mA row 4.95 sigma above the mean, and every row is met in every sample. The four crossings of the specification's ranges meet every binding row (`doc/crossings.md`), and the lowest S21 among them is 13.76 dB, at 1.08 V and 85 C with slow MOS and low-side passives.
+
+The wake-up and the vcas figure at every count of the sequencer from 0 to 15 and at the five corners are in `doc/wakeup.md`, from `make wakeup-table` outside CI. Count 2 gives the shortest wake-up that keeps every row at every corner. Count 1 wakes within 72 ns but releases fc with vcas up to 137 mV from its final value, and count 0, with no fast charge at all, wakes within 200 ns (ss_cold).
 
 ![S21, S11, S22 and noise figure at tt](doc/lna_tt.png)
 
@@ -74,13 +80,16 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 
 | Band | Tones | Transistors, -35 dBm | Transistors, -25 dBm | IM3 slope | Model |
 |---|---|---|---|---|---|
-| low | 2.44 and 2.48 GHz | -5.64 dBm | -6.34 dBm | 3.11 | -4.71 dBm |
-| high | 5.24 and 5.28 GHz | -2.17 dBm | -3.48 dBm | 3.25 | -1.17 dBm |
+| low | 2.44 and 2.48 GHz | -5.61 dBm | -6.53 dBm | 3.15 | -4.57 dBm |
+| high | 5.24 and 5.28 GHz | -2.21 dBm | -3.72 dBm | 3.29 | -1.20 dBm |
 
 The table comes from the `two_tone` bench at tt in the CI run below, on the extracted core and the model at the same corner. The model stays about 1 dB above the transistors in both bands.
+
 ### Wake-up sequencer
 
 `rtl/wake_sequencer.sv` drives pd and fc from an asynchronous wake request on a 32 MHz clock. The wake request passes a two-flip-flop synchroniser. pd falls one clock after the synchronised wake rises, and fc is held high for `count[3:0]` cycles from that edge, so a count of 0 gives no fast charge and 15 gives 469 ns. One clock after the synchronised wake falls, pd rises, fc falls and the count is cleared, so every wake-up gets the full fast charge. Both outputs come straight from flip-flops and carry no glitches to the amplifier.
+
+Tie `count[3:0]` to 2. While fc is high the gain sits under its settled value, so the wake-up ends no earlier than the fall of fc, and two cycles are the fewest that charge vcas to within 20 mV of its final value at every corner (`doc/wakeup.md`).
 
 | Check | Result | Limit |
 |---|---|---|

@@ -104,8 +104,8 @@ The drawn core contains the cascode pair, the bias mirror, the power-down switch
 ## Limitations
 
 - Above 12 GHz Rollett mu falls towards 1, and the lumped coils have no self-resonance there.
-- The five corners tie the MIM corner to the MOS corner. At four crossings of the ranges (`make crossings`, `doc/crossings.md`) every binding row holds, and the lowest S21 is 13.93 dB, with slow MOS and best-case passives at 1.08 V and 85 C.
+- The five corners tie the MIM corner to the MOS corner. At four crossings of the ranges (`make crossings`, `doc/crossings.md`) every binding row holds, and the lowest S21 is 13.76 dB, with slow MOS and best-case passives at 1.08 V and 85 C.
 - The supply current is bounded at tt only. With fast MOS at 1.32 V it reaches the values in the supply table above.
 - M1 and M2 use the kit's plain MOS model, which describes the `nmos` PCell they are drawn with. The extracted core is simulated with the fingers of each drawn transistor joined back into one device.
-- The extraction has no resistance. The estimated resistance of M1's gate and its wiring from Cdc (16 ohm) adds about 0.3 dB to the noise figure (4.14 dB at ss_hot on the joined extraction, from `make gate-resistance`), which the noise figure row above leaves out.
+- The extraction has no resistance. The resistance of M1's gate and its wiring from Cdc is estimated from the drawn geometry at each corner's temperature (about 4 ohm at 85 C), and the rows that carry it in series with M1's gate (`gate_wiring`) are in the table above. The other rows leave it out.
 - The model's IIP3 is about 1 dB above the transistors' at tt in both bands.

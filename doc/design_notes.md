@@ -210,7 +210,7 @@ A scratch run of the noise bench at tt and ss_hot, on the joined extraction of t
 | ss_hot | gate, 2.60 ohm | 3.88 dB | 3.66 dB | 2.91 dB |
 | ss_hot | gate and wiring, 3.96 ohm | 3.91 dB | 3.69 dB | 2.94 dB |
 
-The gate alone costs 0.05 dB at both corners and the wiring 0.02 to 0.03 dB more, against about 0.3 dB with the single Via1 of the earlier feed. The signed-off rows stay without either resistance, and the `gate_wiring` bench runs `noise` and `sparam` at every corner with the estimate in series with g1 for the project rows `gate_wiring_noise_figure` and `gate_wiring_gain`, with `gate_wiring_resistance` on the estimate itself (at most 6 ohm). The wider feed adds 12 fF of wiring capacitance to g1 (4.7 fF to src and 7.3 fF to vss), which on the networks as tuned lowers the lowest S21 by 0.2 to 0.3 dB and raises the highest S11 at ss_hot from -11.9 to -10.9 dB.
+The gate alone costs 0.05 dB at both corners and the wiring 0.02 to 0.03 dB more, against about 0.3 dB with the single Via1 of the earlier feed. The signed-off rows stay without either resistance, and the `gate_wiring` bench runs `noise` and `sparam` at every corner with the estimate in series with g1 for the project rows `gate_wiring_noise_figure` and `gate_wiring_gain`, with `gate_wiring_resistance` on the estimate itself (at most 6 ohm). The wider feed adds 12 fF of wiring capacitance to g1 (4.7 fF to src and 7.3 fF to vss), which on the networks of the release before lowered the lowest S21 by 0.2 to 0.3 dB and raised the highest S11 at ss_hot from -11.9 to -10.9 dB, so the networks were retuned (entry below). With the retuned networks, the `gate_wiring` bench of the CI run named in the README gives a highest noise figure of 3.86 dB and a lowest S21 of 13.56 dB at ss_hot with the estimate in series with g1.
 
 ## Rollett mu keeps falling above 12 GHz
 
@@ -341,3 +341,21 @@ Fix: the post step averages vcas over four whole periods of the tone ending wher
 The second Rtop and Rbot were first drawn right above the first ones. The PCell's implants stop 0.02 um inside its EXTBlock, so two abutting copies left a 0.04 um gap, and the kit's DRC flagged pSD.b and EXTB.b. Closer spacings then failed EXTB.c and Sal.b.
 
 Fix: the second copy sits w + 0.82 um above the first, so that the SalBlocks are 0.42 um apart. The longer Rref would also have run its head into the vss strap of the first NMOS group, so that strap is 0.26 um wide and passes between the heads of RG and Rref. DRC is clean and LVS matches (`signoff run signoff/lna_core.toml`).
+
+## The supply current sat 3.4 sigma under its row
+
+MB is one finger of 4 um, and over 200 mismatch samples at tt the supply current spread from 7.88 to 9.65 mA around about 8.9 mA, so the 10 mA row sat about 3.4 sigma above the mean. A wider MB with its reference scaled does not get there, because the mean rises by about 0.19 mA for each finger while sigma falls only as its square root, and two fingers would double the drop across the reference switch.
+
+Fix: Rref is lengthened from 9 to 9.6 um, so M1 carries 8.35 mA and the supply 8.61 mA at tt. In `make montecarlo` the supply current has a mean of 8.54 mA and a sigma of 0.29 mA, 4.95 sigma under 10 mA, and the highest of 200 samples is 9.39 mA. `doc/montecarlo.md` now gives the mean and sigma of every row.
+
+## The redrawn gate feed and the lower current took gain from the worst corner
+
+The redrawn gate feed adds 12 fF to g1, and the lower current takes about 4% from M1's gm. On the networks of the release before, the lowest S21 fell from 13.88 to 13.46 dB at ss_hot, and the highest S11 at ss_cold rose to -10.57 dB. `make tune` was run three times on the joined extraction of the final layout, over the five corners and the two hot crossings at 1.08 V. Each search maximised the lowest S21 with penalties past the targets below, and each started from the best of the one before. The figures are the worst over the five corners, from the search's own `signoff sim` runs.
+
+| Attempt | Targets | Evaluations | Worst S21 | Worst S11 | Worst NF | S11 with doubled wires |
+|---|---|---|---|---|---|---|
+| 1 | S11 -11.6 dB, NF 3.78 dB, doubled wires -8.6 dB | 150 | 13.51 dB (ss_hot) | -11.63 dB (ff_hot) | 3.76 dB (ss_hot) | -8.67 dB (ss_cold) |
+| 2 | S11 -11.45 dB and NF 3.81 dB, the margins of the release before | 80 | 13.59 dB (ss_hot) | -11.67 dB (ff_hot) | 3.74 dB (ss_hot) | -8.65 dB (ss_cold) |
+| 3 | as attempt 2, with the doubled wires held to -8.3 dB | 80 | 13.70 dB (ss_hot) | -11.61 dB (ss_cold) | 3.78 dB (ss_hot) | -8.44 dB (ss_cold) |
+
+Attempt 3 is kept. Its margins at the worst corner are 3.70 dB of S21, against 3.88 dB in the release before, and 3.61 dB of S11 and 1.22 dB of noise figure, both above that release's 3.44 and 1.19 dB. The gain lost to the feed's capacitance and the lower current was not won back by the networks, and the S21 margin is left short by 0.18 dB. The margin of `input_match_wire_margin` fell from 0.88 to 0.44 dB at ss_cold.
