@@ -328,7 +328,7 @@ Fix: every parameter is read as a number and compared by value, a name close to 
 
 While fc is high, the transmission gate across RG ties g1 to the decoupled vb, so the 2.44 GHz gain sits 1.8 dB (ss_cold) to 4.4 dB (ff_cold) under its settled value and the tone cannot settle before fc falls. With the 300 ns pulse of the earlier `wakeup` bench, the wake-up was 300 to 302 ns at every corner, and 313 ns with the sequencer at count 10, where the bias alone settles in 89 to 213 ns with no fast charge. A shorter pulse did not help on its own. While fc is high, RC is already bypassed, and vcas charges through the divider's own top leg (mpdiv and Rtop, about 21 ns at ss_cold). At count 2 (62.5 ns) on the drawn core of that release, vcas was 91 mV from its final value at ss_cold and 24 mV at tt when fc fell, against the 20 mV of `vcas_at_fc_release`.
 
-Fix: the divider's impedance is halved at the same ratio, with mpdiv drawn as two fingers and two of each of Rtop and Rbot in parallel. The divider draws about 30 uA more. A bypass around the divider would land vcas high (by the Rtop drop from divp), and a device from vdd gated by fc alone would conduct with pd high, so neither is used. g1 keeps its bypass. With the halved divider, count 2 keeps vcas within 7.6 mV at ss_cold, and count 1 (31.25 ns) leaves it 137 mV away (`make wakeup-table`). The `wakeup` bench now pulses fc for a whole number of the sequencer's 31.25 ns cycles, set by its `count` parameter, and both wake-up benches run at count 2.
+Fix: the divider's impedance is halved at the same ratio, with mpdiv drawn as two fingers and two of each of Rtop and Rbot in parallel. The divider draws about 30 uA more. A bypass around the divider would land vcas high (by the Rtop drop from divp), and a device from vdd gated by fc alone would conduct with pd high, so neither is used. g1 keeps its bypass. With the halved divider, count 2 keeps vcas within 7.7 mV at ss_cold, and count 1 (31.25 ns) leaves it 137 mV away (`make wakeup-table`). The `wakeup` bench now pulses fc for a whole number of the sequencer's 31.25 ns cycles, set by its `count` parameter, and both wake-up benches run at count 2.
 
 ## The cascode gate figure read the tone
 
