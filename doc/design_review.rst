@@ -78,7 +78,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
      - low
      - Recounted.
      - The wall time of the whole CI run is recorded in the README.
-     - 549 s for the whole CI run on the joined extraction, with the sequencer's benches, its flow, ten wake-up transients and the two-tone bench (see the README).
+     - 378 s for the whole CI run on the joined extraction of commit 3abc423, with the sequencer's benches, its flow, ten wake-up transients, the gate-wiring bench and the two-tone bench (see the README).
    * - R12
      - Once the core is extracted, the only wire estimate (the core's own ports) goes, so the wires from gin, src and drn to the coils and the nodes inside both matching networks carry no capacitance. 50 fF at gin moves S11 at 5.25 GHz from -9 dB to about -7 dB.
      - medium
@@ -160,12 +160,12 @@ The third release was read as built, with scratch runs of the input match on the
      - medium
      - ``make typical`` builds the drawn core and its joined extraction first, and ``.ci/run`` runs ``make typical`` and ``make test`` before anything else is built.
      - CI's first steps on a clean clone with an empty HOME.
-     - ``make typical`` and ``make test`` pass as CI's first steps on a clean clone of commit 864f7f5 with an empty HOME, and the whole CI run took 549 s.
+     - ``make typical`` and ``make test`` pass as CI's first steps on a clean clone of commit 3abc423 with an empty HOME, and the whole CI run took 378 s.
 
 Review of the release on the joined extraction
 ----------------------------------------------
 
-The release was read as built, with held-out runs of its own circuits and scratch copies of the ``wakeup`` bench with other fast-charge pulses, and the plan of the repairs was then reviewed again by reading and numpy arithmetic. R27 to R29 come from the first reading and R30 to R34 from the review of the plan. Results are from the CI run named in the README unless the row names another run.
+The release was read as built, with held-out runs of its own circuits and scratch copies of the ``wakeup`` bench with other fast-charge pulses, and the plan of the repairs was then reviewed again by reading and numpy arithmetic. R27 to R29 come from the first reading and R30 to R34 from the review of the plan. Results are from the CI run of commit 3abc423 named in the README unless the row names another run.
 
 .. list-table::
    :header-rows: 1

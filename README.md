@@ -34,7 +34,7 @@ The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only and with the fingers of each drawn transistor joined back into one device (`make joined`), and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. That run is the CI run named at the end of this section. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below comes from one run of `signoff run signoff/lna.toml` with `lna_core` as its drawn layout, extracted with capacitance only and with the fingers of each drawn transistor joined back into one device (`make joined`), and the rest of the amplifier (coils, matching networks, Ls, the kit's buffers) as its schematic with estimated wire loads. That run is the CI run of commit 3abc423 named under Use. Every MOS uses the kit's plain model with pre_layout=0, and the design notes say why M1 and M2 do not use the RF model. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
@@ -132,7 +132,7 @@ These targets run outside CI, and their results are committed:
 
 `make wakeup-table` runs 80 transients of 2 to 4 minutes each. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
 
-A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 549 s of wall time by its own clock on a clean clone of commit 864f7f5 with an empty HOME on an 8-core machine. The wake-up transients take about 3 minutes each on the joined extraction, and the two-tone bench about a minute. The datasheet is generated from that run.
+A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 378 s of wall time by its own clock on a clean clone of commit 3abc423 with an empty HOME on an 8-core machine, with both configurations ending in SIGNOFF PASS. The results, the plot at tt and the datasheet come from that run. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository
 
