@@ -13,7 +13,7 @@ xrg vb g1 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, isolate
 * bias mirror, reference opened at vdd in power-down
 * The core's MOS take pre_layout=0, the gate overlap that the extracted core is simulated with.
 xmpref ref pd vdd vdd sg13_lv_pmos w=40u l=0.25u ng=1 pre_layout=0   ; drops 36 mV, so Rref sets the current; one wide finger leaks under 1 nA at ff_hot
-xrref ref vb vss rppd w=1.04u l=9.6u                        ; 2.4 kohm, 0.18 mA, so M1 carries 8.35 mA and 10 mA sits 4.5 sigma above the mean
+xrref ref vb vss rppd w=1.04u l=9.6u                        ; 2.4 kohm, 0.18 mA, so M1 carries 8.35 mA and 10 mA sits at least 4.5 sigma above the mean
 xmb vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0     ; M1 / 48, one of its fingers
 xcvb vb vss cap_cmim w=30u l=30u                        ; 1.35 pF, quiets the mirror noise
 
