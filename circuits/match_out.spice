@@ -1,15 +1,17 @@
 * Output match, dual-band drain load and series notch
 
-.subckt match_out drn rfout vdd vss
+* Values are parameters; the defaults are the cascode version's (coils, and each MIM's side).
+* vdd is the supply port, where the drain coil takes its current.
+.subckt match_out drn rfout vdd vss ld=3.273n lo=3.187n co=32.64u lx=2.572n cx=21.81u
 
 * drain coil and load notch at 2.2 GHz, below the low band
-xld vdd n1 coil l=3.273n
-xlo n1 drn coil l=3.187n
-xco n1 drn cap_cmim w=32.64u l=32.64u                   ; 1.60 pF
+xld vdd n1 coil l={ld}
+xlo n1 drn coil l={lo}
+xco n1 drn cap_cmim w={co} l={co}                       ; 1.60 pF at the default
 
 * series notch at 3.7 GHz, inductive in the low band and capacitive in the high band
-xlx drn n2 coil l=2.572n
-xcx drn n2 cap_cmim w=21.81u l=21.81u                   ; 0.71 pF
+xlx drn n2 coil l={lx}
+xcx drn n2 cap_cmim w={cx} l={cx}                       ; 0.71 pF at the default
 
 * DC block
 xcblk n2 rfout cap_cmim w=58u l=58u                     ; 5 pF

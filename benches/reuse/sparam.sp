@@ -1,0 +1,31 @@
+* S-parameters of the dual-band LNA, current-reuse version
+.include ../../circuits/lna_reuse.spice
+.include ../parts/enabled.inc
+
+* print the reference switch's drop, the stack's middle node and the core's current
+.control
+op
+let ref_switch_drop_mv = (v(vdd) - v(xdut.xcore.ref)) * 1000
+let m_v = v(xdut.m)
+let idd_op_ma = -i(vdd) * 1000
+print ref_switch_drop_mv m_v idd_op_ma
+.endc
+
+.include ../parts/ports.inc
+
+xdut rfin rfout pd fc vdd 0 lna_reuse
+
+* first stage's gain A1 = v(d1) / (v(g1) - v(src)) at both centres, driven from port 1 alone
+.control
+alter vp2 acmag = 0
+ac lin 1 2.44e9 2.44e9
+let a1_2g44 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
+print a1_2g44
+ac lin 1 5.25e9 5.25e9
+let a1_5g25 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
+print a1_5g25
+let a1_max = (ac1.a1_2g44 + a1_5g25 + abs(ac1.a1_2g44 - a1_5g25)) / 2
+print a1_max
+.endc
+
+.end
