@@ -49,7 +49,16 @@ def bench_deck(path, run):
         raise MeasureError(f"{path}: expected one line '{TOP}'")
     files = [existing("SIGNOFF_HEADER"), run / "cells_gate.spice", ROOT / "circuits" / "lna.spice",
              run / "buffers.spice"]
-    return text.replace(TOP, "".join(f".include {name}\n" for name in files).rstrip())
+    text = text.replace(TOP, "".join(f".include {name}\n" for name in files).rstrip())
+
+    # point the deck's other includes (its shared parts) at the deck's own folder
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {Path(path).resolve().parent / words[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def measure():

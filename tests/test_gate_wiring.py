@@ -51,6 +51,15 @@ def test_deck_reads_the_top_level_through_the_run(write, tmp_path, monkeypatch):
     assert lines[5] == "vdd vdd 0 {vdd}"
 
 
+def test_deck_parts_are_found_from_the_deck_folder(write, tmp_path, monkeypatch):
+    print("gate_wiring: a shared part included by a relative path is read from the deck's folder")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write("header.spice", ".temp 27\n")))
+    deck = write("noise.sp", f"* Noise\n{TOP}\n.include parts/noise.inc\n.end\n")
+    lines = bench_deck(deck, tmp_path / "run").splitlines()
+    assert lines[-2] == f".include {tmp_path / 'parts' / 'noise.inc'}"
+    assert lines[-1] == ".end"
+
+
 def test_deck_without_one_top_level_fails(write, tmp_path, monkeypatch):
     print("gate_wiring: a deck with no top level, or two, and a missing deck")
     monkeypatch.setenv("SIGNOFF_HEADER", str(write("header.spice", ".temp 27\n")))
