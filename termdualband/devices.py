@@ -27,6 +27,28 @@ BRANCHES = {"pulldown_vb": ("sg13_lv_nmos", "pd", {"vb", "vss"}),
             "divider_top": ("sg13_lv_pmos", "pd", {"divp", "vdd"}),
             "reference": ("sg13_lv_pmos", "pd", {"ref", "vdd"})}
 
+
+@dataclass(frozen=True)
+class Core:
+    name: str
+    top: str
+    ports: str
+    held_high: tuple
+    m1: tuple
+    m3: tuple | None
+    branches: dict
+
+
+# cores the bench serves
+# In power-down the reuse stack's m rises to vdd and d1 and y follow it through the coils, so
+# the leak deck holds all three there.
+CORES = {
+    "lna_core": Core("lna_core", "lna", "gin src drn pd fc vdd 0", ("drn",), M1, None, BRANCHES),
+    "lna_reuse_core": Core(
+        "lna_reuse_core", "lna_reuse", "gin src d1 m y pd fc vdd 0", ("d1", "m", "y"),
+        ("sg13_lv_nmos", "g1", {"d1", "src"}), ("sg13_lv_pmos", "g3", {"y", "vdd"}),
+        {key: BRANCHES[key] for key in ("pulldown_vb", "pulldown_g1", "reference")})}
+
 LEAK_STOP = 2e-6  # s
 OUTPUTS = (".spiceinit", "buffers.spice", "op.sp", "op.log", "op.raw", "leak.sp", "leak.log",
            "leak.raw")
@@ -152,13 +174,16 @@ def select(devices, model, gate, pair):
             if d.model == model and d.gate == gate and {d.drain, d.source} == pair]
 
 
-def classify(devices):
-    """M1's fingers and each branch's, an error for a class found nowhere."""
-    found = {"m1": select(devices, *M1)}
-    found.update({key: select(devices, *branch) for key, branch in BRANCHES.items()})
+def classify(devices, core=CORES[CELL]):
+    """M1's fingers, M3's where the core has one, and each branch's; an error for a class found
+    nowhere."""
+    found = {"m1": select(devices, *core.m1)}
+    if core.m3:
+        found["m3"] = select(devices, *core.m3)
+    found.update({key: select(devices, *branch) for key, branch in core.branches.items()})
     missing = [key for key, chosen in found.items() if not chosen]
     if missing:
-        raise MeasureError(f"no device for {', '.join(missing)} in {CELL}")
+        raise MeasureError(f"no device for {', '.join(missing)} in {core.name}")
     return found
 
 
@@ -167,7 +192,8 @@ def probe(prefix, device, quantity):
 
 
 def read_raw(path):
-    """Real vectors of an ASCII raw file with one plot, by lower-case name (i(...) dropped)."""
+    """Real vectors of an ASCII raw file with one plot, by lower-case name, with i(...) and
+    v(@...) dropped."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -194,7 +220,7 @@ def read_raw(path):
     table = table.reshape(points, count + 1)[:, 1:]
     vectors = {}
     for k, name in enumerate(names):
-        name = re.sub(r"^i\((.*)\)$", r"\1", name)
+        name = re.sub(r"^i\((.*)\)$|^v\((@.*)\)$", lambda found: found[1] or found[2], name)
         if not np.all(np.isfinite(table[:, k])):
             raise MeasureError(f"{path}: vector {name} is not finite")
         vectors[name] = table[:, k]
@@ -218,10 +244,31 @@ def m1_figures(cols, fingers, prefix="xdut.xcore"):
             "m1_fingers": sum(d.fingers for d in fingers)}
 
 
-def branch_figures(cols, found, prefix="xcore", tail=TAIL):
+def m3_figures(cols, fingers, prefix="xdut.xcore"):
+    """Current and gm of M3 summed over its fingers, and its source-drain voltage and margin
+    over the saturation voltage at the finger with the least margin."""
+    def value(device, quantity):
+        found = cols[probe(prefix, device, quantity)]
+        if len(found) != 1 or not np.isfinite(found[0]):
+            raise MeasureError(f"M3 {quantity} is not one finite operating point")
+        return float(found[0])
+
+    # PSP reports a PMOS's vds and vdss as positive numbers, so vds is its source-drain voltage
+    ids = sum(value(d, "ids") for d in fingers)
+    gm = sum(value(d, "gm") for d in fingers)
+    worst = min(fingers, key=lambda d: value(d, "vds") - value(d, "vdss"))
+    vsd, vdsat = value(worst, "vds"), value(worst, "vdss")
+    if gm <= 0 or vsd <= 0:
+        raise MeasureError(f"M3 is not conducting: ids={ids:g} A, gm={gm:g} S, vsd={vsd:g} V")
+    return {"m3_id_ma": 1e3 * abs(ids), "m3_gm_ms": 1e3 * gm, "m3_vsd_v": vsd,
+            "m3_vdsat_v": vdsat, "m3_vsd_margin_v": vsd - vdsat,
+            "m3_fingers": sum(d.fingers for d in fingers)}
+
+
+def branch_figures(cols, found, prefix="xcore", tail=TAIL, branches=BRANCHES):
     """Drain current magnitude of each branch over the record's tail, and the largest."""
     figures = {}
-    for key in BRANCHES:
+    for key in branches:
         currents = [tail_mean(cols, probe(prefix, d, "ids"), tail, key) for d in found[key]]
         figures[f"i_{key}_na"] = 1e9 * sum(abs(current) for current in currents)
     figures["i_branch_max_na"] = max(figures.values())
@@ -258,9 +305,9 @@ def saves(probes):
     return "".join(f".save {name}\n" for name in probes)
 
 
-def includes(run):
+def includes(run, top="lna"):
     files = [existing("SIGNOFF_HEADER"), existing("SIGNOFF_NETLIST"),
-             ROOT / "circuits" / "lna.spice", run / "buffers.spice"]
+             ROOT / "circuits" / f"{top}.spice", run / "buffers.spice"]
     return "".join(f".include {path}\n" for path in files)
 
 
@@ -274,22 +321,29 @@ xbfc fc fcin vdl 0 {BUFFER}
 """
 
 
-PORTS = """* 50 ohm ports and pads
+def ports(top):
+    return f"""* 50 ohm ports and pads
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 cpadi rfin 0 100f
 cpado rfout 0 100f
 
-xdut rfin rfout pd fc vdd 0 lna
+xdut rfin rfout pd fc vdd 0 {top}
 """
 
 
-def op_deck(run, fingers):
-    probes = [probe("xdut.xcore", d, q) for d in fingers for q in ("ids", "gm", "cgs", "cgsol")]
-    return f"""* Operating point of the LNA, M1 finger by finger
-{includes(run)}
+PORTS = ports("lna")
+
+
+def op_deck(run, found, core=CORES[CELL]):
+    probes = [probe("xdut.xcore", d, quantity) for d in found["m1"]
+              for quantity in ("ids", "gm", "cgs", "cgsol")]
+    probes += [probe("xdut.xcore", d, quantity) for d in found.get("m3", [])
+               for quantity in ("ids", "gm", "vds", "vdss")]
+    return f"""* Operating point of the LNA, device by device and finger by finger
+{includes(run, core.top)}
 {DRIVERS}
-{PORTS}
+{ports(core.top)}
 {saves(probes)}
 .control
 set filetype=ascii
@@ -300,14 +354,14 @@ write op.raw
 """
 
 
-def leak_deck(run, found):
-    probes = [probe("xcore", d, "ids") for key in BRANCHES for d in found[key]]
+def leak_deck(run, found, core=CORES[CELL]):
+    probes = [probe("xcore", d, "ids") for key in core.branches for d in found[key]]
+    held = "".join(f"v{net} {net} 0 {{vdd}}\n" for net in core.held_high)
     return f"""* Power-down branch currents of the core alone
-{includes(run)}
-* core supply and drain at vdd
+{includes(run, core.top)}
+* core supply and {", ".join(core.held_high)} at vdd
 vvdd vdd 0 {{vdd}}
-vdrn drn 0 {{vdd}}
-vdl vdl 0 {{vdd}}
+{held}vdl vdl 0 {{vdd}}
 
 * pd high, fc low, through kit buffers
 vpdin pdin 0 {{vdd}}
@@ -319,7 +373,7 @@ xbfc fc fcin vdl 0 {BUFFER}
 vsrc src 0 0
 vgin gin 0 0
 
-xcore gin src drn pd fc vdd 0 lna_core
+xcore {core.ports} {core.name}
 
 * gear integration, sg13 MOS often stop on 'timestep too small' without it
 .options method=gear reltol=1e-4
@@ -386,12 +440,23 @@ def command_netlist(outputs):
         raise MeasureError(f"{netlist}: cannot read ({err.strerror})") from None
 
 
-def measure():
+def core_of(argv):
+    """The core that the bench's command names, the cascode core when it names none."""
+    if len(argv) > 1:
+        raise MeasureError(f"one core at most, not {' '.join(argv)}")
+    name = argv[0] if argv else CELL
+    if name not in CORES:
+        raise MeasureError(f"no core {name!r}, only {', '.join(CORES)}")
+    return CORES[name]
+
+
+def measure(argv=()):
+    core = core_of(list(argv))
     run, text = command_netlist(OUTPUTS)
     pdk_root = environment("PDK_ROOT")
 
     # find the devices
-    found = classify(transistors(text))
+    found = classify(transistors(text, core.name), core)
     for key, chosen in found.items():
         print(f"devices: {key} is {sum(d.fingers for d in chosen)} fingers, "
               f"{1e6 * sum(d.width for d in chosen):g} um, in {len(chosen)} device(s) "
@@ -403,17 +468,21 @@ def measure():
     (run / "buffers.spice").write_text(buffer_cells(pdk_root))
 
     # operating point, then power-down transient
-    figures = m1_figures(simulate(run, "op", op_deck(run, found["m1"])), found["m1"])
-    cols = simulate(run, "leak", leak_deck(run, found))
+    cols = simulate(run, "op", op_deck(run, found, core))
+    figures = m1_figures(cols, found["m1"])
+    if core.m3:
+        figures.update(m3_figures(cols, found["m3"]))
+    cols = simulate(run, "leak", leak_deck(run, found, core))
     end = cols["time"][-1]
     if end < LEAK_STOP * (1 - 1e-9):
         raise MeasureError(f"leak.raw stops at {end:g} s, short of {LEAK_STOP:g} s")
-    figures.update(branch_figures(cols, found))
+    figures.update(branch_figures(cols, found, branches=core.branches))
     return figures
 
 
-def main():
-    return print_figures("devices", measure)
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return print_figures("devices", lambda: measure(argv))
 
 
 if __name__ == "__main__":

@@ -9,13 +9,15 @@ import pytest
 
 from signals import CASES, unequal_steps
 from termdualband import MeasureError
-from termdualband.devices import BRANCHES, Device, branch_figures, classify, m1_figures, \
-    number, probe, read_raw, transistors
+from termdualband.devices import BRANCHES, CORES, Device, branch_figures, classify, core_of, \
+    leak_deck, m1_figures, m3_figures, number, op_deck, probe, read_raw, transistors
 from termdualband.wrdata import Columns
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = (CASES / "core_schematic.spice").read_text()
 EXTRACTED = (CASES / "core_extracted.spice").read_text()
+REUSE = (CASES / "reuse_core_schematic.spice").read_text()
+REUSE_CORE = CORES["lna_reuse_core"]
 FINGER = "w=4u l=0.13u ng=1 ad=0.76p as=1.36p pd=4.38u ps=8.68u pre_layout=0"
 
 
@@ -45,6 +47,56 @@ def test_schematic_has_one_device_per_class():
     m1 = found["m1"][0]
     assert (m1.fingers, m1.width) == (48, pytest.approx(192e-6, rel=1e-12))
     assert found["reference"][0].width == pytest.approx(40e-6, rel=1e-12)
+
+
+def reuse_devices(text=REUSE):
+    return classify(transistors(text, "lna_reuse_core"), REUSE_CORE)
+
+
+def test_reuse_schematic_has_one_device_per_class():
+    names = {key: [d.name for d in chosen] for key, chosen in reuse_devices().items()}
+    assert names == {"m1": ["xm1"], "m3": ["xm3"], "pulldown_vb": ["xmnvb"],
+                     "pulldown_g1": ["xmng1"], "reference": ["xmpref"]}
+
+
+def test_reuse_m3_found_with_drain_and_source_swapped():
+    text = REUSE.replace("xm3 y g3 vdd vdd", "xm3 vdd g3 y vdd")
+    m3 = reuse_devices(text)["m3"]
+    assert [(d.name, d.drain, d.source) for d in m3] == [("xm3", "vdd", "y")]
+
+
+@pytest.mark.parametrize("old, new, missing", [
+    ("xm3 y g3 vdd vdd sg13_lv_pmos", "xm3 y g3 vdd vdd sg13_lv_nmos", "m3"),
+    ("xm1 d1 g1 src", "xm1 mid g1 src", "m1"),
+    ("xmpref ref pd vdd", "xmpref ref fc vdd", "reference")])
+def test_reuse_missing_class_fails(old, new, missing):
+    with pytest.raises(MeasureError, match=f"no device for {missing} in lna_reuse_core"):
+        reuse_devices(REUSE.replace(old, new))
+
+
+def test_each_core_refuses_the_other_netlist():
+    with pytest.raises(MeasureError, match="no subcircuit lna_core"):
+        transistors(REUSE)
+    with pytest.raises(MeasureError, match="no subcircuit lna_reuse_core"):
+        transistors(SCHEMATIC, "lna_reuse_core")
+
+
+def test_cascode_classes_miss_on_the_reuse_core():
+    text = REUSE.replace("lna_reuse_core", "lna_core")
+    with pytest.raises(MeasureError, match="pulldown_vcas, divider_top"):
+        classify(transistors(text))
+
+
+@pytest.mark.parametrize("argv, name", [([], "lna_core"), (["lna_core"], "lna_core"),
+                                        (["lna_reuse_core"], "lna_reuse_core")])
+def test_core_from_the_command(argv, name):
+    assert core_of(argv).name == name
+
+
+@pytest.mark.parametrize("argv", [["nocore"], ["lna_core", "lna_reuse_core"], ["LNA_CORE"]])
+def test_unknown_core_fails(argv):
+    with pytest.raises(MeasureError, match="core"):
+        core_of(argv)
 
 
 def test_extracted_sums_every_finger_of_m1():
@@ -170,6 +222,48 @@ def test_m1_bad_value_fails(quantity, value, message):
         m1_figures(op_columns(FINGERS, values), FINGERS)
 
 
+PMOS = [Device("xm3", "sg13_lv_pmos", "y", "g3", "vdd", "vdd", 96e-6, 24, 1),
+        Device("x$3", "sg13_lv_pmos", "vdd", "g3", "y", "vdd", 96e-6, 24, 1)]
+M3_OP = {"ids": [2.1e-3, 1.9e-3], "gm": [16e-3, 14e-3], "vds": [0.63, 0.61],
+         "vdss": [0.25, 0.27]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_m3_sums_fingers_and_keeps_the_least_margin(order):
+    fingers = PMOS[::order]
+    values = {key: numbers[::order] for key, numbers in M3_OP.items()}
+    got = m3_figures(op_columns(fingers, values), fingers)
+    assert got["m3_id_ma"] == pytest.approx(4.0, rel=1e-12)
+    assert got["m3_gm_ms"] == pytest.approx(30.0, rel=1e-12)
+    assert got["m3_vsd_v"] == pytest.approx(0.61, rel=1e-12)
+    assert got["m3_vdsat_v"] == pytest.approx(0.27, rel=1e-12)
+    assert got["m3_vsd_margin_v"] == pytest.approx(0.34, rel=1e-12)
+    assert got["m3_fingers"] == 48
+
+
+def test_m3_current_is_a_magnitude():
+    values = {key: list(numbers) for key, numbers in M3_OP.items()}
+    values["ids"] = [-2.1e-3, -1.9e-3]
+    assert m3_figures(op_columns(PMOS, values), PMOS)["m3_id_ma"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("quantity, value, message", [
+    ("vdss", math.nan, "not one finite"), ("gm", -31e-3, "not conducting"),
+    ("vds", -0.1, "not conducting")])
+def test_m3_bad_value_fails(quantity, value, message):
+    values = {key: list(numbers) for key, numbers in M3_OP.items()}
+    values[quantity] = [value, value]
+    with pytest.raises(MeasureError, match=message):
+        m3_figures(op_columns(PMOS, values), PMOS)
+
+
+def test_m3_missing_vector_fails():
+    cols = op_columns(PMOS, M3_OP)
+    del cols["@n.xdut.xcore.x$3.nsg13_lv_pmos[vdss]"]
+    with pytest.raises(MeasureError, match=r"no column '@n.xdut.xcore.x\$3"):
+        m3_figures(cols, PMOS)
+
+
 def branch_devices():
     found = {key: [nmos(f"x{key}", "a", "pd", "b")] for key in BRANCHES}
     found["reference"].append(nmos("x$ref2", "b", "pd", "a"))
@@ -206,6 +300,17 @@ def test_two_fingers_outweigh_a_larger_one():
     currents["reference"] = [3e-9, 3e-9]
     got = branch_figures(branch_columns(found, currents), found)
     assert got["i_branch_max_na"] == pytest.approx(6.0, rel=1e-9)
+
+
+def test_reuse_branches_leave_out_the_divider():
+    found = reuse_devices()
+    currents = {"pulldown_vb": [2e-9], "pulldown_g1": [7e-9], "reference": [-3e-9]}
+    got = branch_figures(branch_columns(found, currents), found,
+                         branches=REUSE_CORE.branches)
+    assert set(got) == {"i_pulldown_vb_na", "i_pulldown_g1_na", "i_reference_na",
+                        "i_branch_max_na"}
+    assert got["i_branch_max_na"] == pytest.approx(7.0, rel=1e-9)
+    assert got["i_reference_na"] == pytest.approx(3.0, rel=1e-9)
 
 
 def test_branch_missing_vector_fails():
@@ -258,16 +363,57 @@ def test_garbled_raw_file_fails(write, text, message):
         read_raw(write("leak.raw", text))
 
 
+def test_raw_file_drops_v_around_device_quantities_only(write):
+    text = RAW.format(last="0.6").replace("@n.xcore.X7.nsg13_lv_nmos[gm]\tadmittance",
+                                          "v(@n.xcore.x7.nsg13_lv_pmos[vds])\tvoltage")
+    assert "@n.xcore.x7.nsg13_lv_pmos[vds]" in read_raw(write("op.raw", text))
+    text = text.replace("v(@n.xcore.x7.nsg13_lv_pmos[vds])", "v(xdut.y)")
+    assert "v(xdut.y)" in read_raw(write("op.raw", text))
+
+
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_raw(tmp_path / "op.raw")
 
 
-def command(**env):
+@pytest.fixture
+def given(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    return tmp_path
+
+
+def test_reuse_decks_take_the_reuse_amplifier_and_core(given):
+    found = reuse_devices()
+    text = op_deck(given, found, REUSE_CORE)
+    assert "circuits/lna_reuse.spice\n" in text and "circuits/lna.spice" not in text
+    assert "\nxdut rfin rfout pd fc vdd 0 lna_reuse\n" in text
+    for quantity in ("ids", "gm", "vds", "vdss"):
+        assert f".save @n.xdut.xcore.xm3.nsg13_lv_pmos[{quantity}]\n" in text
+    assert ".save @n.xdut.xcore.xm1.nsg13_lv_nmos[cgsol]\n" in text
+    text = leak_deck(given, found, REUSE_CORE)
+    assert "\nxcore gin src d1 m y pd fc vdd 0 lna_reuse_core\n" in text
+    assert all(f"\nv{net} {net} 0 {{vdd}}\n" in text for net in ("d1", "m", "y"))
+    assert ".save @n.xcore.xmpref.nsg13_lv_pmos[ids]\n" in text
+    assert "vcas" not in text and "drn" not in text
+
+
+def test_cascode_decks_are_unchanged_by_default(given):
+    found = classify(transistors(SCHEMATIC))
+    text = op_deck(given, found)
+    assert "circuits/lna.spice\n" in text and "\nxdut rfin rfout pd fc vdd 0 lna\n" in text
+    assert "[vdss]" not in text
+    text = leak_deck(given, found)
+    assert "\nxcore gin src drn pd fc vdd 0 lna_core\n" in text
+    assert "\nvdrn drn 0 {vdd}\n" in text and "\nvm m 0" not in text
+
+
+def command(*args, **env):
     """Run the bench with only the given SIGNOFF_ variables set."""
     base = {k: v for k, v in os.environ.items()
             if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
-    return subprocess.run([sys.executable, "-m", "termdualband.devices"], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "termdualband.devices", *args], cwd=ROOT,
                           capture_output=True, text=True, env={**base, **env})
 
 
@@ -299,3 +445,17 @@ def test_bench_keeps_off_a_netlist_named_like_its_own_files(tmp_path):
     assert result.returncode == 1 and result.stdout == ""
     assert "has the name of a file of this bench" in result.stderr
     assert (tmp_path / "op.sp").read_text() == EXTRACTED
+
+
+def test_bench_on_a_core_it_does_not_know_fails_before_simulating(tmp_path):
+    result = command("nocore", **run_folder(tmp_path, "cells.spice", REUSE))
+    assert result.returncode == 1 and result.stdout == ""
+    assert "no core 'nocore'" in result.stderr
+    assert not (tmp_path / "op.sp").exists()
+
+
+def test_bench_for_the_reuse_core_on_the_cascode_netlist_fails(tmp_path):
+    result = command("lna_reuse_core", **run_folder(tmp_path, "cells.spice", EXTRACTED))
+    assert result.returncode == 1 and result.stdout == ""
+    assert "no subcircuit lna_reuse_core" in result.stderr
+    assert not (tmp_path / "op.sp").exists()
