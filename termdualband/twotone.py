@@ -12,14 +12,17 @@ input levels, (P3(b) - P3(a)) / (Pin(b) - Pin(a)), shows whether they do.
 At one corner the bench runs the four records on the transistors through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, builds the model of termdualband.model from the operating point and the
 sweeps of M1 and M2 at the same corner, and prints the transistors' IIP3 at -35 dBm, the
-model's for the same tone pairs and their distance in each band.
+model's for the same tone pairs and their distance in each band. The model is of the cascode
+core alone, so on lna_reuse_core (the command's argument) the bench prints the transistors'
+figures only.
 """
 import math
 import sys
 from pathlib import Path
 
 from . import MeasureError, modelbench, print_figures, waves
-from .devices import DRIVERS, command_netlist, environment, includes, run_deck
+from .devices import (CELL, DRIVERS, buffer_cells, classify, command_netlist, core_of,
+                      environment, includes, run_deck, spiceinit, transistors)
 from .wrdata import read
 
 BENCH = "two_tone"
@@ -86,7 +89,7 @@ def distances(transistors, model):
     return result
 
 
-def deck(run):
+def deck(run, top="lna"):
     # the record starts a little early, because ngspice's first kept point falls after tstart
     stop, start = SETTLE + WINDOW, SETTLE - 1e-9
     runs = []
@@ -98,7 +101,7 @@ def deck(run):
                     f"wrdata {name} v(rfout)")
     body = "\n".join(runs)
     return f"""* Two-tone intermodulation of the LNA in each band, -35 and -25 dBm a tone
-{includes(run)}
+{includes(run, top)}
 {DRIVERS}
 * two tones from 50 ohm, set by each run below
 vt1 sig tone 0 sin(0 0 1g)
@@ -108,7 +111,7 @@ rload rfout 0 50
 cpadi rfin 0 100f
 cpado rfout 0 100f
 
-xdut rfin rfout pd fc vdd 0 lna
+xdut rfin rfout pd fc vdd 0 {top}
 
 * trapezoidal rule, because Gear's damping at this step reads the high band's IIP3 0.4 dB high
 .options method=trap reltol=1e-5
@@ -123,8 +126,23 @@ set wr_vecnames
 """
 
 
-def measure():
+def transistors_only(run, text, core):
+    """The records on a core that has no model, and their figures."""
+    m1 = classify(transistors(text, core.name), core)["m1"]
+    print(f"{BENCH}: M1 of {core.name} in {len(m1)} device(s)", file=sys.stderr)
+    (run / ".spiceinit").write_text(spiceinit())
+    (run / "buffers.spice").write_text(buffer_cells(environment("PDK_ROOT")))
+    for name in RECORDS:
+        (run / name).unlink(missing_ok=True)
+    run_deck(run, "two_tone", deck(run, core.top), BENCH)
+    return figures(run)
+
+
+def measure(argv=()):
+    core = core_of(list(argv))
     run, text = command_netlist(OUTPUTS)
+    if core.name != CELL:
+        return transistors_only(run, text, core)
     temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
 
     # transistors
@@ -143,8 +161,9 @@ def measure():
     return {**result, **model, **distances(result, model)}
 
 
-def main():
-    return print_figures(BENCH, measure)
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return print_figures(BENCH, lambda: measure(argv))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,17 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from signals import CASES
 from termdualband import MeasureError
 from termdualband.twotone import RECORDS, deck, distances, emf, figures, intercept
 
+ROOT = Path(__file__).resolve().parent.parent
 F1, F2 = 2.44e9, 2.48e9
 
 
@@ -91,13 +97,55 @@ def test_distance_without_a_band_fails():
                                              "iip3_model_high_dbm": -1.2})
 
 
-def test_deck_writes_every_record_at_its_level(tmp_path, monkeypatch):
+@pytest.fixture
+def given(tmp_path, monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / name))
-    text = deck(tmp_path)
+    return tmp_path
+
+
+@pytest.mark.parametrize("top", ["lna", "lna_reuse"])
+def test_deck_takes_the_amplifier_of_its_core(given, top):
+    text = deck(given, top)
+    assert f"/circuits/{top}.spice\n" in text
+    assert text.count("/circuits/") == 1
+    assert f"\nxdut rfin rfout pd fc vdd 0 {top}\n" in text
+
+
+def test_deck_writes_every_record_at_its_level(given):
+    text = deck(given)
     for name, (f1, f2, p_in) in RECORDS.items():
         block = text.split(f"wrdata {name} v(rfout)")[0].rsplit("wrdata", 1)[-1]
         assert f"alter vt1 sin = [ 0 {emf(p_in):.6g} {f1:g} ]" in block
         assert f"alter vt2 sin = [ 0 {emf(p_in):.6g} {f2:g} ]" in block
     assert text.count("\ntran ") == len(RECORDS) == 4
+
+
+def command(*args, netlist):
+    """Run the bench on a run folder whose netlist is the given text."""
+    run = netlist.parent
+    (run / "header.spice").write_text("* header\n")
+    env = {k: v for k, v in os.environ.items()
+           if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
+    env.update(SIGNOFF_DIR=str(run), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_TEMP="27",
+               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return subprocess.run([sys.executable, "-m", "termdualband.twotone", *args], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("args, case, message", [
+    (["lna_reuse_core"], "core_schematic.spice", "no subcircuit lna_reuse_core"),
+    (["lna_reuse_core"], "reuse_core_schematic.spice", "no device for m3"),
+    (["nocore"], "reuse_core_schematic.spice", "no core 'nocore'")])
+def test_bench_fails_before_simulating(tmp_path, args, case, message):
+    text = (CASES / case).read_text()
+    if case.startswith("reuse"):
+        text = text.replace("xm3 y g3 vdd vdd", "xm3 y g1 vdd vdd")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    result = command(*args, netlist=netlist)
+    assert result.returncode == 1 and result.stdout == ""
+    assert message in result.stderr
+    assert not (tmp_path / "two_tone.sp").exists()
