@@ -12,8 +12,9 @@ from termdualband.wakeup import cascode_step, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
-DECK = ROOT / "benches" / "wakeup_seq.sp"
-MACRO_PINS = ("rfin", "rfout", "pd", "fc", "vdd", "vss")  # subckt lna in circuits/lna.spice
+DECKS = {"lna": ROOT / "benches" / "wakeup_seq.sp",
+         "lna_reuse": ROOT / "benches" / "reuse" / "wakeup_seq.sp"}
+MACRO_PINS = ("rfin", "rfout", "pd", "fc", "vdd", "vss")  # subckt lna and subckt lna_reuse
 BUFFER = "sg13g2_buf_4"  # pins X A VDD VSS
 
 
@@ -39,6 +40,25 @@ def ports(text, module="wake_sequencer"):
     if not result:
         raise WiringError(f"module {module} has no ports")
     return result
+
+
+def deck_text(path):
+    """Text of a deck with the shared parts that it includes put in place."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"\.include\s+(\S*parts/\S+)", line, re.I)
+        lines.append(deck_text(Path(path).parent / found[1]) if found else line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(params=DECKS)
+def macro(request):
+    return request.param
+
+
+@pytest.fixture
+def deck(macro):
+    return deck_text(DECKS[macro])
 
 
 def logical_lines(text):
@@ -89,7 +109,7 @@ def source_value(words, count, vdd=1.0):
                 {"floor": math.floor, "count": count, "vdd": vdd})
 
 
-def check(rtl, deck):
+def check(rtl, deck, macro="lna"):
     """Raise WiringError unless the deck's d_cosim instance follows the module's ports.
     d_cosim maps its input and output vectors onto the ports in declaration order, each port
     most significant bit first, and pd and fc must reach the macro's pins."""
@@ -141,9 +161,10 @@ def check(rtl, deck):
     for _, a_in, a_out, model in bridges:
         if models.get(model) == "dac_bridge":
             analog_out.update(zip(a_in, a_out))
-    macro = [words for key, words in elements.items() if key[0] == "x" and words[-1] == "lna"]
-    if len(macro) != 1:
-        raise WiringError(f"{len(macro)} instances of lna, not one")
+    instances = [words for key, words in elements.items()
+                 if key[0] == "x" and words[-1] == macro]
+    if len(instances) != 1:
+        raise WiringError(f"{len(instances)} instances of {macro}, not one")
     buffers = {words[1]: words[0] for key, words in elements.items()
                if key[0] == "x" and words[-1] == BUFFER}
     for (name, _), digital in zip(bits_out, outs):
@@ -153,7 +174,7 @@ def check(rtl, deck):
         pin = buffers.get(node)
         if pin is None:
             raise WiringError(f"output {name} reaches no {BUFFER}")
-        if pin not in macro[0] or macro[0].index(pin) != MACRO_PINS.index(name.lower()):
+        if pin not in instances[0] or instances[0].index(pin) != MACRO_PINS.index(name.lower()):
             raise WiringError(f"output {name} drives node {pin}, not the macro's {name} pin")
 
 
@@ -163,53 +184,52 @@ def test_module_ports_are_read_in_order():
                                       ("output", "pd", 1), ("output", "fc", 1)]
 
 
-def test_deck_follows_the_module():
-    check(RTL.read_text(), DECK.read_text())
+def test_deck_follows_the_module(deck, macro):
+    check(RTL.read_text(), deck, macro)
 
 
-def test_swapped_outputs_fail():
-    deck = DECK.read_text().replace("[d_pd d_fc] seq", "[d_fc d_pd] seq", 1)
-    assert deck != DECK.read_text()
+def test_swapped_outputs_fail(deck, macro):
+    edited = deck.replace("[d_pd d_fc] seq", "[d_fc d_pd] seq", 1)
+    assert edited != deck
     with pytest.raises(WiringError, match="not the macro's pd pin"):
-        check(RTL.read_text(), deck)
+        check(RTL.read_text(), edited, macro)
 
 
-def test_reversed_count_bits_fail():
-    deck = DECK.read_text().replace("d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd",
-                                    "d_cnt0 d_cnt1 d_cnt2 d_cnt3] [d_pd", 1)
-    assert deck != DECK.read_text()
+def test_reversed_count_bits_fail(deck, macro):
+    edited = deck.replace("d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd",
+                    "d_cnt0 d_cnt1 d_cnt2 d_cnt3] [d_pd", 1)
+    assert edited != deck
     with pytest.raises(WiringError, match="count = 1 reaches the sequencer as 8"):
-        check(RTL.read_text(), deck)
+        check(RTL.read_text(), edited, macro)
 
 
-def test_swapped_wake_and_reset_fail():
-    deck = DECK.read_text().replace("[d_clk d_rst_n d_wake d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd",
-                                    "[d_clk d_wake d_rst_n d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd", 1)
-    assert deck != DECK.read_text()
+def test_swapped_wake_and_reset_fail(deck, macro):
+    edited = deck.replace("[d_clk d_rst_n d_wake d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd",
+                    "[d_clk d_wake d_rst_n d_cnt3 d_cnt2 d_cnt1 d_cnt0] [d_pd", 1)
+    assert edited != deck
     with pytest.raises(WiringError, match="input rst_n gets node wake"):
-        check(RTL.read_text(), deck)
+        check(RTL.read_text(), edited, macro)
 
 
-def test_wrong_count_level_fails():
-    deck = DECK.read_text().replace("floor(count / 4) - 2 * floor(count / 8)",
-                                    "floor(count / 4) - 2 * floor(count / 4)", 1)
-    assert deck != DECK.read_text()
+def test_wrong_count_level_fails(deck, macro):
+    edited = deck.replace("floor(count / 4) - 2 * floor(count / 8)",
+                    "floor(count / 4) - 2 * floor(count / 4)", 1)
+    assert edited != deck
     with pytest.raises(WiringError, match="count = 4 puts -1 vdd on bit node cnt2"):
-        check(RTL.read_text(), deck)
+        check(RTL.read_text(), edited, macro)
 
 
-def test_missing_cosim_instance_fails():
-    deck = "\n".join(line for line in DECK.read_text().splitlines()
-                     if not line.startswith("aseq"))
+def test_missing_cosim_instance_fails(deck, macro):
+    edited = "\n".join(line for line in deck.splitlines() if not line.startswith("aseq"))
     with pytest.raises(WiringError, match="0 d_cosim instances"):
-        check(RTL.read_text(), deck)
+        check(RTL.read_text(), edited, macro)
 
 
-def test_module_with_a_missing_port_fails():
+def test_module_with_a_missing_port_fails(deck, macro):
     rtl = RTL.read_text().replace("input  logic       wake,", "", 1)
     assert rtl != RTL.read_text()
     with pytest.raises(WiringError, match="vectors of 7 and 2 bits"):
-        check(rtl, DECK.read_text())
+        check(rtl, deck, macro)
 
 
 @pytest.mark.parametrize("rtl", ["", "module other (input logic a);\nendmodule\n",
@@ -221,13 +241,22 @@ def test_garbled_module_fails(rtl):
 
 # Count 0: fc never rises
 
-def test_deck_measures_nothing_on_fc():
-    lines = logical_lines(DECK.read_text())
+def test_deck_measures_nothing_on_fc(deck):
+    lines = logical_lines(deck)
     measures = [line for line in lines if line.lower().startswith("meas")]
     assert len(measures) == 3
     assert not [line for line in measures if "v(fc)" in line.lower()]
     printed = [line.split()[1] for line in lines if line.lower().startswith("print")]
-    assert printed == ["wake_to_pd_ns", "reset_down_ns", "fc_count"]
+    assert sorted(printed) == ["fc_count", "reset_down_ns", "wake_to_pd_ns"]
+
+
+def test_reuse_deck_is_the_cascode_one_on_its_own_nets():
+    cascode, reuse = (logical_lines(deck_text(path)) for path in DECKS.values())
+    assert [line for line in reuse if line not in cascode] == [
+        ".include ../../circuits/lna_reuse.spice", "xdut rfin rfout pdcore fc vdd 0 lna_reuse", ".save v(xdut.xcore.g1)",
+        "wrdata wakeup.txt v(rfout) v(pdcore) v(fc)",
+        "meas tran t_g1_down when v(xdut.xcore.g1)=1m fall=1",
+        "let reset_down_ns = (t_wake - t_g1_down) * 1e9"]
 
 
 def test_count_0_gives_every_figure_from_the_enable_edge(write):
