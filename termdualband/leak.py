@@ -2,8 +2,12 @@
 from .waves import mean
 from .wrdata import read
 
-SOURCES = {"vdd": "i(vvdd)", "drn": "i(vdrn)", "src": "i(vsrc)",
+# ammeter of each port of the core
+CASCODE = {"vdd": "i(vvdd)", "drn": "i(vdrn)", "src": "i(vsrc)",
            "gin": "i(vgin)", "pd": "i(vpd)", "fc": "i(vfc)"}
+REUSE = {"vdd": "i(vvdd)", "d1": "i(vd1)", "m": "i(vm)", "y": "i(vy)", "src": "i(vsrc)",
+         "gin": "i(vgin)", "pd": "i(vpd)", "fc": "i(vfc)"}
+SUPPLY_SIDE = ("vdd", "drn", "d1", "m", "y")  # fed from vdd in the amplifier
 TAIL = 0.2  # averaged: this last fraction of the record
 
 
@@ -12,13 +16,15 @@ def tail_mean(cols, name, tail, what):
     return mean(t, cols[name], t[-1] - tail * (t[-1] - t[0]), t[-1], f"{what} {name}")
 
 
-def measure(cols, tail=TAIL, what="leak"):
-    """Currents delivered by each source (ngspice counts a delivered current negative)."""
-    delivered = {key: -tail_mean(cols, name, tail, what) for key, name in SOURCES.items()}
-    figures = {"ipd_ua": 1e6 * (delivered["vdd"] + delivered["drn"])}
+def measure(cols, sources=CASCODE, tail=TAIL, what="leak"):
+    """Currents delivered by each source (ngspice counts a delivered current negative), and
+    their sum over the supply-side ports."""
+    delivered = {key: -tail_mean(cols, name, tail, what) for key, name in sources.items()}
+    figures = {"ipd_ua": 1e6 * sum(value for key, value in delivered.items()
+                                   if key in SUPPLY_SIDE)}
     figures.update({f"i_{key}_na": 1e9 * value for key, value in delivered.items()})
     return figures
 
 
-def figures(path):
-    return measure(read(path), what=str(path))
+def figures(path, sources=CASCODE):
+    return measure(read(path), sources, what=str(path))

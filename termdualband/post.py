@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, leak, noise, print_figures, sparam, supply, tones, wakeup
+from . import MeasureError, leak, noise, print_figures, sparam, startup, supply, tones, \
+    wakeup
 
 
 def environment(name):
@@ -21,10 +22,18 @@ BENCHES = {
     "noise": lambda run: noise.figures(run / "noise.txt", environment("SIGNOFF_TEMP")),
     "supply": lambda run: supply.figures(run / "supply.txt"),
     "tones": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt"),
+    "tones_reuse": lambda run: tones.figures(run / "tones.txt", run / "tone_alone.txt",
+                                             reuse=True),
     "wakeup": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD")),
+    "wakeup_reuse": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD"),
+                                               cascode=False),
     "wakeup_seq": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD"),
                                              pulse_optional=True),
+    "wakeup_seq_reuse": lambda run: wakeup.figures(run / "wakeup.txt", environment("SIGNOFF_VDD"),
+                                                   pulse_optional=True, cascode=False),
     "core_leak": lambda run: leak.figures(run / "leak.txt"),
+    "core_leak_reuse": lambda run: leak.figures(run / "leak.txt", leak.REUSE),
+    "startup": lambda run: startup.figures(run / "startup.txt", environment("SIGNOFF_VDD")),
 }
 
 

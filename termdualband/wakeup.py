@@ -127,10 +127,16 @@ def cascode_step(t, vcas, fc, pd, vdd, pulse_optional=False, what="wakeup"):
             "vcas_after_mv": after * 1e3, "vcas_step_mv": max(abs(before), abs(after)) * 1e3}
 
 
-def figures(path, vdd, pulse_optional=False):
+def figures(path, vdd, pulse_optional=False, cascode=True):
+    """The wake-up, the width of the fc pulse and, for the cascode version, its cascode gate at
+    the release. The current-reuse version has no vcas."""
     cols = read(path)
     t, what = cols["time"], str(path)
     found = measure(t, cols["v(rfout)"], cols["v(pdcore)"], vdd, what=what)
-    found.update(cascode_step(t, cols["v(xdut.xcore.vcas)"], cols["v(fc)"], cols["v(pdcore)"],
-                              vdd, pulse_optional, what))
+    if cascode:
+        found.update(cascode_step(t, cols["v(xdut.xcore.vcas)"], cols["v(fc)"],
+                                  cols["v(pdcore)"], vdd, pulse_optional, what))
+    else:
+        width = release(t, cols["v(fc)"], cols["v(pdcore)"], vdd, pulse_optional, what)[2]
+        found["fc_width_ns"] = width * 1e9
     return found

@@ -6,7 +6,7 @@ import pytest
 
 from signals import CASES, from_db, touchstone_text, unilateral
 from termdualband import MeasureError
-from termdualband.sparam import figures, measure, mu, read
+from termdualband.sparam import figures, input_resistance, measure, mu, read
 
 GRID = np.linspace(0.1e9, 12e9, 1191)  # 10 MHz, as the bench sweeps
 
@@ -45,7 +45,11 @@ def test_full_ngspice_sweep_gives_the_figures_of_nodal_analysis(tmp_path):
     got = figures(tmp_path / "lna.s2p")
     want = measure(GRID, twoport(GRID))
     assert got.keys() == want.keys()
-    for name in got:
+    # Below 0.2 GHz |S11| is 0.99998 and Re(Zin) is flat near 4.4 ohm, so the file's 7 digits
+    # move its lowest value by 0.1% and its frequency from point to point.
+    assert got["rezin_min_ohm"] == pytest.approx(want["rezin_min_ohm"], rel=2e-3)
+    assert got["rezin_min_ghz"] < 0.2 and want["rezin_min_ghz"] < 0.2
+    for name in got.keys() - {"rezin_min_ohm", "rezin_min_ghz"}:
         assert got[name] == pytest.approx(want[name], abs=1e-3), name
 
 
@@ -142,3 +146,51 @@ def test_bad_files_fail(tmp_path, write):
     lines[100] = lines[100].rsplit(" ", 1)[0] + " nan"
     with pytest.raises(MeasureError, match="NaN"):
         figures(write("b.s2p", "\n".join(lines)))
+
+
+def test_s12_points_are_read_from_s12():
+    s = flat_network()
+    s[:, 0, 1] = from_db(-50 + 2 * GRID / 1e9)
+    got = measure(GRID, s)
+    assert got["s12_2g44_db"] == pytest.approx(-50 + 2 * 2.44, abs=1e-9)
+    assert got["s12_5g25_db"] == pytest.approx(-50 + 2 * 5.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("s11, real", [(0.0, 50.0), (0.5, 150.0), (-0.5, 50 / 3), (0.5j, 30.0),
+                                       (1.2, -550.0)])
+def test_input_resistance_on_50_ohm(s11, real):
+    assert input_resistance(np.array([s11]))[0] == pytest.approx(real, rel=1e-12)
+
+
+def with_input(r, f=GRID):
+    """flat_network whose input impedance is r + j 2 pi f 1 nH."""
+    z = r + 2j * np.pi * f * 1e-9
+    s = flat_network(f=f)
+    s[:, 0, 0] = (z - 50) / (z + 50)
+    return s
+
+
+def dip(f, ghz, depth):
+    return depth * np.exp(-(((f - ghz * 1e9) / 0.2e9) ** 2))
+
+
+@pytest.mark.parametrize("first, second, lowest", [((1.25, 53.0), (7.0, 45.0), (-13.0, 1.25)),
+                                                   ((1.25, 45.0), (7.0, 53.0), (-13.0, 7.0))])
+def test_lowest_input_resistance_either_way(first, second, lowest):
+    got = measure(GRID, with_input(40 - dip(GRID, *first) - dip(GRID, *second)))
+    assert got["rezin_min_ohm"] == pytest.approx(lowest[0], abs=1e-6)
+    assert got["rezin_min_ghz"] == pytest.approx(lowest[1], abs=1e-6)
+
+
+@pytest.mark.parametrize("ghz, counted", [(0.1, True), (12.0, True), (12.5, False)])
+def test_input_resistance_spans_the_sweep(ghz, counted):
+    f = np.linspace(0.1e9, 13e9, 1291)
+    got = measure(f, with_input(40 - dip(f, 5.0, 20) - dip(f, ghz, 60), f))
+    assert got["rezin_min_ohm"] == pytest.approx(-20.0 if counted else 20.0, abs=1e-6)
+    assert got["rezin_min_ghz"] == pytest.approx(ghz if counted else 5.0, abs=1e-6)
+
+
+def test_other_reference_impedance_fails(write):
+    text = touchstone_text(GRID, flat_network()).replace("# Hz S RI R 50", "# Hz S RI R 75")
+    with pytest.raises(MeasureError, match="reference impedance 75 ohm"):
+        figures(write("c.s2p", text))

@@ -3,7 +3,7 @@ import pytest
 
 from signals import tones_record
 from termdualband import MeasureError
-from termdualband.tones import figures, measure
+from termdualband.tones import figures, measure, measure_reuse
 
 SWING = 0.4 - 0.2 / np.pi  # largest |v(xdut.drn) - mean| of the record
 
@@ -60,3 +60,43 @@ def test_files(write):
     del both["v(xdut.xcore.mid)"]
     with pytest.raises(MeasureError, match=r"no column 'v\(xdut\.xcore\.mid\)'"):
         figures(write("tones.txt", both), write("tone_alone.txt", alone))
+
+
+# Current-reuse version: the swing at M3's drain y
+
+def with_y(record, up, down, stop=150e-9):
+    """record with v(xdut.y) swinging +up / -down around 0.6 V at 2.44 GHz over the last
+    100 ns, twice that before."""
+    t = record["time"]
+    late = np.where(t >= stop - 100e-9, 1.0, 2.0)
+    s = np.sin(2 * np.pi * 2.44e9 * t)
+    return dict(record, **{"v(xdut.y)": 0.6 + late * np.where(s > 0, up, down) * s})
+
+
+@pytest.mark.parametrize("up, down", [(0.25, 0.1), (0.1, 0.25)])
+def test_y_swing_about_its_mean_either_way(up, down):
+    got = measure_reuse(with_y(tones_record(0.05, 0.02), up, down), tones_record(0.0, 0.02))
+    assert got["y_swing_pk_v"] == pytest.approx(0.25 - 0.15 / np.pi, abs=1e-3)
+
+
+def test_reuse_gains_are_the_cascode_ones():
+    both, alone = with_y(tones_record(0.05, 0.02), 0.2, 0.2), tones_record(0.0, 0.025, seed=3)
+    cascode, reuse = measure(both, alone), measure_reuse(both, alone)
+    assert list(reuse) == ["gain_2g44_db", "gain_5g25_db", "gain_min_db", "gain_5g25_alone_db",
+                           "desense_db", "y_swing_pk_v"]
+    for name in ("gain_2g44_db", "gain_5g25_db", "gain_min_db", "desense_db"):
+        assert reuse[name] == cascode[name], name
+    assert reuse["desense_db"] == pytest.approx(db(0.025 / 0.02), abs=0.005)
+
+
+def test_each_version_needs_its_own_nets(write):
+    both = tones_record(0.05, 0.02, stop=110e-9)
+    alone = tones_record(0.0, 0.025, stop=110e-9, seed=3)
+    reuse = with_y({k: v for k, v in both.items() if k.startswith(("time", "v(rfout"))},
+                   0.2, 0.2, stop=110e-9)
+    got = figures(write("tones.txt", reuse), write("tone_alone.txt", alone), reuse=True)
+    assert got["y_swing_pk_v"] == pytest.approx(0.2, abs=1e-3)
+    with pytest.raises(MeasureError, match=r"no column 'v\(xdut\.drn\)'"):
+        figures(write("tones.txt", reuse), write("tone_alone.txt", alone))
+    with pytest.raises(MeasureError, match=r"no column 'v\(xdut\.y\)'"):
+        figures(write("tones.txt", both), write("tone_alone.txt", alone), reuse=True)

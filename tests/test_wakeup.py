@@ -173,3 +173,32 @@ def test_garbled_cascode_column_fails(write):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="wakeup.txt"):
         figures(path, vdd=1.2)
+
+
+# Current-reuse version: no cascode gate
+
+def reuse_record(**options):
+    rec = wakeup_record(exponential, t_edge=EDGE, step=25e-12, **options)
+    del rec["v(xdut.xcore.vcas)"]
+    return rec
+
+
+def test_reuse_gets_the_wakeup_and_the_pulse_width(write):
+    got = figures(write("wakeup.txt", reuse_record()), vdd=1.2, cascode=False)
+    assert list(got) == ["settle_ns", "settled_gain_db", "edge_ns", "fc_width_ns"]
+    assert abs(got["settle_ns"] - SETTLE_NS) < BLOCK_NS
+    assert got["fc_width_ns"] == pytest.approx(62.5, abs=1e-3)
+
+
+def test_cascode_post_on_a_reuse_record_fails(write):
+    with pytest.raises(MeasureError, match=r"no column 'v\(xdut\.xcore\.vcas\)'"):
+        figures(write("wakeup.txt", reuse_record()), vdd=1.2)
+
+
+def test_reuse_without_fc_pulse_fails_unless_optional(write):
+    path = write("wakeup.txt", reuse_record(fc_width=0))
+    with pytest.raises(MeasureError, match=r"v\(fc\) never rises"):
+        figures(path, vdd=1.2, cascode=False)
+    got = figures(path, vdd=1.2, pulse_optional=True, cascode=False)
+    assert got["fc_width_ns"] == 0.0
+    assert abs(got["settle_ns"] - SETTLE_NS) < BLOCK_NS
