@@ -49,6 +49,16 @@ def bench_deck(path, run):
         raise MeasureError(f"{path}: expected one line '{TOP}'")
     files = [existing("SIGNOFF_HEADER"), run / "cells_gate.spice", ROOT / "circuits" / "lna.spice",
              run / "buffers.spice"]
+
+    # point the deck's shared parts at the benches, because the deck runs in the run folder
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if line != TOP and len(words) == 2 and words[0].lower() == ".include" \
+                and not Path(words[1]).is_absolute():
+            line = f".include {(Path(path).parent / words[1]).resolve()}"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
     return text.replace(TOP, "".join(f".include {name}\n" for name in files).rstrip())
 
 

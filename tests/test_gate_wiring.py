@@ -51,6 +51,15 @@ def test_deck_reads_the_top_level_through_the_run(write, tmp_path, monkeypatch):
     assert lines[5] == "vdd vdd 0 {vdd}"
 
 
+def test_deck_reads_its_parts_from_the_benches(write, tmp_path, monkeypatch):
+    print("gate_wiring: the deck's shared parts are included from beside the deck")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write("header.spice", ".temp 27\n")))
+    deck = write("sparam.sp", f"* S\n{TOP}\n.include parts/ports.inc\n.end\n")
+    lines = bench_deck(deck, tmp_path / "run").splitlines()
+    assert lines[-2] == f".include {tmp_path / 'parts' / 'ports.inc'}"
+    assert lines[1:5] == [line for line in lines if line.startswith(".include")][:4]
+
+
 def test_deck_without_one_top_level_fails(write, tmp_path, monkeypatch):
     print("gate_wiring: a deck with no top level, or two, and a missing deck")
     monkeypatch.setenv("SIGNOFF_HEADER", str(write("header.spice", ".temp 27\n")))
