@@ -7,7 +7,9 @@ xm1 d1 g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48 pre_layout=0    ; the cascod
 
 * second stage, PMOS common source stacked on M1's current, a diode at DC through RG3
 xm3 y g3 vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 pre_layout=0     ; 4 mA at VSG near 0.55 V, so m sits near 0.65 V and M1 keeps 0.6 V
-xcm m vss cap_cmim w=60u l=60u                          ; 5.4 pF, AC ground at m, 12 ohm at 2.44 GHz against the interstage's 100 ohm
+xcm m vss cap_cmim w=85u l=85u                          ; 10.8 pF, AC ground at m for the interstage and the output coil
+xcmd m md cap_cmim w=85u l=85u                          ; 10.8 pF in series with Rmd, damps Cm against the coils near 1.2 GHz
+xrmd md vss vss rppd w=20u l=0.5u                       ; about 7 ohm
 xcc d1 g3 cap_cmim w=30u l=30u                          ; 1.35 pF, five times M3's gate, passes d1 to g3
 xrg3 m g3 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, the DC diode that isolates g3 from m
 

@@ -3,12 +3,12 @@
 .subckt match_mid m d1 vss
 
 * series coil and notch Lq || Cq, resonant with the capacitance at d1 in both bands
-xl1 m n1 coil l=3.65n
-xlq n1 d1 coil l=2.54n
-xcq n1 d1 cap_cmim w=24.7u l=24.7u                      ; 0.92 pF, notch at 3.3 GHz
+xl1 m n1 coil l=3.206n
+xlq n1 d1 coil l=2.986n
+xcq n1 d1 cap_cmim w=27.71u l=27.71u                    ; 1.15 pF
 
 * damping, holds the first stage's gain A1 under 4.4 at tt
-xrd d1 m vss rppd w=4u l=2u                            ; 130 ohm, with the coils' loss about 105 ohm
+xrd d1 m vss rppd w=4u l=2.74u                         ; about 180 ohm, A1 near 4.3 at tt with the coils' loss
 
 * estimated wire load between the coil and the notch
 xw1 n1 vss cparasitic c=10f
