@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet wakeup-table
+	two-tone flow rtl datasheet wakeup-table bench-times
 
 all: test typical
 
@@ -104,6 +104,10 @@ datasheet: venv joined rtl
 # It writes doc/wakeup.md and doc/wakeup.json, the data of the datasheet's table.
 wakeup-table: venv joined rtl
 	$(PY) -m termdualband.wakeup_table
+
+# CPU time of each bench of both versions, every corner and sample that its rows ask for, outside CI
+bench-times: venv joined rtl
+	$(PY) -m termdualband.benchtime signoff/lna.toml signoff/lna_reuse.toml
 
 pending:
 	@cat signoff/pending

@@ -359,3 +359,27 @@ The redrawn gate feed adds 12 fF to g1, and the lower current takes about 4% fro
 | 3 | as attempt 2, with the doubled wires held to -8.3 dB | 80 | 13.70 dB (ss_hot) | -11.61 dB (ss_cold) | 3.78 dB (ss_hot) | -8.44 dB (ss_cold) |
 
 Attempt 3 is kept. Its margins at the worst corner are 3.70 dB of S21, against 3.88 dB in the release before, and 3.61 dB of S11 and 1.22 dB of noise figure, both above that release's 3.44 and 1.19 dB. The gain lost to the feed's capacitance and the lower current was not won back by the networks, and the S21 margin is left short by 0.18 dB. The margin of `input_match_wire_margin` fell from 0.88 to 0.44 dB at ss_cold.
+
+## The current-reuse version was unstable at its output
+
+On the first-cut values the lowest Rollett mu at tt was 0.69, at 1.27 GHz. The input's real part stayed at 27 ohm or more from 0.1 to 12 GHz, with the 1 kohm input damping in place, but the output's real part was -1.5 ohm near 1.2 GHz and S22 was +0.3 dB. m is the AC ground of both the interstage and the output coil, and the 5.4 pF Cm is 24 ohm at 1.2 GHz, so the output current drove m and m drove d1 through L1, a loop around M3 that closes through its gate-drain capacitance.
+
+Fix: Cm is 10.8 pF, and a second 10.8 pF MIM in series with about 7 ohm of rppd sits beside it, to damp Cm against the coils. On the same networks mu rose to 1.136 at tt (0.97 with 10.8 pF and no damper, 1.14 with 21.6 pF alone). The schematic runs were scratch decks with the project's circuits at tt.
+
+## Without the input damping the input resistance went negative
+
+With the 1 kohm rppd from rfin to vss taken out, the lowest real part of the input impedance was -25 ohm near 1.0 GHz at tt, and mu fell to -1.19, as R23 predicts. The damping costs about 0.24 dB of noise figure and is kept. The planted fault `reuse_input_damping_decimal_slip` makes it 10 kohm and fails the stability row.
+
+## m sat 0.1 V under its budget
+
+The plan put m near 0.65 V at tt, but it read 0.54 V, and M1 has 0.51 V between drain and source. The plan's PMOS figure was a node voltage of 0.55 V, which is a source-gate voltage of 0.65 V. M3 of 192 um needs 0.66 V at 4.1 mA. With 288 um, m rises by 45 mV at tt and 35 mV at ss_cold, but S21 falls by 0.8 dB on the same networks, so M3 stays at 192 um. M1 keeps 0.38 V at ss_cold, where it is still saturated, and the `devices` bench prints M3's margin from saturation (0.38 V at tt).
+
+## The swing at y and the desense at the fast corners
+
+The mirror is the cascode version's, so the stack current follows vdd and the resistors: 2.58 mA at ss_cold, 4.17 mA at tt and 6.51 mA at ff_hot. The first search of the networks maximised the lowest S21 and left the low band near 22 dB at ff_cold. There y swung 0.38 V peak and the 5.25 GHz tone lost 0.78 dB when the 2.44 GHz tone was added. With both tones on, the tone at d1 does not move, and the loss is all in M3.
+
+Fix: the search bounds the swing at y, estimated from the small-signal gain to y at both centres (0.02 V times the sum, for two -30 dBm tones), which read 0.40 V where the transient gave 0.38 V. Bounds of 0.29 and 0.25 V were tried, with worst-corner desense of 0.56 and 0.60 dB at ff_cold and ff_hot for 0.29 V, and 0.45 and 0.48 dB for 0.25 V. The 0.25 V search is kept, at a cost of 0.8 dB of the lowest S21 (13.78 to 12.98 dB, ss_hot). The searches were scratch scripts on the schematic at the five corners, with scipy's Nelder-Mead over 13 values and 400 to 600 evaluations each.
+
+## The low band's IIP3 is short of its row
+
+The transistor two-tone bench gives -12.8 dBm in the low band at tt against -10 dBm, and -7.6 dBm in the high band. The low band has about 3.5 dB more gain than the high band. The desense runs put the compression of the 5.25 GHz tone in M3, but the source of the third-order products was not separated. The row stays in the pending list for the next release, with the gain balance between the bands as the first thing to try.
