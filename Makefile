@@ -6,8 +6,8 @@ PY := $(VENV)/bin/python
 SIM := build/signoff
 TYPICAL := build/typical
 
-.PHONY: all venv test typical signoff pending clean tune crossings montecarlo model sequencer \
-	two-tone flow rtl datasheet wakeup-table
+.PHONY: all venv test typical signoff pending clean tune tune-cascode tune-reuse crossings \
+	montecarlo model sequencer two-tone flow rtl datasheet wakeup-table
 
 all: test typical
 
@@ -31,11 +31,17 @@ typical: venv joined
 signoff: venv joined rtl
 	signoff run signoff/lna.toml
 
-# Matching search over the corners and the two hot low-supply crossings on the joined extraction,
-# outside CI; prints the values to type into circuits/
-tune: venv joined
+# Matching searches of both versions, outside CI; each prints the values to type into circuits/
+tune: tune-cascode tune-reuse
+
+# Cascode version over the corners and the two hot low-supply crossings on the joined extraction
+tune-cascode: venv joined
 	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds \
 		--extracted build/extracted/lna_core_joined.spice --crossings
+
+# Current-reuse version over the five corners on the schematic, from its design equations
+tune-reuse: venv
+	$(PY) -m termdualband.tune --version reuse
 
 # Crossings of the supply, temperature and passives ranges, outside CI
 crossings: venv joined

@@ -4,12 +4,12 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, noise, sparam
-from .bands import BANDS
+from . import MeasureError, design, noise, sparam
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "tune"
@@ -23,19 +23,24 @@ CROSSINGS = ("ss_hot_bcs", "ff_hot_low")
 # ngspice runs at once
 CORES = 3
 
-# Values searched: name, file, instance, kind (coil in nH, MIM side in um), lower and upper bound
+# Values searched: name, file, the line that holds it (an instance, or a .subckt whose defaults
+# hold the values), its parameters there, kind (coil in nH, MIM side or rppd length in um), lower
+# and upper bound
+Value = namedtuple("Value", "name file line keys kind lower upper")
 VALUES = (
-    ("lg", "match_in.spice", "xlg", "coil", 1.0, 6.0),
-    ("ln", "match_in.spice", "xln", "coil", 1.0, 6.0),
-    ("cn", "match_in.spice", "xcn", "mim", 8.0, 60.0),
-    ("ld", "match_out.spice", "xld", "coil", 1.0, 6.0),
-    ("lo", "match_out.spice", "xlo", "coil", 1.0, 6.0),
-    ("co", "match_out.spice", "xco", "mim", 8.0, 60.0),
-    ("lx", "match_out.spice", "xlx", "coil", 1.0, 6.0),
-    ("cx", "match_out.spice", "xcx", "mim", 8.0, 60.0),
-    ("ls", "lna.spice", "xls", "coil", 0.02, 0.4),
-    ("cex", "lna.spice", "xcex", "mim", 1.5, 20.0),
+    Value("lg", "match_in.spice", ".subckt match_in", ("lg",), "coil", 1.0, 6.0),
+    Value("ln", "match_in.spice", ".subckt match_in", ("lnotch",), "coil", 1.0, 6.0),
+    Value("cn", "match_in.spice", ".subckt match_in", ("cnotch",), "mim", 8.0, 60.0),
+    Value("ld", "match_out.spice", ".subckt match_out", ("ld",), "coil", 1.0, 6.0),
+    Value("lo", "match_out.spice", ".subckt match_out", ("lo",), "coil", 1.0, 6.0),
+    Value("co", "match_out.spice", ".subckt match_out", ("co",), "mim", 8.0, 60.0),
+    Value("lx", "match_out.spice", ".subckt match_out", ("lx",), "coil", 1.0, 6.0),
+    Value("cx", "match_out.spice", ".subckt match_out", ("cx",), "mim", 8.0, 60.0),
+    Value("ls", "lna.spice", "xls", ("l",), "coil", 0.02, 0.4),
+    Value("cex", "lna.spice", "xcex", ("w", "l"), "mim", 1.5, 20.0),
 )
+UNITS = {"coil": "n", "mim": "u", "length": "u"}
+DECIMALS = {"coil": 3, "mim": 2, "length": 2}
 
 # Objective targets at the worst corner, held with room for the extracted core
 S11_TARGET_DB = -11.4
@@ -52,55 +57,72 @@ kit = "ihp-sg13g2"
 no_liberty = "matching search, S-parameters and noise only"
 {corners}
 [[cell]]
-name = "lna_core"
+name = "{cell}"
 schematic = "{schematic}"
 {layout}
 [[bench]]
 name = "sparam"
-deck = "{folder}/benches/sparam.sp"
+deck = "{folder}/{benches}/sparam.sp"
 post = ".venv/bin/python -m termdualband.post sparam"
 
 [[bench]]
 name = "noise"
-deck = "{folder}/benches/noise.sp"
+deck = "{folder}/{benches}/noise.sp"
 post = ".venv/bin/python -m termdualband.post noise"
 
 [[bench]]
 name = "sparam_wires"
-deck = "{folder}/benches/sparam_wires.sp"
+deck = "{folder}/{benches}/sparam_wires.sp"
 post = ".venv/bin/python -m termdualband.post sparam"
 """
 
-
-def pattern(instance, kind):
-    """Regex of an instance line whose value groups are replaced."""
-    if kind == "coil":
-        return re.compile(rf"^({instance}\s+\S+\s+\S+\s+coil\s+l=)([0-9.]+)n", re.M)
-    return re.compile(rf"^({instance}\s+\S+\s+\S+\s+cap_cmim\s+w=)([0-9.]+)u(\s+l=)([0-9.]+)u", re.M)
+# Each version's core, decks, corners and the names of its worker folders and configurations
+Version = namedtuple("Version", "name values cell benches limits folder stem")
+CASCODE = Version("cascode", VALUES, "lna_core", "benches", "lna.limits.toml", "w", "tune")
 
 
-def read_values(circuits=ROOT / "circuits"):
+def pattern(line, key, kind):
+    """Regex of the parameter key on the line that begins with line, ahead of any comment."""
+    return re.compile(rf"^({re.escape(line)}\s[^\n;]*?\s{key}=)([0-9.]+){UNITS[kind]}(?=[\s;]|$)",
+                      re.M)
+
+
+def read_value(circuits, value):
+    text = (circuits / value.file).read_text()
+    numbers = []
+    for key in value.keys:
+        found = pattern(value.line, key, value.kind).findall(text)
+        if len(found) != 1:
+            raise MeasureError(f"{value.file}: {len(found)} values of {key} on {value.line} "
+                               f"({value.name})")
+        numbers.append(float(found[0][1]))
+    if len(set(numbers)) != 1:
+        raise MeasureError(f"{value.file}: {value.line} holds {numbers}, not one value ({value.name})")
+    return numbers[0]
+
+
+def read_values(circuits=ROOT / "circuits", values=VALUES):
     """Start point: the values now in circuits/."""
-    values = []
-    for name, file, instance, kind, _, _ in VALUES:
-        found = pattern(instance, kind).search((circuits / file).read_text())
-        if not found:
-            raise MeasureError(f"{file}: no {kind} line for {instance}")
-        values.append(float(found.group(2)))
-    return np.array(values)
+    return np.array([read_value(circuits, value) for value in values])
 
 
-def write_values(values, circuits):
+def shown(number, value):
+    return f"{number:.{DECIMALS[value.kind]}f}{UNITS[value.kind]}"
+
+
+def write_values(numbers, circuits, values=VALUES):
     """Type the values into the copies of the circuits in the worker's folder."""
-    for value, (name, file, instance, kind, _, _) in zip(values, VALUES):
-        path = circuits / file
+    if len(numbers) != len(values):
+        raise MeasureError(f"{len(numbers)} numbers for {len(values)} values")
+    for number, value in zip(numbers, values):
+        path = circuits / value.file
         text = path.read_text()
-        if kind == "coil":
-            text, count = pattern(instance, kind).subn(rf"\g<1>{value:.3f}n", text)
-        else:
-            text, count = pattern(instance, kind).subn(rf"\g<1>{value:.2f}u\g<3>{value:.2f}u", text)
-        if count != 1:
-            raise MeasureError(f"{file}: {count} lines for {instance}")
+        for key in value.keys:
+            text, count = pattern(value.line, key, value.kind).subn(
+                lambda found: found.group(1) + shown(number, value), text)
+            if count != 1:
+                raise MeasureError(f"{value.file}: {count} values of {key} on {value.line} "
+                                   f"({value.name})")
         path.write_text(text)
 
 
@@ -115,25 +137,25 @@ def corner_blocks(limits, names=CORNERS):
     return "\n" + "\n".join(blocks)
 
 
-def prepare(worker, layout="", crossings=False, extracted=""):
+def prepare(worker, layout="", crossings=False, extracted="", version=CASCODE):
     """A worker's own folder with copies of the circuits and benches and its configuration."""
-    folder = FOLDER / f"w{worker}"
+    folder = FOLDER / f"{version.folder}{worker}"
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(ROOT / "circuits", folder / "circuits")
-    (folder / "benches").mkdir(parents=True)
-    for bench in ("sparam.sp", "noise.sp", "sparam_wires.sp"):
-        shutil.copy(ROOT / "benches" / bench, folder / "benches" / bench)
-    config = folder / f"tune{worker}.toml"
-    corners = corner_blocks(ROOT / "signoff" / "lna.limits.toml")
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    config = folder / f"{version.stem}{worker}.toml"
+    corners = corner_blocks(ROOT / "signoff" / version.limits)
     if crossings:
         corners += corner_blocks(ROOT / "crossings" / "lna_crossings.toml", CROSSINGS)
     config.write_text(CONFIG.format(
         corners=corners,
-        schematic="circuits/lna_core.spice",
+        cell=version.cell,
+        schematic=f"circuits/{version.cell}.spice",
         layout=(f'layout = "{layout}"\n' if layout else "")
         + (f'extracted = "{extracted}"\n' if extracted else ""),
-        folder=folder.relative_to(ROOT)))
+        folder=folder.relative_to(ROOT),
+        benches=version.benches))
     return folder, config
 
 
@@ -145,21 +167,37 @@ def simulate(config, bench, cores=CORES):
         raise MeasureError(f"signoff sim {bench} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
-def corner_figures(config, corners=CORNERS, cores=CORES):
+def printed(log, name):
+    """A figure that a deck printed as "name = value", exactly once, from its run.log."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    found = re.findall(rf"^{name} = (\S+)\s*$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{log}: {len(found)} lines of {name}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{log}: {name} = {found[0]!r} is not a number") from None
+
+
+def corner_figures(config, corners=CORNERS, cores=CORES, version=CASCODE):
     """S21, S11, mu, noise figure and S11 with doubled route wires at every corner, from the
-    files the benches wrote."""
+    files the benches wrote; the current-reuse version adds A1 and the supply current."""
     for bench in ("sparam", "noise", "sparam_wires"):
         simulate(config, bench, cores)
     runs = ROOT / "build" / "signoff"
     figures = {}
     for corner in corners:
-        s2p = runs / f"{config.stem}.sim.sparam" / "spec" / "sparam" / corner / "lna.s2p"
+        sparam_run = runs / f"{config.stem}.sim.sparam" / "spec" / "sparam" / corner
         noise_txt = runs / f"{config.stem}.sim.noise" / "spec" / "noise" / corner / "noise.txt"
         wires = runs / f"{config.stem}.sim.sparam_wires" / "spec" / "sparam_wires" / corner / "lna.s2p"
-        two_port = sparam.figures(s2p)
+        two_port = sparam.figures(sparam_run / "lna.s2p")
         figures[corner] = {"s21": two_port["s21_min_db"], "s11": two_port["s11_max_db"],
                            "mu": two_port["mu_min"], "s11w": sparam.figures(wires)["s11_max_db"],
                            "nf": noise.figures(noise_txt, CORNER_TEMPS[corner])["nf_max_db"]}
+        if version is REUSE:
+            figures[corner]["a1"] = printed(sparam_run / "run.log", "a1_max")
+            figures[corner]["idd"] = printed(sparam_run / "run.log", "idd_op_ma")
     return figures
 
 
@@ -207,13 +245,127 @@ def noise_objective(figures):
             + 10 * PENALTY * max(0.0, MU_TARGET - mu))
 
 
+# Current-reuse version: match_in and match_out take their values on the top level's xin and
+# xout lines, the interstage and Ls on instance lines. Rd is an rppd length at a fixed width.
+REUSE_VALUES = (
+    Value("lg", "lna_reuse.spice", "xin", ("lg",), "coil", 1.0, 6.0),
+    Value("ln", "lna_reuse.spice", "xin", ("lnotch",), "coil", 1.0, 6.0),
+    Value("cn", "lna_reuse.spice", "xin", ("cnotch",), "mim", 8.0, 60.0),
+    Value("ld", "lna_reuse.spice", "xout", ("ld",), "coil", 1.0, 6.0),
+    Value("lo", "lna_reuse.spice", "xout", ("lo",), "coil", 1.0, 6.0),
+    Value("co", "lna_reuse.spice", "xout", ("co",), "mim", 8.0, 60.0),
+    Value("lx", "lna_reuse.spice", "xout", ("lx",), "coil", 1.0, 6.0),
+    Value("cx", "lna_reuse.spice", "xout", ("cx",), "mim", 8.0, 60.0),
+    Value("l1", "match_mid.spice", "xl1", ("l",), "coil", 1.0, 8.0),
+    Value("lq", "match_mid.spice", "xlq", ("l",), "coil", 1.0, 6.0),
+    Value("cq", "match_mid.spice", "xcq", ("w", "l"), "mim", 8.0, 60.0),
+    Value("rd", "match_mid.spice", "xrd", ("l",), "length", 0.5, 8.0),
+    Value("ls", "lna_reuse.spice", "xls", ("l",), "coil", 0.2, 3.0),
+)
+REUSE = Version("reuse", REUSE_VALUES, "lna_reuse_core", "benches/reuse", "lna_reuse.limits.toml",
+                "reuse", "tune_reuse")
+
+# Targets of the current-reuse search at the worst corner, from the version's budget table
+REUSE_S11_TARGET_DB = -9.0
+REUSE_NF_TARGET_DB = 4.5
+A1_MAX = 6.0
+IDD_MAX_MA = 4.5
+
+
+def reuse_objective(figures, s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_TARGET_DB,
+                    wires_target=WIRES_S11_TARGET_DB):
+    """Lowest S21 over both bands and the five corners (maximised), less penalties at the worst
+    corner for S11 and the noise figure over both bands with their edges, S11 with doubled route
+    wires, the first stage's gain A1 over 6 and mu under its target from 0.1 to 12 GHz.
+
+    The supply current at tt follows the bias alone, which the search leaves alone. It bounds
+    the objective at 4.5 mA rather than being traded against the gain."""
+    s21 = min(f["s21"] for f in figures.values())
+    s11 = max(f["s11"] for f in figures.values())
+    s11_wires = max(f["s11w"] for f in figures.values())
+    nf = max(f["nf"] for f in figures.values())
+    mu = min(f["mu"] for f in figures.values())
+    a1 = max(f["a1"] for f in figures.values())
+    if "tt" not in figures:
+        raise MeasureError("no tt corner for the supply current")
+    idd = figures["tt"]["idd"]
+    return (-s21 + PENALTY * max(0.0, s11 - s11_target) + PENALTY * max(0.0, nf - nf_target)
+            + PENALTY * max(0.0, s11_wires - wires_target)
+            + PENALTY * max(0.0, a1 - A1_MAX)
+            + 10 * PENALTY * max(0.0, MU_TARGET - mu)
+            + 10 * PENALTY * max(0.0, idd - IDD_MAX_MA))
+
+
+# M1 and M3 at tt, plain model, pre_layout=0, AC at 1 GHz. M1 at vgs 0.584 V and vds 0.62 V
+# (4.05 mA), M3 at VSG 0.66 V and VSD 0.58 V, where it carries M1's current.
+# Cgd is read from the gate's current with the drain driven. The drain's current with the gate
+# driven gives 73 fF (M1) and 61 fF (M3), a transcapacitance that feeds nothing back to the gate.
+M1 = {"gm": 41.5e-3, "cgg": 158e-15, "cgd": 55e-15, "cdd": 91e-15, "gds": 2.24e-3}
+M3 = {"cgg": 137e-15, "cgd": 48e-15}
+
+# First stage's gain at tt, and the second stage's v(y) / v(g3) at 2.44 and 5.25 GHz at tt on the
+# first-cut networks
+A1_BUDGET = 4.4
+A3 = (2.0, 3.9)
+
+# Wire loads at gin and at d1: the core's estimate and one route
+GIN_WIRING = 50e-15
+D1_WIRING = 50e-15
+
+NOTCH_HZ = 3.3e9
+
+
+def reuse_start(circuits=ROOT / "circuits"):
+    """Start point of the current-reuse search from the design equations, and the lines that
+    show them. Cdc, Cc, Cm and Rd's width are read from the circuit, the output network's values
+    from its xout line."""
+    def read(file, line, keys, kind="mim"):
+        return read_value(circuits, Value(line, file, line, keys, kind, 0.0, 0.0)) * 1e-6
+
+    cdc, cc, cm = (design.mim_capacitance(read("lna_reuse_core.spice", line, ("w", "l")))
+                   for line in ("xcdc", "xcc", "xcm"))
+    rd_width = read("match_mid.spice", "xrd", ("w",), "length")
+    gm, cgd = M1["gm"], M1["cgd"]
+
+    # input loop and degeneration
+    cgs = M1["cgg"] - cgd
+    cg = design.gate_capacitance(cgs, cgd, A1_BUDGET, GIN_WIRING, cdc)
+    ls, lg, ln, cn = design.input_loop(gm, cgs, cgd, A1_BUDGET, cdc, GIN_WIRING, NOTCH_HZ)
+
+    # interstage against the capacitance at d1, one for each band
+    cg3 = design.gate_capacitance(M3["cgg"] - M3["cgd"], M3["cgd"], np.array(A3))
+    c = design.interstage_capacitance(M1["cdd"] - cgd, cgd, A1_BUDGET, cc, cg3, D1_WIRING, cm)
+    l1, lq, cq = design.dual_resonance(c, NOTCH_HZ)
+    rp = [design.interstage_loss(l1, lq, cq, w) for w in (design.W1, design.W2)]
+    rd = design.damping(gm, A1_BUDGET, max(rp), 1 / M1["gds"])
+
+    values = dict(zip((v.name for v in REUSE_VALUES), read_values(circuits, REUSE_VALUES)))
+    values.update(lg=lg * 1e9, ln=ln * 1e9, cn=design.mim_side(cn) * 1e6,
+                  l1=l1 * 1e9, lq=lq * 1e9, cq=design.mim_side(cq) * 1e6,
+                  rd=design.rppd_length(rd, rd_width) * 1e6, ls=ls * 1e9)
+    lines = [
+        f"input: Cg {cg * 1e15:.0f} fF at g1 (Cgs {cgs * 1e15:.0f} fF, Cgd {cgd * 1e15:.0f} fF, "
+        f"A1 {A1_BUDGET}), Ls {ls * 1e9:.3f} nH for 50 ohm, Lg {lg * 1e9:.3f} nH, "
+        f"notch {ln * 1e9:.3f} nH || {cn * 1e12:.3f} pF",
+        f"interstage: C {c[0] * 1e15:.0f} / {c[1] * 1e15:.0f} fF at 2.44 / 5.25 GHz "
+        f"(Cc {cc * 1e12:.2f} pF, Cg3 {cg3[0] * 1e15:.0f} / {cg3[1] * 1e15:.0f} fF), "
+        f"L1 {l1 * 1e9:.3f} nH, notch {lq * 1e9:.3f} nH || {cq * 1e12:.3f} pF",
+        f"damping: coils' loss {rp[0]:.0f} / {rp[1]:.0f} ohm, ro {1 / M1['gds']:.0f} ohm, "
+        f"Rd {rd:.0f} ohm for A1 {A1_BUDGET} in the worse band",
+        "output: the xout line's values"]
+    return np.array([values[v.name] for v in REUSE_VALUES]), lines
+
+
 def summary(figures):
     return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}/{f['s11w']:.2f}"
+                     + (f"/{f['a1']:.2f}" if "a1" in f else "")
                      for corner, f in figures.items())
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--version", choices=("cascode", "reuse"), default="cascode",
+                        help="the cascode version (lna) or the current-reuse version (lna_reuse)")
     parser.add_argument("--evaluations", type=int, default=300)
     parser.add_argument("--layout", default="", help="the core's GDS, to tune on the extracted core")
     parser.add_argument("--extracted", default="",
@@ -222,22 +374,45 @@ def main(argv):
                         help="add the crossings at 1.08 V, 85 C and bcs passives to the objective")
     parser.add_argument("--noise", action="store_true",
                         help="minimise the noise figure with the gain held above its floor")
+    parser.add_argument("--from-circuit", action="store_true",
+                        help="current-reuse version: start from the values in circuits/ rather "
+                        "than from the design equations")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at once")
-    parser.add_argument("--s11-target", type=float, default=S11_TARGET_DB,
-                        help="highest S11 at the worst corner before the gain search pays for it, dB")
-    parser.add_argument("--nf-target", type=float, default=NF_TARGET_DB,
-                        help="highest noise figure before the gain search pays for it, dB")
+    parser.add_argument("--s11-target", type=float,
+                        help=f"highest S11 at the worst corner before the gain search pays for it, "
+                        f"dB ({S11_TARGET_DB} cascode, {REUSE_S11_TARGET_DB} current-reuse)")
+    parser.add_argument("--nf-target", type=float,
+                        help=f"highest noise figure before the gain search pays for it, dB "
+                        f"({NF_TARGET_DB} cascode, {REUSE_NF_TARGET_DB} current-reuse)")
     parser.add_argument("--wires-s11-target", type=float, default=WIRES_S11_TARGET_DB,
                         help="highest S11 with doubled route wires before the search pays, dB")
     args = parser.parse_args(argv)
+    version = REUSE if args.version == "reuse" else CASCODE
+    if version is REUSE and (args.layout or args.extracted or args.crossings or args.noise):
+        parser.error("--layout, --extracted, --crossings and --noise belong to the cascode version")
+    if version is CASCODE and args.from_circuit:
+        parser.error("--from-circuit belongs to the current-reuse version")
+    reuse = version is REUSE
+    s11_target = args.s11_target if args.s11_target is not None else (
+        REUSE_S11_TARGET_DB if reuse else S11_TARGET_DB)
+    nf_target = args.nf_target if args.nf_target is not None else (
+        REUSE_NF_TARGET_DB if reuse else NF_TARGET_DB)
     corners = CORNERS + (CROSSINGS if args.crossings else ())
+    values = version.values
 
     # Set up the worker and the start point
-    folder, config = prepare(0, args.layout, args.crossings, args.extracted)
-    start = read_values()
-    lower = np.array([v[4] for v in VALUES])
-    upper = np.array([v[5] for v in VALUES])
-    print(f"tune: start {dict(zip((v[0] for v in VALUES), start))}", flush=True)
+    folder, config = prepare(0, args.layout, args.crossings, args.extracted, version)
+    if reuse and not args.from_circuit:
+        start, lines = reuse_start()
+        for line in lines:
+            print(f"tune: design {line}", flush=True)
+    else:
+        start = read_values(values=values)
+    lower = np.array([v.lower for v in values])
+    upper = np.array([v.upper for v in values])
+    start = np.clip(start, lower, upper)
+    print(f"tune: {version.name} start {dict(zip((v.name for v in values), start.round(3)))}",
+          flush=True)
 
     # Search in values scaled to the start point
     from scipy.optimize import minimize
@@ -245,19 +420,24 @@ def main(argv):
     history = []
 
     def cost(scaled):
-        values = np.clip(scaled * start, lower, upper)
-        write_values(values, folder / "circuits")
+        numbers = np.clip(scaled * start, lower, upper)
+        write_values(numbers, folder / "circuits", values)
         try:
-            figures = corner_figures(config, corners, args.cores)
+            figures = corner_figures(config, corners, args.cores, version)
+            if reuse:
+                value = reuse_objective(figures, s11_target, nf_target, args.wires_s11_target)
+            elif args.noise:
+                value = noise_objective(figures)
+            else:
+                value = objective(figures, s11_target, nf_target, args.wires_s11_target)
         except MeasureError as err:
             print(f"tune: evaluation failed: {err}", flush=True)
             return 1e3
-        value = (noise_objective(figures) if args.noise
-                 else objective(figures, args.s11_target, args.nf_target, args.wires_s11_target))
-        history.append((value, values, figures))
-        print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
+        history.append((value, numbers, figures))
+        supply = f"  idd {figures['tt']['idd']:.3f} mA" if reuse else ""
+        print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}{supply}", flush=True)
         if value <= min(entry[0] for entry in history):
-            print("  best so far: " + " ".join(f"{v[0]}={x:.3f}" for v, x in zip(VALUES, values)),
+            print("  best so far: " + " ".join(f"{v.name}={x:.3f}" for v, x in zip(values, numbers)),
                   flush=True)
         return value
 
@@ -267,14 +447,20 @@ def main(argv):
     if not history:
         print("tune: error: no evaluation succeeded", file=sys.stderr)
         return 1
-    best, values, figures = min(history, key=lambda entry: entry[0])
+    best, numbers, figures = min(history, key=lambda entry: entry[0])
 
     # Print what to type into circuits/
     print(f"tune: {result.message} after {len(history)} evaluations, objective {best:.3f}")
-    print(f"tune: per corner S21 / S11 / NF (dB) / mu / S11 with doubled wires (dB): {summary(figures)}")
-    for value, (name, file, instance, kind, _, _) in zip(values, VALUES):
-        shown = f"l={value:.3f}n" if kind == "coil" else f"w={value:.2f}u l={value:.2f}u"
-        print(f"circuits/{file}: {instance} {shown}")
+    print("tune: per corner S21 / S11 / NF (dB) / mu / S11 with doubled wires (dB)"
+          + (" / A1" if reuse else "") + f": {summary(figures)}")
+    if reuse:
+        print(f"tune: supply current at tt {figures['tt']['idd']:.3f} mA")
+    lines = {}
+    for number, value in zip(numbers, values):
+        lines.setdefault((value.file, value.line), []).extend(
+            f"{key}={shown(number, value)}" for key in value.keys)
+    for (file, line), settings in lines.items():
+        print(f"circuits/{file}: {line} {' '.join(settings)}")
     return 0
 
 

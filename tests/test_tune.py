@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from termdualband import MeasureError
-from termdualband.tune import (NF_TARGET_DB, ROOT, S11_TARGET_DB, S21_FLOOR_DB, VALUES,
-                               noise_objective, objective, read_values, write_values)
+from termdualband.tune import (A1_MAX, IDD_MAX_MA, NF_TARGET_DB, REUSE_NF_TARGET_DB,
+                               REUSE_S11_TARGET_DB, REUSE_VALUES, ROOT, S11_TARGET_DB,
+                               S21_FLOOR_DB, VALUES, noise_objective, objective, printed,
+                               read_values, reuse_objective, reuse_start, write_values)
 
 
 @pytest.fixture
@@ -15,34 +17,121 @@ def circuits(tmp_path):
     return folder
 
 
-def test_values_round_trip(circuits):
-    start = read_values(circuits)
-    assert len(start) == len(VALUES)
+@pytest.mark.parametrize("values", [VALUES, REUSE_VALUES], ids=["cascode", "reuse"])
+def test_values_round_trip(circuits, values):
+    start = read_values(circuits, values)
+    assert len(start) == len(values)
     changed = start * np.linspace(0.9, 1.1, len(start))
-    write_values(changed, circuits)
-    assert read_values(circuits) == pytest.approx(changed, abs=6e-3)
-    assert read_values(ROOT / "circuits") == pytest.approx(start)
+    write_values(changed, circuits, values)
+    assert read_values(circuits, values) == pytest.approx(changed, abs=6e-3)
+    assert read_values(ROOT / "circuits", values) == pytest.approx(start)
+
+
+def test_cascode_values_are_the_subcircuit_defaults(circuits):
+    values = read_values(circuits)
+    values[[v.name for v in VALUES].index("cn")] = 31.25
+    values[[v.name for v in VALUES].index("lg")] = 4.5
+    write_values(values, circuits)
+    text = (circuits / "match_in.spice").read_text()
+    assert ".subckt match_in rfin gin vss lg=4.500n lnotch=3.885n cnotch=31.25u\n" in text
+    assert "xlg rfin n1 coil l={lg}" in text
 
 
 def test_mim_side_written_on_both_edges(circuits):
     values = read_values(circuits)
-    index = [v[0] for v in VALUES].index("cn")
-    values[index] = 31.25
+    values[[v.name for v in VALUES].index("cex")] = 3.5
     write_values(values, circuits)
-    assert "xcn n1 gin cap_cmim w=31.25u l=31.25u" in (circuits / "match_in.spice").read_text()
+    assert "xcex gin src cap_cmim w=3.50u l=3.50u" in (circuits / "lna.spice").read_text()
+    reuse = read_values(circuits, REUSE_VALUES)
+    reuse[[v.name for v in REUSE_VALUES].index("cq")] = 31.25
+    write_values(reuse, circuits, REUSE_VALUES)
+    assert "xcq n1 d1 cap_cmim w=31.25u l=31.25u" in (circuits / "match_mid.spice").read_text()
 
 
-def test_missing_instance_fails(circuits):
+def test_reuse_search_leaves_the_cascode_defaults(circuits):
+    cascode = {name: (circuits / name).read_text() for name in ("match_in.spice", "match_out.spice")}
+    reuse = read_values(circuits, REUSE_VALUES) * 1.05
+    write_values(reuse, circuits, REUSE_VALUES)
+    for name, text in cascode.items():
+        assert (circuits / name).read_text() == text
+    line = next(l for l in (circuits / "lna_reuse.spice").read_text().splitlines()
+                if l.startswith("xout "))
+    assert f"ld={3.273 * 1.05:.3f}n" in line
+    assert "rppd w=4u l=2.10u" in (circuits / "match_mid.spice").read_text()
+
+
+def test_missing_value_fails(circuits):
     path = circuits / "match_out.spice"
-    path.write_text(path.read_text().replace("xlx ", "xly "))
-    with pytest.raises(MeasureError, match="xlx"):
+    path.write_text(path.read_text().replace(" lx=", " ly="))
+    with pytest.raises(MeasureError, match="lx"):
         read_values(circuits)
-    with pytest.raises(MeasureError, match="xlx"):
+    with pytest.raises(MeasureError, match="lx"):
         write_values(np.ones(len(VALUES)), circuits)
+    path = circuits / "match_mid.spice"
+    path.write_text(path.read_text().replace("xrd ", "xrr "))
+    with pytest.raises(MeasureError, match="rd"):
+        read_values(circuits, REUSE_VALUES)
 
 
-def corner(s21, s11, nf, mu, s11w=-10.0):
-    return {"s21": s21, "s11": s11, "nf": nf, "mu": mu, "s11w": s11w}
+def test_unequal_mim_edges_fail(circuits):
+    path = circuits / "match_mid.spice"
+    path.write_text(path.read_text().replace("w=24.7u l=24.7u", "w=24.7u l=20.0u"))
+    with pytest.raises(MeasureError, match="cq"):
+        read_values(circuits, REUSE_VALUES)
+
+
+def test_wrong_count_of_numbers_fails(circuits):
+    with pytest.raises(MeasureError, match="numbers"):
+        write_values(np.ones(len(VALUES) - 1), circuits)
+
+
+def test_printed_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000\na1_2g44 = 3.3557e+00\n"
+                   "a1_max = 3.5689698736e+00\nidd_op_ma = 4.2627341028e+00\n")
+    assert printed(log, "a1_max") == pytest.approx(3.56897)
+    assert printed(log, "idd_op_ma") == pytest.approx(4.26273)
+    with pytest.raises(MeasureError, match="0 lines of a1_5g25"):
+        printed(log, "a1_5g25")
+    log.write_text("a1_max = 3.5\na1_max = 3.6\n")
+    with pytest.raises(MeasureError, match="2 lines"):
+        printed(log, "a1_max")
+    log.write_text("a1_max = nope\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        printed(log, "a1_max")
+    with pytest.raises(MeasureError, match="no such file"):
+        printed(tmp_path / "missing.log", "a1_max")
+
+
+def test_reuse_start_from_the_equations(circuits):
+    start, lines = reuse_start(circuits)
+    named = dict(zip((v.name for v in REUSE_VALUES), start))
+    # Ls = 50 (458 fF)^2 / (41.5 mS (103 fF + 4.4 x 55 fF)) = 0.73 nH
+    assert named["ls"] == pytest.approx(0.734, rel=0.01)
+    # Rd near 159 ohm at 4 um wide
+    assert named["rd"] == pytest.approx(2.17, rel=0.02)
+    assert named["ld"] == pytest.approx(3.273)
+    assert any("Ls 0.734 nH" in line for line in lines)
+    path = circuits / "lna_reuse.spice"
+    path.write_text(path.read_text().replace("ld=3.273n", "ld=4.000n"))
+    assert reuse_start(circuits)[0][[v.name for v in REUSE_VALUES].index("ld")] == pytest.approx(4.0)
+
+
+def test_reuse_start_follows_the_dc_block(circuits):
+    path = circuits / "lna_reuse_core.spice"
+    path.write_text(path.read_text().replace("xcdc g1 gin cap_cmim w=40u l=40u",
+                                             "xcdc g1 gin cap_cmim w=20u l=20u"))
+    named = dict(zip((v.name for v in REUSE_VALUES), reuse_start(circuits)[0]))
+    start = dict(zip((v.name for v in REUSE_VALUES), reuse_start(ROOT / "circuits")[0]))
+    # a smaller block lowers the loop's series capacitance, so the gate coil grows
+    assert named["lg"] > start["lg"] * 1.05
+
+
+def corner(s21, s11, nf, mu, s11w=-10.0, a1=None, idd=None):
+    figures = {"s21": s21, "s11": s11, "nf": nf, "mu": mu, "s11w": s11w}
+    if a1 is not None:
+        figures.update(a1=a1, idd=idd)
+    return figures
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -83,3 +172,39 @@ def test_noise_objective_holds_the_gain_floor():
     base = corner(S21_FLOOR_DB + 1.0, S11_TARGET_DB - 1.0, 3.0, 1.2)
     assert noise_objective({"tt": base}) == pytest.approx(3.0)
     assert noise_objective({"tt": {**base, "s21": S21_FLOOR_DB - 0.5}}) == pytest.approx(3.0 + 2.5)
+
+
+def reuse_corner(**changes):
+    figures = corner(13.0, REUSE_S11_TARGET_DB - 1.0, REUSE_NF_TARGET_DB - 0.5, 1.2,
+                     a1=A1_MAX - 1.0, idd=IDD_MAX_MA - 0.3)
+    return {**figures, **changes}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reuse_objective_takes_the_worst_corner(order):
+    names = ["tt", "ff_cold"][::order]
+    good = reuse_corner(s21=16.0)
+    poor = reuse_corner(s21=11.5, s11=REUSE_S11_TARGET_DB + 0.4, a1=A1_MAX + 0.2)
+    figures = dict(zip(names, [good, poor][::order]))
+    assert reuse_objective(figures) == pytest.approx(-11.5 + 5.0 * 0.4 + 5.0 * 0.2)
+
+
+def test_reuse_objective_penalises_each_target():
+    base = reuse_corner()
+    assert reuse_objective({"tt": base}) == pytest.approx(-13.0)
+    cases = [({"s11": REUSE_S11_TARGET_DB + 1.0}, 5.0),
+             ({"nf": REUSE_NF_TARGET_DB + 0.5}, 2.5),
+             ({"s11w": -7.6}, 5.0),
+             ({"a1": A1_MAX + 0.5}, 2.5),
+             ({"mu": 1.0}, 5.0),
+             ({"idd": IDD_MAX_MA + 0.1}, 5.0)]
+    for change, penalty in cases:
+        assert reuse_objective({"tt": {**base, **change}}) == pytest.approx(-13.0 + penalty), change
+
+
+def test_reuse_supply_bound_is_at_tt_only():
+    base = reuse_corner()
+    hot = reuse_corner(idd=IDD_MAX_MA + 1.0)
+    assert reuse_objective({"tt": base, "ff_hot": hot}) == pytest.approx(-13.0)
+    with pytest.raises(MeasureError, match="tt"):
+        reuse_objective({"ff_hot": hot})
