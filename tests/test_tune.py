@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import numpy as np
@@ -50,14 +51,14 @@ def test_mim_side_written_on_both_edges(circuits):
 
 def test_reuse_search_leaves_the_cascode_defaults(circuits):
     cascode = {name: (circuits / name).read_text() for name in ("match_in.spice", "match_out.spice")}
-    reuse = read_values(circuits, REUSE_VALUES) * 1.05
-    write_values(reuse, circuits, REUSE_VALUES)
+    before = dict(zip((v.name for v in REUSE_VALUES), read_values(circuits, REUSE_VALUES)))
+    write_values(np.array(list(before.values())) * 1.05, circuits, REUSE_VALUES)
     for name, text in cascode.items():
         assert (circuits / name).read_text() == text
     line = next(l for l in (circuits / "lna_reuse.spice").read_text().splitlines()
                 if l.startswith("xout "))
-    assert f"ld={3.273 * 1.05:.3f}n" in line
-    assert "rppd w=4u l=2.10u" in (circuits / "match_mid.spice").read_text()
+    assert f"ld={before['ld'] * 1.05:.3f}n" in line
+    assert f"rppd w=4u l={before['rd'] * 1.05:.2f}u" in (circuits / "match_mid.spice").read_text()
 
 
 def test_missing_value_fails(circuits):
@@ -75,7 +76,9 @@ def test_missing_value_fails(circuits):
 
 def test_unequal_mim_edges_fail(circuits):
     path = circuits / "match_mid.spice"
-    path.write_text(path.read_text().replace("w=24.7u l=24.7u", "w=24.7u l=20.0u"))
+    text = re.sub(r"^(xcq n1 d1 cap_cmim w=\S+ l=)\S+", r"\g<1>20.0u", path.read_text(), flags=re.M)
+    assert "l=20.0u" in text
+    path.write_text(text)
     with pytest.raises(MeasureError, match="cq"):
         read_values(circuits, REUSE_VALUES)
 
@@ -110,10 +113,11 @@ def test_reuse_start_from_the_equations(circuits):
     assert named["ls"] == pytest.approx(0.734, rel=0.01)
     # Rd near 159 ohm at 4 um wide
     assert named["rd"] == pytest.approx(2.17, rel=0.02)
-    assert named["ld"] == pytest.approx(3.273)
+    ld = dict(zip((v.name for v in REUSE_VALUES), read_values(circuits, REUSE_VALUES)))["ld"]
+    assert named["ld"] == pytest.approx(ld)
     assert any("Ls 0.734 nH" in line for line in lines)
     path = circuits / "lna_reuse.spice"
-    path.write_text(path.read_text().replace("ld=3.273n", "ld=4.000n"))
+    path.write_text(path.read_text().replace(f"ld={ld:.3f}n", "ld=4.000n"))
     assert reuse_start(circuits)[0][[v.name for v in REUSE_VALUES].index("ld")] == pytest.approx(4.0)
 
 
