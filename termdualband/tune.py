@@ -198,6 +198,7 @@ def corner_figures(config, corners=CORNERS, cores=CORES, version=CASCODE):
         if version is REUSE:
             figures[corner]["a1"] = printed(sparam_run / "run.log", "a1_max")
             figures[corner]["idd"] = printed(sparam_run / "run.log", "idd_op_ma")
+            figures[corner]["y"] = printed(sparam_run / "run.log", "y_swing_est_v")
     return figures
 
 
@@ -270,13 +271,17 @@ REUSE_S11_TARGET_DB = -9.0
 REUSE_NF_TARGET_DB = 4.5
 A1_MAX = 6.0
 IDD_MAX_MA = 4.5
+# Peak swing at y estimated from the small-signal gains, where M3 still holds the 5.25 GHz
+# tone's gain within 0.5 dB with the 2.44 GHz tone on (design notes)
+Y_SWING_MAX_V = 0.25
 
 
 def reuse_objective(figures, s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_TARGET_DB,
                     wires_target=WIRES_S11_TARGET_DB):
     """Lowest S21 over both bands and the five corners (maximised), less penalties at the worst
     corner for S11 and the noise figure over both bands with their edges, S11 with doubled route
-    wires, the first stage's gain A1 over 6 and mu under its target from 0.1 to 12 GHz.
+    wires, the first stage's gain A1 over 6 and mu under its target from 0.1 to 12 GHz, and the
+    estimated swing at y over its bound.
 
     The supply current at tt follows the bias alone, which the search leaves alone. It bounds
     the objective at 4.5 mA rather than being traded against the gain."""
@@ -286,12 +291,14 @@ def reuse_objective(figures, s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_
     nf = max(f["nf"] for f in figures.values())
     mu = min(f["mu"] for f in figures.values())
     a1 = max(f["a1"] for f in figures.values())
+    swing = max(f["y"] for f in figures.values())
     if "tt" not in figures:
         raise MeasureError("no tt corner for the supply current")
     idd = figures["tt"]["idd"]
     return (-s21 + PENALTY * max(0.0, s11 - s11_target) + PENALTY * max(0.0, nf - nf_target)
             + PENALTY * max(0.0, s11_wires - wires_target)
             + PENALTY * max(0.0, a1 - A1_MAX)
+            + 20 * PENALTY * max(0.0, swing - Y_SWING_MAX_V)
             + 10 * PENALTY * max(0.0, MU_TARGET - mu)
             + 10 * PENALTY * max(0.0, idd - IDD_MAX_MA))
 

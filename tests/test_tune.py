@@ -7,7 +7,7 @@ import pytest
 from termdualband import MeasureError
 from termdualband.tune import (A1_MAX, IDD_MAX_MA, NF_TARGET_DB, REUSE_NF_TARGET_DB,
                                REUSE_S11_TARGET_DB, REUSE_VALUES, ROOT, S11_TARGET_DB,
-                               S21_FLOOR_DB, VALUES, noise_objective, objective, printed,
+                               S21_FLOOR_DB, VALUES, Y_SWING_MAX_V, noise_objective, objective, printed,
                                read_values, reuse_objective, reuse_start, write_values)
 
 
@@ -131,10 +131,10 @@ def test_reuse_start_follows_the_dc_block(circuits):
     assert named["lg"] > start["lg"] * 1.05
 
 
-def corner(s21, s11, nf, mu, s11w=-10.0, a1=None, idd=None):
+def corner(s21, s11, nf, mu, s11w=-10.0, a1=None, idd=None, y=None):
     figures = {"s21": s21, "s11": s11, "nf": nf, "mu": mu, "s11w": s11w}
     if a1 is not None:
-        figures.update(a1=a1, idd=idd)
+        figures.update(a1=a1, idd=idd, y=y)
     return figures
 
 
@@ -180,7 +180,7 @@ def test_noise_objective_holds_the_gain_floor():
 
 def reuse_corner(**changes):
     figures = corner(13.0, REUSE_S11_TARGET_DB - 1.0, REUSE_NF_TARGET_DB - 0.5, 1.2,
-                     a1=A1_MAX - 1.0, idd=IDD_MAX_MA - 0.3)
+                     a1=A1_MAX - 1.0, idd=IDD_MAX_MA - 0.3, y=Y_SWING_MAX_V - 0.05)
     return {**figures, **changes}
 
 
@@ -201,7 +201,8 @@ def test_reuse_objective_penalises_each_target():
              ({"s11w": -7.6}, 5.0),
              ({"a1": A1_MAX + 0.5}, 2.5),
              ({"mu": 1.0}, 5.0),
-             ({"idd": IDD_MAX_MA + 0.1}, 5.0)]
+             ({"idd": IDD_MAX_MA + 0.1}, 5.0),
+             ({"y": Y_SWING_MAX_V + 0.1}, 10.0)]
     for change, penalty in cases:
         assert reuse_objective({"tt": {**base, **change}}) == pytest.approx(-13.0 + penalty), change
 

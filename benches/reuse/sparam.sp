@@ -20,12 +20,19 @@ xdut rfin rfout pd fc vdd 0 lna_reuse
 alter vp2 acmag = 0
 ac lin 1 2.44e9 2.44e9
 let a1_2g44 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
+let y_2g44 = mag(v(xdut.y))
 print a1_2g44
 ac lin 1 5.25e9 5.25e9
 let a1_5g25 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
+let y_5g25 = mag(v(xdut.y))
 print a1_5g25
 let a1_max = (ac1.a1_2g44 + a1_5g25 + abs(ac1.a1_2g44 - a1_5g25)) / 2
 print a1_max
+
+* estimate the peak swing at y with two -30 dBm tones: the port's source is 1 V behind 50 ohm
+* and each tone 20 mV, so the swing is 0.02 times the sum of the two gains to y
+let y_swing_est_v = 0.02 * (ac1.y_2g44 + y_5g25)
+print y_swing_est_v
 .endc
 
 .end
