@@ -125,7 +125,7 @@ The plan was reviewed before design work by hand arithmetic and small nodal calc
 Review of the third release
 ---------------------------
 
-The third release was read as built, with scratch runs of the input match on the drawn devices in the kit's own model, of the RF model on the extracted fingers, of M1's gate impedance written four ways, and of a two-tone transient against the model's IIP3. The README's two commands were run on a fresh clone. Results below are from the CI run named in the README unless the row names another run.
+The third release was read as built, with scratch runs of the input match on the drawn devices in the kit's own model, of the RF model on the extracted fingers, of M1's gate impedance written four ways, and of a two-tone transient against the model's IIP3. The README's two commands were run on a fresh clone. Results below are from the CI run named in the README unless the row names another run. R23 to R26 are findings on the plan of the current-reuse version, and their results come from ``signoff run signoff/lna_reuse.toml`` on commit a11a162, on the schematic of its core.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +161,30 @@ The third release was read as built, with scratch runs of the input match on the
      - ``make typical`` builds the drawn core and its joined extraction first, and ``.ci/run`` runs ``make typical`` and ``make test`` before anything else is built.
      - CI's first steps on a clean clone with an empty HOME.
      - ``make typical`` and ``make test`` pass as CI's first steps on a clean clone of commit 3abc423 with an empty HOME, and the whole CI run took 378 s.
+   * - R23
+     - With no cascode, the interstage is inductive below each band, and through M1's gate-drain capacitance the input resistance goes negative near 1.25 GHz at tt, so mu falls below 1. The same mechanism is possible at the output, where M3 has no cascode.
+     - high
+     - A 1 kohm rppd from rfin to vss. The output was found unstable as well, through m, the AC ground that the interstage and the output coil share: m is decoupled by 10.8 pF, with a second 10.8 pF in series with about 7 ohm beside it (design notes).
+     - Locked row ``stability`` (mu from 0.1 to 12 GHz) at every corner in ``signoff run signoff/lna_reuse.toml``; ``sparam`` prints the lowest real part of the input impedance. The fault ``reuse_input_damping_decimal_slip`` makes the damping 10 kohm.
+     - Lowest mu 1.133 (ss_hot), lowest input resistance 16.2 ohm (ss_cold). Without the damping the input resistance is -25 ohm near 1.0 GHz and mu -1.19 at tt (scratch run). The fault is caught by the stability row.
+   * - R24
+     - Ls sized as if the Miller capacitance passed through it gives a real part far from 50 ohm and S11 of -5.8 dB at 5.15 GHz.
+     - medium
+     - Ls from gm Ls Cgs / Cg^2 with the Miller and wiring capacitance in Cg (``termdualband/design.py``), 0.73 nH from the equations, 0.666 nH after the search.
+     - Locked row ``input_match`` at every corner; tests of the equations in ``tests/test_tune.py``.
+     - Highest S11 -13.03 dB at tt and -10.81 dB at ss_hot.
+   * - R25
+     - M3 is a diode at DC and can swing its drain by about 0.2 V before it leaves saturation, where the cascode version swings 0.36 to 0.45 V with -30 dBm tones.
+     - medium
+     - The search of the networks bounds the swing at y, estimated from the small-signal gains to y at both centres, to 0.25 V at every corner (design notes).
+     - ``tones`` prints the peak swing at y; project row ``desense`` at every corner. ``devices`` prints M3's distance from saturation.
+     - Swing at y 0.19 V at tt and 0.24 V at ff_cold. Desense 0.31 dB at tt and 0.48 dB at ff_hot against 0.5 dB. M3 is 0.38 V from saturation at tt.
+   * - R26
+     - With a fixed Rd the first stage's gain follows gm, so 5 at tt becomes about 6.8 at the fast corners.
+     - low
+     - Rd sets A1 to 4.27 at tt; the search bounds A1 to 6 at every corner.
+     - ``sparam`` prints A1 at 2.44 and 5.25 GHz; project row ``first_stage_gain`` at every corner.
+     - 4.27 at tt, 5.39 at ff_cold.
 
 Review of the release on the joined extraction
 ----------------------------------------------

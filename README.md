@@ -101,7 +101,51 @@ Tie `count[3:0]` to 2. While fc is high the gain sits under its settled value, s
 
 The testbench figures come from the RTL in Icarus and the slack and violations from the routed sequencer, all in the same sign-off run as the amplifier's figures above.
 
-The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. The script works in `build/flow` (or in the folder that signoff gives it), writes nothing into `$FLOW_HOME`, and prints the worst setup and hold slack over the slow and fast library corners, the routing violations, the cell count and the core area. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers. The `wakeup` bench pulses fc from its own sources for the same number of 31.25 ns cycles. Each deck sets the count with `.param count` (2, which is 62.5 ns of fast charge), and `signoff sim signoff/lna.toml wakeup_seq --at count=N` overrides it. The deck prints the count it ran as `fc_count`.
+The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own configuration in `flow/`. The script works in `build/flow` (or in the folder that signoff gives it), writes nothing into `$FLOW_HOME`, and prints the worst setup and hold slack over the slow and fast library corners, the routing violations, the cell count and the core area. It places 48 cells in 3658 um2 of core. Its extraction is one typical RC set used at both corners, and no DRC or LVS is run on the routed sequencer, because the stock `make lvs` target fails as installed. The `wakeup_seq` bench runs the sequencer in ngspice's d_cosim with Icarus, with the amplifier on transistors and pd and fc through the kit's buffers. The `wakeup` bench pulses fc from its own sources for the same number of 31.25 ns cycles. The decks of both versions take the count from `.param count` in their shared parts (2, which is 62.5 ns of fast charge), and `signoff sim signoff/lna.toml wakeup_seq --at count=N` overrides it. The deck prints the count it ran as `fc_count`.
+
+## Current-reuse version
+
+`lna_reuse` is a second macro beside `lna`, with the same pins, the same two bands and the same matching technique, at about half the supply current (4.27 mA at tt, against 8.61 mA). Two common-source stages share one current. M1, the NMOS input device with inductive degeneration, keeps the cascode version's 192 um in 48 fingers. M3, a PMOS of the same size with its source at vdd, is stacked on M1's current. The node between them, m, is decoupled to vss by 10.8 pF, with a second 10.8 pF in series with about 7 ohm beside it to damp m against the coils. The interstage `match_mid` loads d1 from m with a coil in series with a notch, resonant with the capacitance at d1 in both bands, and a rppd resistor that holds the first stage's gain near 4.3 at tt. The signal reaches M3's gate through a 1.35 pF MIM. M3 is biased as a diode at DC through a rhigh resistor from m, so it carries what M1 draws and m settles at vdd less M3's source-gate voltage. The output network `match_out` is the cascode version's with this version's values, and its supply port is m. A 1 kohm rppd from rfin to vss keeps the input resistance positive below the low band, where the inductive interstage would otherwise make it negative through M1's gate-drain capacitance.
+
+The mirror, the power-down switches and the fast charge are the cascode version's, with a second transmission gate across M3's gate resistor. M3 needs no power-down switch, since as a diode it passes only M1's leakage.
+
+```
+                                 vdd
+                                  |
+                                 M3 (PMOS) --- g3 --- RG3 (rhigh) --- m
+                                  |             |
+                                  y            Cc
+                                  |             |
+ rfin -+- match_in - gin - Cdc - g1 - M1 ------ d1 --- match_mid --- m --- 10.8 pF, and 10.8 pF + 7 ohm, to vss
+       |                               |
+  1 kohm (rppd)                       src --- Ls --- vss
+ y --- match_out (supply port at m) --- rfout
+```
+
+The pins are those of the cascode version (table above). The core `lna_reuse_core` (`circuits/lna_reuse_core.spice`) has the ports gin, src, d1, m, y, pd, fc, vdd and vss, and is not drawn yet, so its benches run its schematic with estimated wire loads. Its configuration is `signoff/lna_reuse.toml`, which runs the cascode version's benches on it from the decks in `benches/reuse/` (they share their sources, ports and sweeps with the cascode decks through `benches/parts/`), and adds a `startup` bench, because M3 is self-biased.
+
+| Figure | Cascode, tt | Current-reuse, tt | Current-reuse, worst corner | Limit |
+|---|---|---|---|---|
+| Lowest S21 over both bands | 16.44 dB | 15.14 dB | 12.98 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 19.66 and 16.79 dB | 18.82 and 15.35 dB | | |
+| Highest S11 over both bands | -17.37 dB | -13.03 dB | -10.81 dB (ss_hot) | at most -8 dB |
+| S12 at 2.44 and 5.25 GHz | | -46.8 and -32.0 dB | | |
+| Highest noise figure over both bands | 2.84 dB | 3.17 dB | 4.23 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.117 | 1.135 | 1.133 (ss_hot) | above 1 |
+| Lowest real part of the input impedance, 0.1 to 12 GHz | | 20.6 ohm | 16.2 ohm (ss_cold) | |
+| First stage's gain A1, higher of 2.44 and 5.25 GHz | | 4.27 | 5.39 (ff_cold) | at most 6 (own row) |
+| Supply current | 8.61 mA | 4.27 mA | 4.58 mA (highest of 20 mismatch samples) | at most 10 mA, and 4.5 mA at tt (own row) |
+| Power-down current, 1.6 us after pd rises | 0.6 nA | 0.58 uA | 0.86 uA (ff_hot) | at most 2 uA |
+| Gain of two -30 dBm tones, lower of the two | 16.55 dB | 14.89 dB | 12.86 dB (ss_hot) | at least 10 dB |
+| Desense of the 5.25 GHz tone by the 2.44 GHz tone | | 0.31 dB | 0.48 dB (ff_hot) | within 0.5 dB (own row) |
+| Peak swing at y with both tones | | 0.19 V | 0.24 V (ff_cold) | |
+| Wake-up, fc pulsed for 2 cycles (62.5 ns) | 63.9 ns | 62.3 ns | 75.4 ns (ss_cold) | at most 1000 ns, and 100 ns (own row) |
+| Stack current 1 us after a 1 us supply ramp, from its final value | | 3e-12 % | 3e-8 % (ss_cold) | at most 1% (own row) |
+| M1's transit frequency | 96.1 GHz | 67.3 GHz | | at least 30 GHz (own row) |
+| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.61 dBm | -12.78 dBm | | at least -10 dBm (own row, missed) |
+| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -8.00 dBm | | at least -10 dBm (own row) |
+
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from the schematic, from `signoff run signoff/lna_reuse.toml` on commit a11a162, whose circuits CI runs unchanged. Every locked row of the version is met at every corner. The low band's IIP3 misses its row by 2.8 dB and stands in `signoff/pending`. So do the version's behavioural model, which is not built, and its layout and gate-wiring bench, which wait for the core to be drawn. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1 has 0.51 V between drain and source at tt and 0.38 V at ss_cold, under the 0.6 V of the plan (design notes). `make tune-reuse` searches this version's networks on the schematic at the five corners, from the design equations in `termdualband/design.py`.
 
 ## Use
 
@@ -125,7 +169,7 @@ These targets run outside CI, and their results are committed:
 
 | Target | What it does |
 |---|---|
-| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs of the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives, and prints the values to type into `circuits/` |
+| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs, for the cascode version on the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives (`make tune-cascode`), and for the current-reuse version on the schematic at the five corners (`make tune-reuse`), and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 | `make wakeup-table` | runs `wakeup_seq` at counts 0 to 15 at the five corners in one `signoff sim` call and writes `doc/wakeup.md`, the wake-up and the vcas figure at each count and corner with the count it recommends, and `doc/wakeup.json` for the datasheet |
@@ -139,7 +183,7 @@ A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joi
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit for each block |
-| `benches/` | ngspice testbenches, one for each group of figures |
+| `benches/` | ngspice testbenches, one for each group of figures; `benches/reuse/` holds the current-reuse version's decks and `benches/parts/` what both versions share |
 | `termdualband/` | design equations, measurements of each bench, plots |
 | `rtl/` | the wake-up sequencer and its testbenches |
 | `flow/` | the sequencer's configuration and script for the stock OpenROAD flow |
