@@ -27,15 +27,24 @@ CORES = 3
 # hold the values), its parameters there, kind (coil in nH, MIM side or rppd length in um), lower
 # and upper bound
 Value = namedtuple("Value", "name file line keys kind lower upper")
+
+
+def match_values(input_file, input_line, output_file, output_line):
+    """The values of match_in and match_out, read from the parameters on the given lines."""
+    return (
+        Value("lg", input_file, input_line, ("lg",), "coil", 1.0, 6.0),
+        Value("ln", input_file, input_line, ("lnotch",), "coil", 1.0, 6.0),
+        Value("cn", input_file, input_line, ("cnotch",), "mim", 8.0, 60.0),
+        Value("ld", output_file, output_line, ("ld",), "coil", 1.0, 6.0),
+        Value("lo", output_file, output_line, ("lo",), "coil", 1.0, 6.0),
+        Value("co", output_file, output_line, ("co",), "mim", 8.0, 60.0),
+        Value("lx", output_file, output_line, ("lx",), "coil", 1.0, 6.0),
+        Value("cx", output_file, output_line, ("cx",), "mim", 8.0, 60.0),
+    )
+
+
 VALUES = (
-    Value("lg", "match_in.spice", ".subckt match_in", ("lg",), "coil", 1.0, 6.0),
-    Value("ln", "match_in.spice", ".subckt match_in", ("lnotch",), "coil", 1.0, 6.0),
-    Value("cn", "match_in.spice", ".subckt match_in", ("cnotch",), "mim", 8.0, 60.0),
-    Value("ld", "match_out.spice", ".subckt match_out", ("ld",), "coil", 1.0, 6.0),
-    Value("lo", "match_out.spice", ".subckt match_out", ("lo",), "coil", 1.0, 6.0),
-    Value("co", "match_out.spice", ".subckt match_out", ("co",), "mim", 8.0, 60.0),
-    Value("lx", "match_out.spice", ".subckt match_out", ("lx",), "coil", 1.0, 6.0),
-    Value("cx", "match_out.spice", ".subckt match_out", ("cx",), "mim", 8.0, 60.0),
+    *match_values("match_in.spice", ".subckt match_in", "match_out.spice", ".subckt match_out"),
     Value("ls", "lna.spice", "xls", ("l",), "coil", 0.02, 0.4),
     Value("cex", "lna.spice", "xcex", ("w", "l"), "mim", 1.5, 20.0),
 )
@@ -249,14 +258,7 @@ def noise_objective(figures):
 # Current-reuse version: match_in and match_out take their values on the top level's xin and
 # xout lines, the interstage and Ls on instance lines. Rd is an rppd length at a fixed width.
 REUSE_VALUES = (
-    Value("lg", "lna_reuse.spice", "xin", ("lg",), "coil", 1.0, 6.0),
-    Value("ln", "lna_reuse.spice", "xin", ("lnotch",), "coil", 1.0, 6.0),
-    Value("cn", "lna_reuse.spice", "xin", ("cnotch",), "mim", 8.0, 60.0),
-    Value("ld", "lna_reuse.spice", "xout", ("ld",), "coil", 1.0, 6.0),
-    Value("lo", "lna_reuse.spice", "xout", ("lo",), "coil", 1.0, 6.0),
-    Value("co", "lna_reuse.spice", "xout", ("co",), "mim", 8.0, 60.0),
-    Value("lx", "lna_reuse.spice", "xout", ("lx",), "coil", 1.0, 6.0),
-    Value("cx", "lna_reuse.spice", "xout", ("cx",), "mim", 8.0, 60.0),
+    *match_values("lna_reuse.spice", "xin", "lna_reuse.spice", "xout"),
     Value("l1", "match_mid.spice", "xl1", ("l",), "coil", 1.0, 8.0),
     Value("lq", "match_mid.spice", "xlq", ("l",), "coil", 1.0, 6.0),
     Value("cq", "match_mid.spice", "xcq", ("w", "l"), "mim", 8.0, 60.0),

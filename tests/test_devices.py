@@ -376,14 +376,6 @@ def test_missing_raw_file_fails(tmp_path):
         read_raw(tmp_path / "op.raw")
 
 
-@pytest.fixture
-def given(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* empty\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    return tmp_path
-
-
 def test_reuse_decks_take_the_reuse_amplifier_and_core(given):
     found = reuse_devices()
     text = op_deck(given, found, REUSE_CORE)

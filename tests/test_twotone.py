@@ -97,14 +97,6 @@ def test_distance_without_a_band_fails():
                                              "iip3_model_high_dbm": -1.2})
 
 
-@pytest.fixture
-def given(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("* empty\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    return tmp_path
-
-
 @pytest.mark.parametrize("top", ["lna", "lna_reuse"])
 def test_deck_takes_the_amplifier_of_its_core(given, top):
     text = deck(given, top)
