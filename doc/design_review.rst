@@ -170,7 +170,7 @@ The third release was read as built, with scratch runs of the input match on the
    * - R24
      - Ls sized as if the Miller capacitance passed through it gives a real part far from 50 ohm and S11 of -5.8 dB at 5.15 GHz.
      - medium
-     - Ls from gm Ls Cgs / Cg^2 with the Miller and wiring capacitance in Cg (``termdualband/design.py``), 0.73 nH from the equations, 0.666 nH after the search.
+     - Ls from the input's real part with the Miller and wiring capacitance in Cg (``termdualband/design.py``). Because the Miller current follows vgs, the real part is gm Ls (Cgs + A1 Cgd) / Cg^2 rather than gm Ls Cgs / Cg^2, which would give 2.4 to 4.1 nH (design notes). 0.73 nH from the equations, 0.666 nH after the search.
      - Locked row ``input_match`` at every corner; tests of the equations in ``tests/test_tune.py``.
      - Highest S11 -13.03 dB at tt and -10.81 dB at ss_hot.
    * - R25

@@ -176,6 +176,36 @@ These targets run outside CI, and their results are committed:
 
 `make wakeup-table` runs 80 transients of 2 to 4 minutes each. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
 
+The CPU time of each bench, over every corner and mismatch sample that its rows ask for, was measured by `make bench-times` (outside CI), which runs `signoff sim` on each bench of both configurations with 8 simulations at a time on the 8-core machine, on commit 625760d. The wall times were taken while other simulations were running on the same machine, so only the CPU times compare. The two wake-up transients of each version take about three quarters of the whole.
+
+| Configuration | Bench | CPU time | Wall time |
+|---|---|---|---|
+| lna | sparam | 26 s | 6 s |
+| lna | noise | 7 s | 3 s |
+| lna | supply | 73 s | 15 s |
+| lna | tones | 164 s | 39 s |
+| lna | wakeup | 621 s | 128 s |
+| lna | wakeup_seq | 727 s | 156 s |
+| lna | core_leak | 6 s | 3 s |
+| lna | sparam_wires | 6 s | 3 s |
+| lna | devices | 4 s | 2 s |
+| lna | model | 10 s | 3 s |
+| lna | gate_wiring | 9 s | 3 s |
+| lna | two_tone | 35 s | 36 s |
+| lna | sequencer | 1 s | 1 s |
+| lna | sequencer_flow | 65 s | 96 s |
+| lna_reuse | sparam | 26 s | 8 s |
+| lna_reuse | noise | 5 s | 2 s |
+| lna_reuse | sparam_wires | 5 s | 2 s |
+| lna_reuse | devices | 3 s | 2 s |
+| lna_reuse | two_tone | 33 s | 34 s |
+| lna_reuse | supply | 56 s | 16 s |
+| lna_reuse | tones | 131 s | 43 s |
+| lna_reuse | wakeup | 504 s | 141 s |
+| lna_reuse | wakeup_seq | 613 s | 184 s |
+| lna_reuse | core_leak | 5 s | 2 s |
+| lna_reuse | startup | 6 s | 3 s |
+
 A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and both sign-off configurations) took 378 s of wall time by its own clock on a clean clone of commit 3abc423 with an empty HOME on an 8-core machine, with both configurations ending in SIGNOFF PASS. The results, the plot at tt and the datasheet come from that run. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository

@@ -383,3 +383,7 @@ Fix: the search bounds the swing at y, estimated from the small-signal gain to y
 ## The low band's IIP3 is short of its row
 
 The transistor two-tone bench gives -12.8 dBm in the low band at tt against -10 dBm, and -7.6 dBm in the high band. The low band has about 3.5 dB more gain than the high band. The desense runs put the compression of the 5.25 GHz tone in M3, but the source of the third-order products was not separated. The row stays in the pending list for the next release, with the gain balance between the bands as the first thing to try.
+
+## The input's real part counts the Miller current
+
+With the Miller capacitance as a shunt at g1 and the real part taken as gm Ls Cgs / Cg^2, Ls came out between 2.4 and 4.1 nH. The Miller current flows from g1 through Cgd into d1, whose voltage is A1 times vgs, so it follows vgs as the gate-source current does and takes its share of the real part: gm Ls (Cgs + A1 Cgd) / Cg^2. A deck that drives gin directly agreed with the corrected form (0.7 nH gives 33 and 53 ohm at 2.44 and 5.25 GHz). Cgd is the gate's current with the drain driven (55 fF for M1 at tt), not the drain's current with the gate driven (73 fF). The equations in `termdualband/design.py` use the corrected form, and give 0.73 nH.
