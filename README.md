@@ -176,7 +176,7 @@ These targets run outside CI, and their results are committed:
 
 `make wakeup-table` runs 80 transients of 2 to 4 minutes each. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
 
-The CPU time of each bench, over every corner and mismatch sample that its rows ask for, was measured by `make bench-times` (outside CI), which runs `signoff sim` on each bench of both configurations with 8 simulations at a time on the 8-core machine, on commit 625760d. The wall times were taken while other simulations were running on the same machine, so only the CPU times compare. The two wake-up transients of each version take about three quarters of the whole.
+The CPU time of each bench, over every corner and mismatch sample that its rows ask for, was measured by `make bench-times` (outside CI), which runs `signoff sim` on each bench of both configurations with 8 simulations at a time on the 8-core machine, on the circuits of commit a11a162. The wall times were taken while other simulations were running on the same machine, so only the CPU times compare. The two wake-up transients of each version take about three quarters of the whole.
 
 | Configuration | Bench | CPU time | Wall time |
 |---|---|---|---|
