@@ -1,4 +1,4 @@
-* LNA core, current-reuse version: NMOS and PMOS common-source stages stacked on one current
+* Test input: copy of the current-reuse core as first written, kept fixed so that the device tests do not follow later sizing
 
 .subckt lna_reuse_core gin src d1 m y pd fc vdd vss
 
