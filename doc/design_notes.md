@@ -387,3 +387,19 @@ The transistor two-tone bench gives -12.8 dBm in the low band at tt against -10 
 ## The input's real part counts the Miller current
 
 With the Miller capacitance as a shunt at g1 and the real part taken as gm Ls Cgs / Cg^2, Ls came out between 2.4 and 4.1 nH. The Miller current flows from g1 through Cgd into d1, whose voltage is A1 times vgs, so it follows vgs as the gate-source current does and takes its share of the real part: gm Ls (Cgs + A1 Cgd) / Cg^2. A deck that drives gin directly agreed with the corrected form (0.7 nH gives 33 and 53 ohm at 2.44 and 5.25 GHz). Cgd is the gate's current with the drain driven (55 fF for M1 at tt), not the drain's current with the gate driven (73 fF). The equations in `termdualband/design.py` use the corrected form, and give 0.73 nH.
+
+## The first planted fault of the current-reuse version was not caught
+
+The first fault tried swapped fc and fcb on the transmission gate across RG3, so that it conducts with fc low and ties g3 to m. The gain row still passed under it: the gate's on-resistance of a few hundred ohm loads g3 only lightly against the 1.35 pF Cc, so M3 keeps most of its signal. It was replaced by a decimal slip in the input damping (`reuse_input_damping_decimal_slip`), which the stability row catches at every corner.
+
+## Shared bench parts broke two copies of the decks
+
+Moving the common lines of the decks into `benches/parts/` broke the `gate_wiring` bench and the matching search, which both copy decks into their own run folders, where the relative includes no longer resolved. The `gate_wiring` bench now points the deck's includes at the benches folder, and the search copies the whole folder. The parameters on `match_in` also broke the cascode's planted notch fault, whose patch no longer applied. The first CI run of both versions caught it, and the patch was rewritten on the new lines.
+
+## A two-point AC sweep gave one point
+
+`ac lin 2 2.44e9 5.25e9` ran a single frequency, so the first stage's gain could not be indexed at 5.25 GHz. The sparam deck of the current-reuse version runs one single-point sweep at each centre instead.
+
+## The equation-started search traded the gain for mu
+
+`make tune-reuse` was first run on the first-cut circuit (commit d22b1bd), before m had its damped decoupling. No network values could lift mu, because the instability was at the output near 1.3 GHz, so the search reached mu 1.0 only by cutting the lowest S21 to 3.1 dB. None of its values were used. The committed values come from the scratch searches of the swing at y above, on the circuit with the damped m.
