@@ -6,11 +6,11 @@
 xm1 d1 g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48 pre_layout=0    ; the cascode version's 4 um fingers at half its current: gm/Id rises, fT stays above 40 GHz
 
 * second stage, PMOS common source stacked on M1's current, a diode at DC through RG3
-xm3 y g3 vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 pre_layout=0     ; 4 mA at VSG near 0.55 V, so m sits near 0.65 V and M1 keeps 0.6 V
+xm3 y g3 vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 pre_layout=0     ; 4.1 mA at VSG 0.66 V, so m sits at 0.54 V at tt; wider lifts m but costs gain
 xcm m vss cap_cmim w=85u l=85u                          ; 10.8 pF, AC ground at m for the interstage and the output coil
 xcmd m md cap_cmim w=85u l=85u                          ; 10.8 pF in series with Rmd, damps Cm against the coils near 1.2 GHz
 xrmd md vss vss rppd w=20u l=0.5u                       ; about 7 ohm
-xcc d1 g3 cap_cmim w=30u l=30u                          ; 1.35 pF, five times M3's gate, passes d1 to g3
+xcc d1 g3 cap_cmim w=30u l=30u                          ; 1.35 pF, about ten times M3's gate, passes d1 to g3
 xrg3 m g3 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, the DC diode that isolates g3 from m
 
 * input DC block and gate feed
@@ -18,7 +18,7 @@ xcdc g1 gin cap_cmim w=40u l=40u                        ; 2.4 pF, four times the
 xrg vb g1 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, isolates the gate from the mirror
 
 * bias mirror, reference opened at vdd in power-down
-xmpref ref pd vdd vdd sg13_lv_pmos w=40u l=0.25u ng=1 pre_layout=0   ; the cascode version's switch, a few mV at a third of its current
+xmpref ref pd vdd vdd sg13_lv_pmos w=40u l=0.25u ng=1 pre_layout=0   ; the cascode version's switch, 15 mV at half its current
 xrref ref vb vss rppd w=0.5u l=12u                      ; 6.3 kohm, 0.09 mA, so M1 carries about 4 mA
 xmb vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 pre_layout=0     ; M1 / 48, one of its fingers
 xcvb vb vss cap_cmim w=30u l=30u                        ; 1.35 pF, quiets the mirror noise
