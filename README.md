@@ -206,7 +206,7 @@ The CPU time of each bench, over every corner and mismatch sample that its rows 
 | lna_reuse | core_leak | 5 s | 2 s |
 | lna_reuse | startup | 6 s | 3 s |
 
-A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and the three sign-off configurations) took 717 s of wall time by its own clock on a clean clone of commit 553ed00 with an empty HOME on an 8-core machine. `signoff/lna.toml` and `signoff/lna_core.toml` ended in SIGNOFF PASS with the cascode figures of the Results section unchanged, and `signoff/lna_reuse.toml` in SIGNOFF OPEN, whose one failing item is the low band's IIP3 on the pending list. The cascode results, the plot at tt and the datasheet come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later run repeats. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
+A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joined extraction, the compiled sequencer and the three sign-off configurations) took 734 s of wall time by its own clock on a clean clone of commit d7600cf with an empty HOME on an 8-core machine. `signoff/lna.toml` and `signoff/lna_core.toml` ended in SIGNOFF PASS with the cascode figures of the Results section unchanged, and `signoff/lna_reuse.toml` in SIGNOFF OPEN, whose one failing item is the low band's IIP3 on the pending list. The cascode results, the plot at tt and the datasheet come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later run repeats. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository
 
