@@ -7,10 +7,19 @@ xm1 d1 g1 src vss sg13_lv_nmos w=192u l=0.13u ng=48 pre_layout=0    ; the cascod
 
 * second stage, PMOS common source stacked on M1's current, a diode at DC through RG3
 xm3 y g3 vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 pre_layout=0     ; 4.1 mA at VSG 0.66 V, so m sits at 0.54 V at tt; wider lifts m but costs gain
-xcm m vss cap_cmim w=85u l=85u                          ; 10.8 pF, AC ground at m for the interstage and the output coil
-xcmd m md cap_cmim w=85u l=85u                          ; 10.8 pF in series with Rmd, damps Cm against the coils near 1.2 GHz
-xrmd md vss vss rppd w=20u l=0.5u                       ; about 7 ohm
-xcc d1 g3 cap_cmim w=30u l=30u                          ; 1.35 pF, about ten times M3's gate, passes d1 to g3
+
+* AC ground at m, split into plates of at most 75 by 75 um (MIM.g)
+xcma m vss cap_cmim w=60.1u l=60.1u                     ; 5.4 pF, half of the 10.8 pF that holds m for the interstage and the output coil
+xcmb m vss cap_cmim w=60.1u l=60.1u
+
+* damper beside Cm, each half with its own resistor
+xcmda m mda cap_cmim w=60.1u l=60.1u                    ; 5.4 pF, half of the 10.8 pF that damps Cm against the coils near 1.2 GHz
+xrmda mda vss vss rppd w=10u l=0.5u                     ; about 14 ohm, two in parallel make the 7 ohm damper
+xcmdb m mdb cap_cmim w=60.1u l=60.1u
+xrmdb mdb vss vss rppd w=10u l=0.5u
+
+* interstage coupling, bottom plate on d1
+xcc g3 d1 cap_cmim w=30u l=30u                          ; 1.35 pF, about ten times M3's gate, passes d1 to g3
 xrg3 m g3 vss rhigh w=0.5u l=3.6u                       ; about 10 kohm, the DC diode that isolates g3 from m
 
 * input DC block and gate feed

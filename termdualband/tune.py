@@ -331,8 +331,9 @@ def reuse_start(circuits=ROOT / "circuits"):
     def read(file, line, keys, kind="mim"):
         return read_value(circuits, Value(line, file, line, keys, kind, 0.0, 0.0)) * 1e-6
 
-    cdc, cc, cm = (design.mim_capacitance(read("lna_reuse_core.spice", line, ("w", "l")))
-                   for line in ("xcdc", "xcc", "xcm"))
+    cdc, cc, cma, cmb = (design.mim_capacitance(read("lna_reuse_core.spice", line, ("w", "l")))
+                         for line in ("xcdc", "xcc", "xcma", "xcmb"))
+    cm = cma + cmb
     rd_width = read("match_mid.spice", "xrd", ("w",), "length")
     gm, cgd = M1["gm"], M1["cgd"]
 
