@@ -55,27 +55,34 @@ montecarlo: venv joined
 	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
 		montecarlo/lna_montecarlo.toml doc/montecarlo.md
 
-# Drawn core: GDS from the kit's PCells with the description of g1's path beside it
-# (lna_core_g1.json, read by termdualband.gate_path), and its plot for the documents
+# Drawn cores: GDS from the kit's PCells with the description of g1's path beside each
+# (NAME_g1.json, read by termdualband.gate_path), m's feed beside the current-reuse core
+# (lna_reuse_core_m_feed.json, read by termdualband.feed_path), and their plots for the documents
 # The PCell library writes its preprocessed modules to a fixed name in TMPDIR, so each build
 # takes its own to avoid a race between fault copies built at the same time.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout layout-png joined
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/lna_reuse_core.gds
 build/layout/lna_core.gds: layout/lna_core.py
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) -B layout/lna_core.py $@
+build/layout/lna_reuse_core.gds: layout/lna_reuse_core.py layout/lna_core.py
+	mkdir -p build/layout/tmp_reuse
+	TMPDIR=$(CURDIR)/build/layout/tmp_reuse $(KLAYOUT_PYTHON) -B layout/lna_reuse_core.py $@
 
-# Extracted core with the fingers of each drawn transistor joined, the netlist that lna.toml signs off
-joined: build/extracted/lna_core_joined.spice
-build/extracted/lna_core_joined.spice: build/layout/lna_core.gds termdualband/fingers.py \
+# Extracted cores with the fingers of each drawn transistor joined, the netlists that lna.toml and
+# lna_reuse.toml sign off
+joined: build/extracted/lna_core_joined.spice build/extracted/lna_reuse_core_joined.spice
+build/extracted/%_joined.spice: build/layout/%.gds termdualband/fingers.py \
 		termdualband/devices.py $(VENV)/.done
-	signoff extract signoff/lna_core.toml lna_core
-	$(PY) -m termdualband.fingers build/extracted/lna_core.spice $@
+	signoff extract signoff/$*.toml $*
+	$(PY) -m termdualband.fingers build/extracted/$*.spice $@
 
 layout-png: layout
 	klayout -zz -r layout/lna_core_plot.py \
 		-rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+	klayout -zz -r layout/lna_core_plot.py -rd width=600 -rd height=980 \
+		-rd gds=build/layout/lna_reuse_core.gds -rd png=doc/lna_reuse_core_layout.png
 
 # Behavioural model against the transistors at the five corners; curves in each run folder
 model: venv joined

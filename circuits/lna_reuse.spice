@@ -5,7 +5,6 @@
 .include match_mid.spice
 .include match_out.spice
 .include lna_reuse_core.spice
-.include reuse_core_wires.spice
 .include route_wires.spice
 
 .subckt lna_reuse rfin rfout pd fc vdd vss wires=1
@@ -23,8 +22,7 @@ xls src vss coil l=0.666n
 * input damping, holds the input resistance positive below the bands where the interstage is inductive
 xrin rfin vss vss rppd w=2u l=7.2u                      ; 1 kohm
 
-* wire loads, those inside the core go once it is drawn
-xcw gin src d1 m y vss reuse_core_wires
+* wire loads between the core and the coils
 xrw gin src y vss route_wires scale={wires}
 xrwm d1 m vss route_wires_mid scale={wires}
 

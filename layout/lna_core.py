@@ -10,9 +10,6 @@ sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/pyt
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds"
-G1_PATH = os.path.splitext(OUT)[0] + "_g1.json"
-
 # floorplan (um), origin at the lower left corner
 RIGHT = 87.0                         # right edge: drn, pd, fc and vdd
 CDC = (1.0, 3.0)                     # lower left MIM corners
@@ -94,8 +91,15 @@ CUTS = {
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_core")
+top = None
 reach = {net: [] for net in TRACKS}
+
+
+def begin(name):
+    """Create the top cell that the helpers below draw into"""
+    global top
+    top = layout.create_cell(name)
+    return top
 
 
 def snap(value):
@@ -203,6 +207,20 @@ def switch(kind, x, y, w, length, strips, gate, rail):
             drop(net, centre, y + height / 2)
 
 
+def tie_ring(kind, x1, y1, x2, y2, width):
+    """Ring of ptap1 or ntap1 pieces, Metal1 (and for ptap1 pSD) bridging the gaps at the corners"""
+    place(kind, x1, y1, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    place(kind, x1, y2 - width, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    side = y2 - y1 - 2 * width - 0.6
+    for x in (x1, x2 - width):
+        place(kind, x, y1 + width + 0.3, w=f"{width}u", l=f"{side:.3f}u")
+    for bar in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        rect("Metal1", *bar)
+        if kind == "ptap1":
+            rect("pSD", bar[0] - 0.03, bar[1] - 0.03, bar[2] + 0.03, bar[3] + 0.03)
+
+
 def label(metal, text, x1, y1, x2, y2, port=True):
     rect(metal, x1, y1, x2, y2)
     if port:
@@ -212,252 +230,253 @@ def label(metal, text, x1, y1, x2, y2, port=True):
         top.shapes(layer).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
-# place M1 and M2, 48 fingers each
-fingers = 48
-place("nmos", M1_X, M1_Y, w="192u", l="0.13u", ng=fingers)
-place("nmos", M2_X, M2_Y, w="192u", l="0.13u", ng=fingers)
-strips = [0.15 + k * 0.51 for k in range(fingers + 1)]
-width = 0.3 + fingers * 0.51
+def draw(out):
+    begin("lna_core")
 
-# tap M1: src band low and wide, mid band high and short
-for k, offset in enumerate(strips):
-    if k % 2 == 0:
-        strip_vias(M1_X + offset, M1_Y + 0.10, M1_Y + 2.85)
-    else:
-        strip_vias(M1_X + offset, M1_Y + 3.25, M1_Y + 3.95)
-cuts("Metal2", M1_X + 0.02, M1_Y + 0.05, M1_X + width - 0.02, M1_Y + 2.90)
+    # place M1 and M2, 48 fingers each
+    fingers = 48
+    place("nmos", M1_X, M1_Y, w="192u", l="0.13u", ng=fingers)
+    place("nmos", M2_X, M2_Y, w="192u", l="0.13u", ng=fingers)
+    strips = [0.15 + k * 0.51 for k in range(fingers + 1)]
+    width = 0.3 + fingers * 0.51
 
-# tap M2: mid band low and short, drn band high and wide
-for k, offset in enumerate(strips):
-    if k % 2 == 0:
-        strip_vias(M2_X + offset, M2_Y + 0.10, M2_Y + 0.75)
-    else:
-        strip_vias(M2_X + offset, M2_Y + 1.15, M2_Y + 3.95)
-cuts("Metal2", M2_X + 0.02, M2_Y + 1.10, M2_X + width - 0.02, M2_Y + 4.00)
-
-# join the mid bands
-rect("Metal2", M1_X + 0.02, M1_Y + 3.20, M1_X + width - 0.02, M2_Y + 0.80)
-label("Metal2", "mid", M1_X + 1, M1_Y + 4.2, M1_X + 2, M1_Y + 4.4, port=False)
-
-# strap the gates: g1 below M1, vcas above M2
-g1_bar = gate_bar(M1_X, M1_Y, FINGER, fingers, below=True)
-vcas_bar = gate_bar(M2_X, M2_Y, FINGER, fingers)
-
-# widen g1's Metal1 strap down towards the ring, from a feed pad beside MB's dummy
-# Both straps keep a wide-line space of 0.24 um from the ring, the vss strap and M1's src band.
-gates = [M1_X + 0.405 + k * 0.51 for k in range(fingers)]
-g1_strap = (gates[0] - 0.13, gates[-1] + 0.13)
-g1_top = M1_Y + 0.05 - 0.24
-g1_bottom = RING[1] + RING_WIDTH + 0.24
-g1_feed = MB_X + 2.96 + 0.22
-rect("Metal1", g1_feed, g1_bottom, g1_strap[1], g1_bar[1])
-
-# run Metal2 from the stack over a riser into two straps over the gate bar
-# The src strap crosses the gate bar on Metal2 and Metal3, so the Metal2 strap stops short of it
-# on both sides and the widened Metal1 alone carries the right half's current across its 3.5 um.
-# A Metal4 bridge would put Via2 and Via3 cuts of 9 ohm in series and gain under 0.1 ohm.
-g1_riser = (G1_STACK[2], g1_top - G1_RISER, g1_strap[0], g1_top)
-g1_halves = [(g1_strap[0], g1_bottom, SRC_X - SRC_WIDTH / 2 - 0.24, g1_top),
-             (SRC_X + SRC_WIDTH / 2 + 0.24, g1_bottom, g1_strap[1], g1_top)]
-rect("Metal2", *g1_riser)
-for half in g1_halves:
-    rect("Metal2", *half)
-
-# tie the straps together with two rows of Via1 between the gate contacts, the riser's end included
-g1_vias = [(g1_feed, g1_bottom, g1_halves[0][2], g1_bar[1]),
-           (g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1])]
-for k in range(-2, fingers):
-    x = gates[0] + (k + 0.5) * 0.51
-    if any(left + 0.145 <= x <= right - 0.145 for left, _, right, _ in g1_vias):
-        for y in (g1_bottom + 0.05, g1_bottom + 0.46):
-            rect("Via1", x - 0.095, y, x + 0.095, y + 0.19)
-drop("g1", G1_X, g1_top, width=0.5)
-
-# place MB between two dummies, all on vss but MB's drain and gate
-for k in range(3):
-    x = MB_X + k * 1.11
-    gate = x + 0.405
-    place("nmos", x, M1_Y, w="4u", l="0.13u", ng=1)
-    rect("GatPoly", gate - 0.065, M1_Y + 4.10, gate + 0.065, M1_Y + 4.30)
-    rect("GatPoly", gate - 0.15, M1_Y + 4.26, gate + 0.15, M1_Y + 4.56)
-    rect("Cont", gate - 0.08, M1_Y + 4.33, gate + 0.08, M1_Y + 4.49)
-    if k == 1:
-        rect("Metal1", gate - 0.08, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-        rect("Metal1", x + 0.58, M1_Y + 3.9, x + 0.74, M1_Y + 4.54)
-        rect("Metal1", x + 0.07, g1_bar[0], x + 0.23, M1_Y + 0.1)
-    else:
-        rect("Metal1", x + 0.07, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-        for strip in (0.07, 0.58):
-            rect("Metal1", x + strip, M1_Y + 3.9, x + strip + 0.16, M1_Y + 4.54)
-            rect("Metal1", x + strip, g1_bar[0], x + strip + 0.16, M1_Y + 0.1)
-rect("Metal1", RING[0], g1_bar[0], MB_X + 2.96, g1_bar[1])
-via("Metal1", MB_X + 1.77, M1_Y + 4.41)
-drop("vb", MB_X + 1.77, M1_Y + 4.41, width=0.3)
-
-# route vcas up to the channel
-vcas_x = M2_X + width - 1.0
-via("Metal1", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2)
-drop("vcas", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2, width=0.3)
-
-# close the tie ring, Metal1 and pSD bridging the corners
-x1, y1, x2, y2 = RING
-place("ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-place("ptap1", x1, y2 - RING_WIDTH, w=f"{x2 - x1:.3f}u", l=f"{RING_WIDTH}u")
-side = y2 - y1 - 2 * RING_WIDTH - 0.6
-for x in (x1, x2 - RING_WIDTH):
-    place("ptap1", x, y1 + RING_WIDTH + 0.3, w=f"{RING_WIDTH}u", l=f"{side:.3f}u")
-for bar in ((x1, y1, x2, y1 + RING_WIDTH), (x1, y2 - RING_WIDTH, x2, y2),
-            (x1, y1, x1 + RING_WIDTH, y2), (x2 - RING_WIDTH, y1, x2, y2)):
-    rect("Metal1", *bar)
-    rect("pSD", bar[0] - 0.03, bar[1] - 0.03, bar[2] + 0.03, bar[3] + 0.03)
-
-# run the src strap down to its pad
-cuts("Metal2", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, M1_Y - 0.3)
-for metal in ("Metal2", "Metal3"):
-    rect(metal, SRC_X - SRC_WIDTH / 2, M1_Y - 0.3, SRC_X + SRC_WIDTH / 2, M1_Y + 0.5)
-stack("Metal3", "TopMetal1", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, PAD)
-label("TopMetal1", "src", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, PAD)
-
-# run the vss strap down beside it
-vss_x = SRC_X + SRC_WIDTH / 2 + SRC_GAP
-rect("Metal2", vss_x, 0.0, vss_x + VSS_WIDTH, RING[1] + RING_WIDTH)
-cuts("Metal1", vss_x, RING[1], vss_x + VSS_WIDTH, RING[1] + RING_WIDTH)
-label("Metal2", "vss", vss_x, 0.0, vss_x + VSS_WIDTH, 1.0)
-
-# run the drn strap right to its pad
-drn_x = RING[2] + 1.5
-cuts("Metal2", M2_X + width + 0.3, M2_Y + 1.10, drn_x + PAD, M2_Y + 4.00)
-for metal in ("Metal2", "Metal3"):
-    rect(metal, M2_X + width - 0.5, M2_Y + 1.10, M2_X + width + 0.3, M2_Y + 4.00)
-cuts("Metal3", drn_x, M2_Y + 1.10, drn_x + PAD, M2_Y + 4.00)
-stack("Metal4", "TopMetal1", drn_x, M2_Y + 0.7, drn_x + PAD, M2_Y + 4.4)
-rect("TopMetal1", drn_x, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
-label("TopMetal1", "drn", RIGHT - 1.0, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
-
-# lay the bias resistors down above the ring, vss ends straight onto it
-for kind, x, copy, w, length, left, right in RESISTORS.values():
-    y = RES_Y + copy * (w + 0.82)
-    place(kind, x, y, rotation=90, w=f"{w}u", l=f"{length}u")
-    middle = y + w / 2
-    for net, end in ((right, x + 0.28), (left, x - length - 0.28)):
-        if net == "vss":
-            rect("Metal1", end - 0.13, RING[3] - 0.4, end + 0.13, middle)
+    # tap M1: src band low and wide, mid band high and short
+    for k, offset in enumerate(strips):
+        if k % 2 == 0:
+            strip_vias(M1_X + offset, M1_Y + 0.10, M1_Y + 2.85)
         else:
-            via("Metal1", end, middle)
-            drop(net, end, middle)
+            strip_vias(M1_X + offset, M1_Y + 3.25, M1_Y + 3.95)
+    cuts("Metal2", M1_X + 0.02, M1_Y + 0.05, M1_X + width - 0.02, M1_Y + 2.90)
 
-# place the NMOS switches and inverter half, vss strips on a bar tied to the ring
-rail = NMOS_Y - 0.6
-for x, w, length, strips, gate in NMOS.values():
-    switch("nmos", x, NMOS_Y, w, length, strips, gate, rail)
-for left, right, strap in NMOS_GROUPS:
-    rect("Metal1", left, rail, right, rail + 0.26)
-    rect("Metal1", strap - STRAP_WIDTH / 2, RING[3] - 0.4, strap + STRAP_WIDTH / 2, rail + 0.26)
-    place("ptap1", right - 0.8, NMOS_Y, w="0.8u", l="0.8u")
-    rect("Metal1", right - 0.8, rail, right, NMOS_Y + 0.8)
+    # tap M2: mid band low and short, drn band high and wide
+    for k, offset in enumerate(strips):
+        if k % 2 == 0:
+            strip_vias(M2_X + offset, M2_Y + 0.10, M2_Y + 0.75)
+        else:
+            strip_vias(M2_X + offset, M2_Y + 1.15, M2_Y + 3.95)
+    cuts("Metal2", M2_X + 0.02, M2_Y + 1.10, M2_X + width - 0.02, M2_Y + 4.00)
 
-# place the PMOS well, its vdd tap along the bottom, vdd out to the right edge
-rect("NWell", *WELL)
-place("ntap1", 45.0, NTAP_Y, w="40.5u", l="1u")
-rect("Metal1", 45.0, NTAP_Y, RIGHT, NTAP_Y + 1.0)
-cuts("Metal1", RIGHT - 0.8, NTAP_Y, RIGHT, NTAP_Y + 1.0)
-label("Metal2", "vdd", RIGHT - 0.8, NTAP_Y, RIGHT, NTAP_Y + 1.0)
-rail = NTAP_Y + 0.7
-for x, w, length, strips, gate in PMOS.values():
-    switch("pmos", x, PMOS_Y, w, length, strips, gate, rail)
+    # join the mid bands
+    rect("Metal2", M1_X + 0.02, M1_Y + 3.20, M1_X + width - 0.02, M2_Y + 0.80)
+    label("Metal2", "mid", M1_X + 1, M1_Y + 4.2, M1_X + 2, M1_Y + 4.4, port=False)
 
-# lay MPREF along the top of the well: vdd strip below, ref above, gate at the right end
-x, y = MPREF
-place("pmos", x, y, rotation=90, w="40u", l="0.25u", ng=1)
-rect("GatPoly", x + 0.13, y + 0.315, x + 0.62, y + 0.615)
-rect("Cont", x + 0.39, y + 0.385, x + 0.55, y + 0.545)
-rect("Metal1", x + 0.34, y + 0.335, x + 1.05, y + 0.595)
-via("Metal1", x + 0.9, y + 0.465)
-drop("pd", x + 0.9, y + 0.465)
-rect("Metal1", 60.3, rail, 60.6, y + 0.2)
-rect("Metal1", 46.655, y + 0.675, 46.945, y + 0.885)
-via("Metal1", 46.8, y + 0.78)
-drop("ref", 46.8, y + 0.78)
+    # strap the gates: g1 below M1, vcas above M2
+    g1_bar = gate_bar(M1_X, M1_Y, FINGER, fingers, below=True)
+    vcas_bar = gate_bar(M2_X, M2_Y, FINGER, fingers)
 
-# place Cdc: bottom plate on gin, out to a pin under the corner; top plate on g1
-x, y = CDC
-cdc = place("cmim", x, y, w="40u", l="40u")
-rect("Metal5", 0.0, 0.0, 3.0, y)
-cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
-label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
+    # widen g1's Metal1 strap down towards the ring, from a feed pad beside MB's dummy
+    # Both straps keep a wide-line space of 0.24 um from the ring, the vss strap and M1's src band.
+    gates = [M1_X + 0.405 + k * 0.51 for k in range(fingers)]
+    g1_strap = (gates[0] - 0.13, gates[-1] + 0.13)
+    g1_top = M1_Y + 0.05 - 0.24
+    g1_bottom = RING[1] + RING_WIDTH + 0.24
+    g1_feed = MB_X + 2.96 + 0.22
+    rect("Metal1", g1_feed, g1_bottom, g1_strap[1], g1_bar[1])
 
-# run the top plate's TopMetal1 out to g1's stack
-# It leaves from the plate's own lower edge, because a step there would make a TopMetal1 notch
-# beside the taller stack (TM1.b, 1.64 um).
-plate = extent(cdc, "TopMetal1", x, y)
-mim = extent(cdc, "MIM", x, y)
-g1_stack = (G1_STACK[0], G1_STACK[1], G1_STACK[2], g1_top)
-rect("TopMetal1", mim.right - 1.5, plate.bottom, G1_STACK[0], g1_top)
-stack("Metal2", "TopMetal1", *g1_stack)
+    # run Metal2 from the stack over a riser into two straps over the gate bar
+    # The src strap crosses the gate bar on Metal2 and Metal3, so the Metal2 strap stops short of it
+    # on both sides and the widened Metal1 alone carries the right half's current across its 3.5 um.
+    # A Metal4 bridge would put Via2 and Via3 cuts of 9 ohm in series and gain under 0.1 ohm.
+    g1_riser = (G1_STACK[2], g1_top - G1_RISER, g1_strap[0], g1_top)
+    g1_halves = [(g1_strap[0], g1_bottom, SRC_X - SRC_WIDTH / 2 - 0.24, g1_top),
+                 (SRC_X + SRC_WIDTH / 2 + 0.24, g1_bottom, g1_strap[1], g1_top)]
+    rect("Metal2", *g1_riser)
+    for half in g1_halves:
+        rect("Metal2", *half)
 
-# place Cvb: top plate out into the gap, Metal4 round to vb's track
-x, y = CVB
-place("cmim", x, y, w="30u", l="30u")
-rect("TopMetal1", x + 29.0, y + 0.6, x + 32.8, y + 2.6)
-cuts("Metal5", x + 31.2, y + 0.8, x + 32.8, y + 2.4)
-via("Metal4", x + 32.0, y + 1.6)
-rect("Metal4", x + 31.8, 44.0, x + 32.2, y + 1.6)
-rect("Metal4", x + 31.8, 43.8, 45.0, 44.2)
-rect("Metal4", 44.6, track_y("vb"), 45.0, 44.2)
-via("Metal3", 44.8, track_y("vb"))
-reach["vb"].append(44.8)
+    # tie the straps together with two rows of Via1 between the gate contacts, the riser's end included
+    g1_vias = [(g1_feed, g1_bottom, g1_halves[0][2], g1_bar[1]),
+               (g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1])]
+    for k in range(-2, fingers):
+        x = gates[0] + (k + 0.5) * 0.51
+        if any(left + 0.145 <= x <= right - 0.145 for left, _, right, _ in g1_vias):
+            for y in (g1_bottom + 0.05, g1_bottom + 0.46):
+                rect("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+    drop("g1", G1_X, g1_top, width=0.5)
 
-# place Cvcas: top plate down to vcas's track, bottom plate down to the ring
-x, y = CVCAS
-place("cmim", x, y, w="50u", l="50u")
-rect("TopMetal1", 72.0, 42.0, 74.0, y + 1.0)
-cuts("Metal5", 72.2, 42.2, 73.8, 43.8)
-via("Metal4", 73.0, 43.0)
-rect("Metal4", 72.8, track_y("vcas"), 73.2, 43.0)
-via("Metal3", 73.0, track_y("vcas"))
-reach["vcas"].append(73.0)
-rect("Metal5", 62.0, 42.6, 64.0, y)
-cuts("Metal4", 62.2, 42.8, 63.8, 44.0)
-rect("Metal4", 62.2, RING[3] - 0.8, 63.8, 44.0)
-stack("Metal1", "Metal4", 62.2, RING[3] - 0.8, 63.8, RING[3])
+    # place MB between two dummies, all on vss but MB's drain and gate
+    for k in range(3):
+        x = MB_X + k * 1.11
+        gate = x + 0.405
+        place("nmos", x, M1_Y, w="4u", l="0.13u", ng=1)
+        rect("GatPoly", gate - 0.065, M1_Y + 4.10, gate + 0.065, M1_Y + 4.30)
+        rect("GatPoly", gate - 0.15, M1_Y + 4.26, gate + 0.15, M1_Y + 4.56)
+        rect("Cont", gate - 0.08, M1_Y + 4.33, gate + 0.08, M1_Y + 4.49)
+        if k == 1:
+            rect("Metal1", gate - 0.08, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
+            rect("Metal1", x + 0.58, M1_Y + 3.9, x + 0.74, M1_Y + 4.54)
+            rect("Metal1", x + 0.07, g1_bar[0], x + 0.23, M1_Y + 0.1)
+        else:
+            rect("Metal1", x + 0.07, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
+            for strip in (0.07, 0.58):
+                rect("Metal1", x + strip, M1_Y + 3.9, x + strip + 0.16, M1_Y + 4.54)
+                rect("Metal1", x + strip, g1_bar[0], x + strip + 0.16, M1_Y + 0.1)
+    rect("Metal1", RING[0], g1_bar[0], MB_X + 2.96, g1_bar[1])
+    via("Metal1", MB_X + 1.77, M1_Y + 4.41)
+    drop("vb", MB_X + 1.77, M1_Y + 4.41, width=0.3)
 
-# join the bottom plates of Cvb and Cvcas
-rect("Metal5", CVB[0] + 30.0, 60.0, CVCAS[0], 70.0)
+    # route vcas up to the channel
+    vcas_x = M2_X + width - 1.0
+    via("Metal1", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2)
+    drop("vcas", vcas_x, (vcas_bar[0] + vcas_bar[1]) / 2, width=0.3)
 
-# draw the channel tracks, pd and fc out to the right edge
-for net in TRACKS:
-    y = track_y(net)
-    left, right = min(reach[net]) - 0.145, max(reach[net]) + 0.145
-    if net in ("pd", "fc"):
-        right = RIGHT
-        label("Metal3", net, RIGHT - 1.0, y - 0.15, RIGHT, y + 0.15)
-    rect("Metal3", left, y - 0.15, right, y + 0.15)
-for net in ("g1", "vb", "ref", "vcas", "vdiv"):
-    x = min(reach[net]) + 0.5
-    label("Metal3", net, x, track_y(net) - 0.15, x + 0.3, track_y(net) + 0.15, port=False)
+    # close the tie ring, Metal1 and pSD bridging the corners
+    tie_ring("ptap1", *RING, RING_WIDTH)
 
-# describe g1's path for its resistance estimate, in the order that the current takes
-# It begins at the MIM's edge, because the process specification gives no value for the Vmim cuts
-# between the plate and its TopMetal1.
-g1_path = {"cell": "lna_core", "parts": [
-    {"name": "TopMetal1 from Cdc", "kind": "metal", "flow": "+x",
-     "segments": [{"TopMetal1": box(mim.right, plate.bottom, G1_STACK[0], g1_top)}]},
-    *({"name": f"{cut} in the stack", "kind": "cuts", "layer": cut, "boxes": [box(*g1_stack)]}
-      for cut in ("TopVia1", "Via4", "Via3", "Via2")),
-    {"name": "Metal2 riser", "kind": "metal", "flow": "+x", "segments": [{"Metal2": box(*g1_riser)}]},
-    {"name": "Via1 to the gate strap", "kind": "cuts", "layer": "Via1",
-     "boxes": [box(*area) for area in g1_vias]},
-    {"name": "gate strap", "kind": "line", "flow": "+x", "segments": [
-        {"Metal1": box(g1_strap[0], g1_bottom, g1_halves[0][2], g1_bar[1]), "Metal2": box(*g1_halves[0])},
-        {"Metal1": box(g1_halves[0][2], g1_bottom, g1_halves[1][0], g1_bar[1])},
-        {"Metal1": box(g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1]), "Metal2": box(*g1_halves[1])}]},
-    {"name": "gate", "kind": "fingers", "flow": "+y",
-     "box": box(M1_X, M1_Y, M1_X + width, M1_Y + FINGER),
-     "bar": box(gates[0] - 0.15, M1_Y - 0.62, gates[-1] + 0.15, M1_Y - 0.18)},
-]}
+    # run the src strap down to its pad
+    cuts("Metal2", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, M1_Y - 0.3)
+    for metal in ("Metal2", "Metal3"):
+        rect(metal, SRC_X - SRC_WIDTH / 2, M1_Y - 0.3, SRC_X + SRC_WIDTH / 2, M1_Y + 0.5)
+    stack("Metal3", "TopMetal1", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, PAD)
+    label("TopMetal1", "src", SRC_X - SRC_WIDTH / 2, 0.0, SRC_X + SRC_WIDTH / 2, PAD)
 
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-layout.write(OUT)
-with open(G1_PATH, "w") as file:
-    json.dump(g1_path, file, indent=1)
-print(f"lna_core: wrote {OUT} and {G1_PATH}")
+    # run the vss strap down beside it
+    vss_x = SRC_X + SRC_WIDTH / 2 + SRC_GAP
+    rect("Metal2", vss_x, 0.0, vss_x + VSS_WIDTH, RING[1] + RING_WIDTH)
+    cuts("Metal1", vss_x, RING[1], vss_x + VSS_WIDTH, RING[1] + RING_WIDTH)
+    label("Metal2", "vss", vss_x, 0.0, vss_x + VSS_WIDTH, 1.0)
+
+    # run the drn strap right to its pad
+    drn_x = RING[2] + 1.5
+    cuts("Metal2", M2_X + width + 0.3, M2_Y + 1.10, drn_x + PAD, M2_Y + 4.00)
+    for metal in ("Metal2", "Metal3"):
+        rect(metal, M2_X + width - 0.5, M2_Y + 1.10, M2_X + width + 0.3, M2_Y + 4.00)
+    cuts("Metal3", drn_x, M2_Y + 1.10, drn_x + PAD, M2_Y + 4.00)
+    stack("Metal4", "TopMetal1", drn_x, M2_Y + 0.7, drn_x + PAD, M2_Y + 4.4)
+    rect("TopMetal1", drn_x, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
+    label("TopMetal1", "drn", RIGHT - 1.0, M2_Y + 0.7, RIGHT, M2_Y + 4.4)
+
+    # lay the bias resistors down above the ring, vss ends straight onto it
+    for kind, x, copy, w, length, left, right in RESISTORS.values():
+        y = RES_Y + copy * (w + 0.82)
+        place(kind, x, y, rotation=90, w=f"{w}u", l=f"{length}u")
+        middle = y + w / 2
+        for net, end in ((right, x + 0.28), (left, x - length - 0.28)):
+            if net == "vss":
+                rect("Metal1", end - 0.13, RING[3] - 0.4, end + 0.13, middle)
+            else:
+                via("Metal1", end, middle)
+                drop(net, end, middle)
+
+    # place the NMOS switches and inverter half, vss strips on a bar tied to the ring
+    rail = NMOS_Y - 0.6
+    for x, w, length, strips, gate in NMOS.values():
+        switch("nmos", x, NMOS_Y, w, length, strips, gate, rail)
+    for left, right, strap in NMOS_GROUPS:
+        rect("Metal1", left, rail, right, rail + 0.26)
+        rect("Metal1", strap - STRAP_WIDTH / 2, RING[3] - 0.4, strap + STRAP_WIDTH / 2, rail + 0.26)
+        place("ptap1", right - 0.8, NMOS_Y, w="0.8u", l="0.8u")
+        rect("Metal1", right - 0.8, rail, right, NMOS_Y + 0.8)
+
+    # place the PMOS well, its vdd tap along the bottom, vdd out to the right edge
+    rect("NWell", *WELL)
+    place("ntap1", 45.0, NTAP_Y, w="40.5u", l="1u")
+    rect("Metal1", 45.0, NTAP_Y, RIGHT, NTAP_Y + 1.0)
+    cuts("Metal1", RIGHT - 0.8, NTAP_Y, RIGHT, NTAP_Y + 1.0)
+    label("Metal2", "vdd", RIGHT - 0.8, NTAP_Y, RIGHT, NTAP_Y + 1.0)
+    rail = NTAP_Y + 0.7
+    for x, w, length, strips, gate in PMOS.values():
+        switch("pmos", x, PMOS_Y, w, length, strips, gate, rail)
+
+    # lay MPREF along the top of the well: vdd strip below, ref above, gate at the right end
+    x, y = MPREF
+    place("pmos", x, y, rotation=90, w="40u", l="0.25u", ng=1)
+    rect("GatPoly", x + 0.13, y + 0.315, x + 0.62, y + 0.615)
+    rect("Cont", x + 0.39, y + 0.385, x + 0.55, y + 0.545)
+    rect("Metal1", x + 0.34, y + 0.335, x + 1.05, y + 0.595)
+    via("Metal1", x + 0.9, y + 0.465)
+    drop("pd", x + 0.9, y + 0.465)
+    rect("Metal1", 60.3, rail, 60.6, y + 0.2)
+    rect("Metal1", 46.655, y + 0.675, 46.945, y + 0.885)
+    via("Metal1", 46.8, y + 0.78)
+    drop("ref", 46.8, y + 0.78)
+
+    # place Cdc: bottom plate on gin, out to a pin under the corner; top plate on g1
+    x, y = CDC
+    cdc = place("cmim", x, y, w="40u", l="40u")
+    rect("Metal5", 0.0, 0.0, 3.0, y)
+    cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
+    label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
+
+    # run the top plate's TopMetal1 out to g1's stack
+    # It leaves from the plate's own lower edge, because a step there would make a TopMetal1 notch
+    # beside the taller stack (TM1.b, 1.64 um).
+    plate = extent(cdc, "TopMetal1", x, y)
+    mim = extent(cdc, "MIM", x, y)
+    g1_stack = (G1_STACK[0], G1_STACK[1], G1_STACK[2], g1_top)
+    rect("TopMetal1", mim.right - 1.5, plate.bottom, G1_STACK[0], g1_top)
+    stack("Metal2", "TopMetal1", *g1_stack)
+
+    # place Cvb: top plate out into the gap, Metal4 round to vb's track
+    x, y = CVB
+    place("cmim", x, y, w="30u", l="30u")
+    rect("TopMetal1", x + 29.0, y + 0.6, x + 32.8, y + 2.6)
+    cuts("Metal5", x + 31.2, y + 0.8, x + 32.8, y + 2.4)
+    via("Metal4", x + 32.0, y + 1.6)
+    rect("Metal4", x + 31.8, 44.0, x + 32.2, y + 1.6)
+    rect("Metal4", x + 31.8, 43.8, 45.0, 44.2)
+    rect("Metal4", 44.6, track_y("vb"), 45.0, 44.2)
+    via("Metal3", 44.8, track_y("vb"))
+    reach["vb"].append(44.8)
+
+    # place Cvcas: top plate down to vcas's track, bottom plate down to the ring
+    x, y = CVCAS
+    place("cmim", x, y, w="50u", l="50u")
+    rect("TopMetal1", 72.0, 42.0, 74.0, y + 1.0)
+    cuts("Metal5", 72.2, 42.2, 73.8, 43.8)
+    via("Metal4", 73.0, 43.0)
+    rect("Metal4", 72.8, track_y("vcas"), 73.2, 43.0)
+    via("Metal3", 73.0, track_y("vcas"))
+    reach["vcas"].append(73.0)
+    rect("Metal5", 62.0, 42.6, 64.0, y)
+    cuts("Metal4", 62.2, 42.8, 63.8, 44.0)
+    rect("Metal4", 62.2, RING[3] - 0.8, 63.8, 44.0)
+    stack("Metal1", "Metal4", 62.2, RING[3] - 0.8, 63.8, RING[3])
+
+    # join the bottom plates of Cvb and Cvcas
+    rect("Metal5", CVB[0] + 30.0, 60.0, CVCAS[0], 70.0)
+
+    # draw the channel tracks, pd and fc out to the right edge
+    for net in TRACKS:
+        y = track_y(net)
+        left, right = min(reach[net]) - 0.145, max(reach[net]) + 0.145
+        if net in ("pd", "fc"):
+            right = RIGHT
+            label("Metal3", net, RIGHT - 1.0, y - 0.15, RIGHT, y + 0.15)
+        rect("Metal3", left, y - 0.15, right, y + 0.15)
+    for net in ("g1", "vb", "ref", "vcas", "vdiv"):
+        x = min(reach[net]) + 0.5
+        label("Metal3", net, x, track_y(net) - 0.15, x + 0.3, track_y(net) + 0.15, port=False)
+
+    # describe g1's path for its resistance estimate, in the order that the current takes
+    # It begins at the MIM's edge, because the process specification gives no value for the Vmim cuts
+    # between the plate and its TopMetal1.
+    g1_path = {"cell": "lna_core", "parts": [
+        {"name": "TopMetal1 from Cdc", "kind": "metal", "flow": "+x",
+         "segments": [{"TopMetal1": box(mim.right, plate.bottom, G1_STACK[0], g1_top)}]},
+        *({"name": f"{cut} in the stack", "kind": "cuts", "layer": cut, "boxes": [box(*g1_stack)]}
+          for cut in ("TopVia1", "Via4", "Via3", "Via2")),
+        {"name": "Metal2 riser", "kind": "metal", "flow": "+x", "segments": [{"Metal2": box(*g1_riser)}]},
+        {"name": "Via1 to the gate strap", "kind": "cuts", "layer": "Via1",
+         "boxes": [box(*area) for area in g1_vias]},
+        {"name": "gate strap", "kind": "line", "flow": "+x", "segments": [
+            {"Metal1": box(g1_strap[0], g1_bottom, g1_halves[0][2], g1_bar[1]),
+             "Metal2": box(*g1_halves[0])},
+            {"Metal1": box(g1_halves[0][2], g1_bottom, g1_halves[1][0], g1_bar[1])},
+            {"Metal1": box(g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1]),
+             "Metal2": box(*g1_halves[1])}]},
+        {"name": "gate", "kind": "fingers", "flow": "+y",
+         "box": box(M1_X, M1_Y, M1_X + width, M1_Y + FINGER),
+         "bar": box(gates[0] - 0.15, M1_Y - 0.62, gates[-1] + 0.15, M1_Y - 0.18)},
+    ]}
+
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    g1_file = os.path.splitext(out)[0] + "_g1.json"
+    with open(g1_file, "w") as file:
+        json.dump(g1_path, file, indent=1)
+    print(f"lna_core: wrote {out} and {g1_file}")
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds")

@@ -6,7 +6,7 @@ import pya
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 KIT_LAYERS = os.path.join(KIT, "tech/sg13g2.lyp")
-WIDTH, HEIGHT = 900, 1000
+WIDTH, HEIGHT = 900, 1000            # pixels, unless -rd width and -rd height are given
 
 
 def fail(message):
@@ -32,5 +32,6 @@ view.max_hier()
 view.zoom_fit()
 
 # write the picture
-view.save_image(png, WIDTH, HEIGHT)  # noqa: F821
+size = [int(globals().get(name, default)) for name, default in (("width", WIDTH), ("height", HEIGHT))]
+view.save_image(png, *size)  # noqa: F821
 print(f"lna_core_plot: wrote {png} ({os.path.getsize(png)} bytes)")  # noqa: F821

@@ -2,7 +2,7 @@ import pytest
 
 from signals import CASES
 from termdualband import MeasureError
-from termdualband.devices import classify, transistors
+from termdualband.devices import CORES, classify, select, transistors
 from termdualband.fingers import join, main
 
 SIZES = "l=0.13u pre_layout=0"
@@ -193,3 +193,27 @@ def test_garbled_finger_fails(line):
     print(f"fingers: {line}")
     with pytest.raises(MeasureError):
         join(netlist(mos("x0", "mid", "g1", "src"), line))
+
+
+def pmos(name, drain, source, w="4u", tail=SIZES):
+    return (f"{name} {drain} g3 {source} vdd sg13_lv_pmos w={w} as=0.76p ad=1.36p ps=4.38u "
+            f"pd=8.68u {tail}")
+
+
+def test_pmos_fingers_in_their_well_join_beside_m1():
+    print("fingers: M3's PMOS fingers on vdd, both orientations, between M1's fingers")
+    lines = [".subckt lna_reuse_core gin src d1 m y pd fc vdd vss"]
+    for k in range(48):
+        lines.append(mos(f"x{2 * k}", *(("d1", "g1", "src") if k % 2 else ("src", "g1", "d1"))))
+        lines.append(pmos(f"x{2 * k + 1}", *(("y", "vdd") if k % 2 else ("vdd", "y"))))
+    lines += [pmos("x96", "m", "g3", w="8u"), "X97 g3 d1 cap_cmim l=30u w=30u", ".ends", ""]
+    joined, drawn = join("\n".join(lines))
+    devices = transistors(joined, "lna_reuse_core")
+    core = CORES["lna_reuse_core"]
+    for chosen in (select(devices, *core.m1), select(devices, *core.m3)):
+        assert [(d.fingers, d.w) for d in chosen] == [(48, pytest.approx(192e-6, rel=1e-9))]
+    m3 = next(device for device in drawn if device.model == "sg13_lv_pmos" and device.parts == 48)
+    assert m3.nets == ["vdd", "g3", "y", "vdd"]
+    assert m3.values["as"] == pytest.approx(24 * 0.76e-12 + 24 * 1.36e-12, rel=1e-9)
+    assert sum(device.parts for device in drawn) == 97
+    assert "X97 g3 d1 cap_cmim l=30u w=30u" in joined

@@ -122,7 +122,7 @@ The mirror, the power-down switches and the fast charge are the cascode version'
  y --- match_out (supply port at m) --- rfout
 ```
 
-The pins are those of the cascode version (table above). The core `lna_reuse_core` (`circuits/lna_reuse_core.spice`) has the ports gin, src, d1, m, y, pd, fc, vdd and vss, and is not drawn yet, so its benches run its schematic with estimated wire loads. Its configuration is `signoff/lna_reuse.toml`, which runs the cascode version's benches on it from the decks in `benches/reuse/` (they share their sources, ports and sweeps with the cascode decks through `benches/parts/`), and adds a `startup` bench, because M3 is self-biased.
+The pins are those of the cascode version (table above). The core `lna_reuse_core` (`circuits/lna_reuse_core.spice`) has the ports gin, src, d1, m, y, pd, fc, vdd and vss, and is drawn by `layout/lna_reuse_core.py` (plot below), so its benches run its joined extraction, as the cascode version's do. Its configuration is `signoff/lna_reuse.toml`, which runs the cascode version's benches on it from the decks in `benches/reuse/` (they share their sources, ports and sweeps with the cascode decks through `benches/parts/`), and adds a `startup` bench, because M3 is self-biased.
 
 | Figure | Cascode, tt | Current-reuse, tt | Current-reuse, worst corner | Limit |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ The pins are those of the cascode version (table above). The core `lna_reuse_cor
 | Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.61 dBm | -12.78 dBm | | at least -10 dBm (own row, missed) |
 | Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -8.00 dBm | | at least -10 dBm (own row) |
 
-The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from the schematic, from `signoff run signoff/lna_reuse.toml` on commit a11a162, whose circuits CI runs unchanged. Every locked row of the version is met at every corner. The low band's IIP3 misses its row by 2.8 dB and stands in `signoff/pending`. So do the version's behavioural model, which is not built, and its layout and gate-wiring bench, which wait for the core to be drawn. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1 has 0.51 V between drain and source at tt and 0.38 V at ss_cold, under the 0.6 V of the plan (design notes). `make tune-reuse` searches this version's networks on the schematic at the five corners, from the design equations in `termdualband/design.py`.
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from the schematic, from `signoff run signoff/lna_reuse.toml` on commit a11a162, whose circuits CI runs unchanged. Every locked row of the version is met at every corner. The low band's IIP3 misses its row by 2.8 dB and stands in `signoff/pending`. So does the version's behavioural model, which is not built. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1 has 0.51 V between drain and source at tt and 0.38 V at ss_cold, under the 0.6 V of the plan (design notes). `make tune-reuse` searches this version's networks on the schematic at the five corners, from the design equations in `termdualband/design.py`.
 
 ## Use
 
@@ -163,7 +163,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn core is built by `make layout` (`build/layout/lna_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml`. `make joined` extracts it and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice`, the core that every bench of the amplifier simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn cores are built by `make layout` (`build/layout/lna_core.gds` and `build/layout/lna_reuse_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_reuse_core.toml`. `make joined` extracts them and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice` and `build/extracted/lna_reuse_core_joined.spice`, the cores that every bench of the two versions simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it.
 
 These targets run outside CI, and their results are committed:
 
@@ -217,7 +217,7 @@ A whole CI run (`.ci/run`: the README's two commands, the drawn core and its joi
 | `termdualband/` | design equations, measurements of each bench, plots |
 | `rtl/` | the wake-up sequencer and its testbenches |
 | `flow/` | the sequencer's configuration and script for the stock OpenROAD flow |
-| `layout/` | the script that draws `lna_core`, its plot and the project's own rule measures |
+| `layout/` | the scripts that draw `lna_core` and `lna_reuse_core`, their plot and the project's own rule measures |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `crossings/`, `montecarlo/` | configurations of the runs kept out of CI |
