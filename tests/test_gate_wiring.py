@@ -1,7 +1,8 @@
 import pytest
 
 from termdualband import MeasureError
-from termdualband.gate_wiring import GATE, TOP, bench_deck, with_resistor
+from termdualband.devices import CORES
+from termdualband.gate_wiring import GATE, TOP, bench_deck, top_line, with_resistor
 
 M1 = "X0 src g1 mid vss sg13_lv_nmos l=0.13u w=192u ng=48"
 CELLS = "\n".join([
@@ -69,3 +70,39 @@ def test_deck_without_one_top_level_fails(write, tmp_path, monkeypatch):
         bench_deck(write("b.sp", f"* B\n{TOP}\n{TOP}\n.end\n"), tmp_path)
     with pytest.raises(MeasureError, match="cannot read"):
         bench_deck(tmp_path / "absent.sp", tmp_path)
+
+
+REUSE = "\n".join([
+    ".subckt lna_reuse_core gin src d1 m y pd fc vdd vss",
+    "X0 src g1 d1 vss sg13_lv_nmos l=0.13u w=192u ng=48",
+    "X1 vdd g3 y vdd sg13_lv_pmos l=0.13u w=192u ng=48",
+    "X2 g1 pd vss vss sg13_lv_nmos l=0.13u w=1u ng=1",
+    "X3 vb pd vss vss sg13_lv_nmos l=0.13u w=1u ng=1",
+    "X4 ref pd vdd vdd sg13_lv_pmos l=0.25u w=40u ng=1",
+    "X5 g3 d1 cap_cmim l=30u w=30u",
+    ".ends",
+    ""])
+
+
+def test_resistor_moves_m1_gate_of_the_reuse_core():
+    print("gate_wiring: M1's gate moved in lna_reuse_core, M3's left alone")
+    core = CORES["lna_reuse_core"]
+    lines = with_resistor(REUSE, 3.96, core).splitlines()
+    assert lines[1] == f"X0 src {GATE} d1 vss sg13_lv_nmos l=0.13u w=192u ng=48"
+    assert lines[2] == "X1 vdd g3 y vdd sg13_lv_pmos l=0.13u w=192u ng=48"
+    assert lines[-2:] == [f"rgate g1 {GATE} 3.96", ".ends"]
+    with pytest.raises(MeasureError):
+        with_resistor(REUSE, 3.96)
+
+
+def test_reuse_deck_reads_its_own_top_level(write, tmp_path, monkeypatch):
+    print("gate_wiring: the current-reuse deck's top level replaced by the run's netlist")
+    core = CORES["lna_reuse_core"]
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write("header.spice", ".temp 85\n")))
+    assert top_line(core) == ".include ../../circuits/lna_reuse.spice"
+    deck = write("noise.sp", f"* Noise\n{top_line(core)}\n.end\n")
+    lines = bench_deck(deck, tmp_path, core).splitlines()
+    assert lines[2] == f".include {tmp_path / 'cells_gate.spice'}"
+    assert lines[3].endswith("circuits/lna_reuse.spice")
+    with pytest.raises(MeasureError, match="expected one"):
+        bench_deck(write("cascode.sp", f"* Noise\n{TOP}\n.end\n"), tmp_path, core)
