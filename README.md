@@ -147,6 +147,44 @@ The pins are those of the cascode version (table above). The core `lna_reuse_cor
 
 The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from the schematic, from `signoff run signoff/lna_reuse.toml` on commit a11a162, whose circuits CI runs unchanged. Every locked row of the version is met at every corner. The low band's IIP3 misses its row by 2.8 dB and stands in `signoff/pending`. So does the version's behavioural model, which is not built. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1 has 0.51 V between drain and source at tt and 0.38 V at ss_cold, under the 0.6 V of the plan (design notes). `make tune-reuse` searches this version's networks on the schematic at the five corners, from the design equations in `termdualband/design.py`.
 
+### Drawn current-reuse core
+
+`layout/lna_reuse_core.py` draws `lna_reuse_core` with the kit's PCells and the drawing helpers of `layout/lna_core.py`. The input side (Cdc, M1 with MB at the left end of its row, g1's gate path, the mirror, the switches and Cvb) is placed as in `lna_core`. M1's source band runs under its drain band, each 1.8 um tall, and d1 leaves on Metal2 to Metal4 for Cc. The area is 27,015 um2, 14,450 um2 of it in m's four plates. M3's finger count and width and the sizes of Cc and RG3 are parameters at the top of the script.
+
+| Part | How it is drawn |
+|---|---|
+| M3 | 48 fingers of 4 um in one row above Cc, in its own NWell with an ntap ring, with the vdd band low and the y band high, both on Metal2 and Metal3 out to the right edge |
+| Cc | below M3, its bottom plate on d1 and out to the d1 pin, its top plate run up to a stack that feeds g3's strap over M3's gate bar |
+| Cma and Cmb | the left column of m's plates, bottom plates on vss, joined to Cvb's bottom plate and down to M1's tie ring |
+| Cmda and Cmdb | the right column, each bottom plate on its own rppd of 10 by 0.5 um, which lies in the gap between the rows with its vss head on the return |
+| m's feed | the four top plates meet at one TopMetal1 square at the centre, fed from the m pin by 53 um of TopMetal1 6 um wide over a Metal5 vss return of the same width |
+
+| Pin | Layer | Place |
+|---|---|---|
+| gin, src | TopMetal1 | bottom edge, under Cdc and M1 |
+| vss | Metal2 and Metal5 | beside src, and at the end of m's return |
+| d1 | Metal5 | right edge, from Cc's bottom plate |
+| y, vdd | Metal3, Metal2 | right edge, from M3's bands |
+| m | TopMetal1 | end of the feed, beside the return's vss |
+| pd, fc | Metal3 | right end of the switches' tracks |
+
+`signoff run signoff/lna_reuse_core.toml` gives zero DRC errors in the kit's deck, an LVS match, 27,015 um2 against the 30,000 um2 goal, 6.9 um from the farthest N+ point to a substrate tie and no wide-line spacing violation. The core alone leaks 8 nA at tt and 0.51 uA at ff_hot in power-down. Its planted slip draws m's feed 12 um wide, and DRC catches it.
+
+The extraction adds the capacitances that the estimated wire loads left out, most of them at g1 (49 fF, as in the cascode core) and at g3 (51 fF, 23 fF of it to M3's well). On the joined extraction the `sparam` and `noise` benches give these figures at tt:
+
+| Figure | Schematic with estimated wires | Joined extraction |
+|---|---|---|
+| Lowest S21 over both bands | 15.14 dB | 13.96 dB |
+| Highest S11 over both bands | -13.03 dB | -13.48 dB |
+| Highest noise figure | 3.17 dB | 3.22 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.135 | 1.135 |
+
+At the worst corner the lowest S21 is 11.66 dB (ss_hot) and the highest noise figure 4.23 dB (ss_hot). The networks have not been searched again on the joined view.
+
+`.venv/bin/python -m termdualband.feed_path build/layout/lna_reuse_core.gds --temp 85` prints the loop inductance and resistance of m's feed, from the m pin to the centre square and back on the return, from the GDS and the description that `make layout` writes beside it. The feed has 9.5 pH and 0.94 ohm at 27 C (1.13 ohm at 85 C). The `feed_wiring` bench runs `sparam` at every corner with that estimate in series with the four plates, under the project's row `feed_stability` (mu at least 1.05). The lowest mu is 1.133 (ss_hot) with the estimate and also with twice the estimate, the same as without it, since mu is lowest at 0.1 GHz. The `gate_wiring` bench gives 3.33 ohm at tt and 3.96 ohm at 85 C for M1's gate path, as in the cascode core, and with it a highest noise figure of 4.35 dB and a lowest S21 of 11.49 dB at ss_hot.
+
+![Layout of lna_reuse_core](doc/lna_reuse_core_layout.png)
+
 ## Use
 
 You need ngspice 45 with its d_cosim code model and the Icarus Verilog bridge (ivlng), Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, KLayout's Python module in `$PYTHON_EXE`, OpenROAD-flow-scripts with the ihp-sg13g2 platform in `$FLOW_HOME` with its Yosys, OpenROAD and KLayout, GNU make, Python 3 with venv, and the sign-off command `signoff`, which this project needs and does not contain. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
@@ -163,7 +201,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn cores are built by `make layout` (`build/layout/lna_core.gds` and `build/layout/lna_reuse_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_reuse_core.toml`. `make joined` extracts them and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice` and `build/extracted/lna_reuse_core_joined.spice`, the cores that every bench of the two versions simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn cores are built by `make layout` (`build/layout/lna_core.gds` and `build/layout/lna_reuse_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_reuse_core.toml`. `make joined` extracts them and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice` and `build/extracted/lna_reuse_core_joined.spice`, the cores that every bench of the two versions simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it. The same command on `build/layout/lna_reuse_core.gds` prints the current-reuse core's.
 
 These targets run outside CI, and their results are committed:
 

@@ -403,3 +403,41 @@ Moving the common lines of the decks into `benches/parts/` broke the `gate_wirin
 ## The equation-started search traded the gain for mu
 
 `make tune-reuse` was first run on the first-cut circuit (commit d22b1bd), before m had its damped decoupling. No network values could lift mu, because the instability was at the output near 1.3 GHz, so the search reached mu 1.0 only by cutting the lowest S21 to 3.1 dB. None of its values were used. The committed values come from the scratch searches of the swing at y above, on the circuit with the damped m.
+
+## Drawing the current-reuse core
+
+### The cascode layout script drew at import
+
+`layout/lna_reuse_core.py` uses the drawing helpers of `layout/lna_core.py`, but that script drew `lna_core` and wrote its GDS as soon as it was imported. Its drawing was moved into a `draw` function run only from the command line, the top cell is created by `begin`, and the tie ring became the helper `tie_ring`, which takes ptap1 or ntap1. An XOR of every layer of `build/layout/lna_core.gds` before and after the change is empty, its labels and its g1 description are unchanged, and `signoff run signoff/lna_core.toml` still ends in SIGNOFF PASS.
+
+### M1's drain band could not carry the stack current
+
+In `lna_core` M1's drain band is 0.7 um of Metal2, which carries the cascode's mid current only as far as M2 just above it. In the current-reuse core the whole stack current of 4.3 mA (about 5 mA at ff_hot) leaves M1's drain at one end, so the source and the drain band are 1.8 um tall each, the source band on Metal2 and Metal3 and the drain band on Metal2 to Metal4. At 2 mA/um on each metal that carries 7 mA or more. M3's vdd and y bands are drawn the same way.
+
+### The first return of m's feed narrowed between the dampers
+
+The first layout put rmda and rmdb in a gap of 8.7 um between the rows of m's plates, so the Metal5 vss return was only 2 um wide for the 11 um where it passes between their vss heads. The feed estimate gave 11.4 pH and 1.27 ohm at 27 C, 0.5 ohm of it in that narrow stretch. The gap was widened to 12.7 um, so the return is 6 um wide along its whole 53 um, with the dampers' vss heads on a stack beneath it. The estimate fell to 9.5 pH and 0.94 ohm, and the core grew by 500 um2. The slip first planted in that layout, the return drawn 7.6 um wide and 0.56 um from the damper plates, can no longer be made by that parameter, so the planted slip is now the feed drawn 12 um wide, which DRC catches as a TopMetal1 space of 1.4 um (TM1.b).
+
+### The drawn core lost 1.2 dB of gain at tt
+
+The estimated wire loads put 20 fF at gin, d1, m and y and 15 fF at src, and none at g1 or g3. The extraction gives 49 fF at g1 (25 fF to vss, 9 fF to vb on the next track, 8 fF to src), the same as the cascode core's, and 51 fF at g3 (23 fF to vdd, 10 fF to vss, 7 fF to m, 6 fF to d1), most of it the gate bar and its straps over M3's well. With the joined extraction the lowest S21 at tt is 13.96 dB against 15.14 dB on the schematic, and 11.66 dB at ss_hot against 12.98 dB, while at tt S11, the noise figure and mu move by 0.45 dB, 0.05 dB and less than 0.001. The networks have not been searched again on the joined view, which the search over the corners and crossings must do.
+
+### Cc's bottom plate is on d1
+
+LVS takes a MIM's first terminal as its top plate, and the netlist writes Cc as `xcc g3 d1`, so the layout puts the bottom plate on d1. The joined extraction has 17.2 fF from d1 to vss, which is that plate's capacitance to the substrate, and 9.7 fF from g3 to vss, from the gate bar's wiring and the top plate's stack. The schematic with estimated wire loads had none at g3.
+
+### The input damping fault no longer applied
+
+`circuits/reuse_core_wires.spice` left the version once the core was drawn, and the planted fault `reuse_input_damping_decimal_slip` carried its instance line as context, so the patch was rewritten on the new lines. On the joined extraction the fault takes mu to between -1.32 and -0.60 at the five corners, and the stability row catches it.
+
+### m's feed at twice its estimate
+
+The `feed_wiring` bench was run once at twice the estimate, from a scratch configuration whose command adds `--scale 2`, at the five corners. mu is lowest at 0.1 GHz at every corner, where 19 pH in series with 21.6 pF is negligible, so it does not move. S21 rises by up to 0.1 dB, since the feed's resistance damps m a little more.
+
+| Corner | Feed | mu, estimate | mu, twice | Lowest S21, estimate | Lowest S21, twice |
+|---|---|---|---|---|---|
+| tt | 9.5 pH, 0.94 ohm | 1.1352 | 1.1351 | 14.01 dB | 14.07 dB |
+| ss_cold | 9.5 pH, 0.79 ohm | 1.1335 | 1.1334 | 12.31 dB | 12.34 dB |
+| ss_hot | 9.5 pH, 1.13 ohm | 1.1331 | 1.1331 | 11.69 dB | 11.72 dB |
+| ff_cold | 9.5 pH, 0.79 ohm | 1.1399 | 1.1399 | 15.60 dB | 15.68 dB |
+| ff_hot | 9.5 pH, 1.13 ohm | 1.1392 | 1.1392 | 15.00 dB | 15.10 dB |
