@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lna_core import (begin, box, cuts, extent, gate_bar, label, layout, place, rect,  # noqa: E402
-                      stack, strip_vias, tie_ring, via)
+                      snap, stack, strip_vias, tie_ring, via)
 
 # sizes that the circuit may still change, as in circuits/lna_reuse_core.spice
 M3_FINGERS = 48
@@ -33,7 +33,7 @@ SRC_WIDTH = 3.0
 SRC_GAP = 0.6
 VSS_WIDTH = 2.0
 PAD = 3.0
-BAND = 1.8                           # height of the source and the drain band over M1 and M3
+BAND = 1.8                           # height of the source and the drain band, 4 um fingers
 RES_Y = 18.0
 NMOS_Y = 20.5
 TRACK_Y, TRACK_PITCH = 26.0, 0.7
@@ -124,14 +124,15 @@ def switch(kind, x, y, w, length, strips, gate, rail):
 def tap_bands(x, y, fingers, height):
     """Via1 columns of a row's source band (low) and drain band (high), each under a Metal2 band"""
     width = 0.3 + fingers * 0.51
+    band = min(BAND, snap((height - 0.4) / 2))
     for k in range(fingers + 1):
         offset = 0.15 + k * 0.51
         if k % 2 == 0:
-            strip_vias(x + offset, y + 0.10, y + BAND)
+            strip_vias(x + offset, y + 0.10, y + band)
         else:
-            strip_vias(x + offset, y + height - BAND, y + height - 0.05)
-    low = (x + 0.02, y + 0.05, x + width - 0.02, y + BAND + 0.05)
-    high = (x + 0.02, y + height - BAND - 0.05, x + width - 0.02, y + height)
+            strip_vias(x + offset, y + height - band, y + height - 0.05)
+    low = (x + 0.02, y + 0.05, x + width - 0.02, y + band + 0.05)
+    high = (x + 0.02, y + height - band - 0.05, x + width - 0.02, y + height)
     return width, low, high
 
 
@@ -244,6 +245,12 @@ def draw(out):
     place("pmos", M3_X, m3_y, w=f"{M3_WIDTH:g}u", l="0.13u", ng=M3_FINGERS)
     m3_width, vdd_band, y_band = tap_bands(M3_X, m3_y, M3_FINGERS, m3_finger)
     ring = (M3_X - 2.3, m3_y - 2.3, M3_X + m3_width + 2.3, m3_y + m3_finger + 2.3)
+
+    # stop where a changed size no longer fits beside the switches and under m's plates
+    # RG3's far end must stay clear of mpi's gate drop, and M3 and Cc of the pins and m's route.
+    if ring[2] > RIGHT - 4.0 or cc_bottom.right > M_ROUTE_X - 1.0 or RG3[2] > 4.4:
+        sys.exit(f"lna_reuse_core: M3 ({M3_FINGERS} fingers, {M3_WIDTH:g} um), Cc ({CC_SIDE:g} um) "
+                 f"or RG3 ({RG3[2]:g} um long) no longer fits; move M3_X, CC or the switches")
     rect("NWell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
     tie_ring("ntap1", *ring, 1.0)
     for band, name, metal in ((vdd_band, "vdd", "Metal2"), (y_band, "y", "Metal3")):
