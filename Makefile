@@ -39,15 +39,21 @@ tune-cascode: venv joined
 	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds \
 		--extracted build/extracted/lna_core_joined.spice --crossings
 
-# Current-reuse version over the five corners on the schematic, from its design equations
+# Current-reuse version over the five corners and its four crossings, from the values in circuits/.
+# It runs the schematic unless REUSE_VIEW names the drawn core, for example
+# REUSE_VIEW="--layout build/layout/lna_reuse_core.gds --extracted build/extracted/lna_reuse_core_joined.spice"
+REUSE_VIEW ?=
 tune-reuse: venv
-	$(PY) -m termdualband.tune --version reuse
+	$(PY) -m termdualband.tune --version reuse --crossings --from-circuit $(REUSE_VIEW)
 
-# Crossings of the supply, temperature and passives ranges, outside CI
+# Crossings of the supply, temperature and passives ranges of both versions, outside CI
 crossings: venv joined
 	signoff run crossings/lna_crossings.toml || true
-	$(PY) -m termdualband.tables crossings build/signoff/lna_crossings/spec/values.csv \
-		crossings/lna_crossings.toml doc/crossings.md
+	signoff run crossings/lna_reuse_crossings.toml || true
+	$(PY) -m termdualband.tables crossings \
+		build/signoff/lna_crossings/spec/values.csv crossings/lna_crossings.toml \
+		build/signoff/lna_reuse_crossings/spec/values.csv crossings/lna_reuse_crossings.toml \
+		doc/crossings.md
 
 # Mismatch yield over 200 fixed-seed samples at tt, outside CI
 montecarlo: venv joined

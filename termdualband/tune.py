@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "tune"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CORNER_TEMPS = {"tt": 27, "ss_cold": -20, "ss_hot": 85, "ff_cold": -20, "ff_hot": 85,
-                "ss_hot_bcs": 85, "ff_hot_low": 85}
+                "ss_hot_bcs": 85, "ff_hot_low": 85, "ss_cold_high": -20, "ff_cold_wcs": -20}
 
 # Crossings at 1.08 V, 85 C and bcs passives, where the low MIMs and the low current meet
 CROSSINGS = ("ss_hot_bcs", "ff_hot_low")
@@ -24,9 +24,13 @@ CROSSINGS = ("ss_hot_bcs", "ff_hot_low")
 CORES = 3
 
 # Values searched: name, file, the line that holds it (an instance, or a .subckt whose defaults
-# hold the values), its parameters there, kind (coil in nH, MIM side or rppd length in um), lower
-# and upper bound
+# hold the values) or a tuple of lines that share it, its parameters there, kind (coil in nH, MIM
+# side or rppd length in um), lower and upper bound
 Value = namedtuple("Value", "name file line keys kind lower upper")
+
+
+def lines_of(value):
+    return value.line if isinstance(value.line, tuple) else (value.line,)
 
 
 def match_values(input_file, input_line, output_file, output_line):
@@ -85,9 +89,12 @@ deck = "{folder}/{benches}/sparam_wires.sp"
 post = ".venv/bin/python -m termdualband.post sparam"
 """
 
-# Each version's core, decks, corners and the names of its worker folders and configurations
-Version = namedtuple("Version", "name values cell benches limits folder stem")
-CASCODE = Version("cascode", VALUES, "lna_core", "benches", "lna.limits.toml", "w", "tune")
+# Each version's core, decks, corners, the names of its worker folders and configurations, and
+# its crossings configuration with the crossings that the search adds
+Version = namedtuple("Version", "name values cell benches limits folder stem crossings_config "
+                     "crossings")
+CASCODE = Version("cascode", VALUES, "lna_core", "benches", "lna.limits.toml", "w", "tune",
+                  "lna_crossings.toml", CROSSINGS)
 
 
 def pattern(line, key, kind):
@@ -99,14 +106,16 @@ def pattern(line, key, kind):
 def read_value(circuits, value):
     text = (circuits / value.file).read_text()
     numbers = []
-    for key in value.keys:
-        found = pattern(value.line, key, value.kind).findall(text)
-        if len(found) != 1:
-            raise MeasureError(f"{value.file}: {len(found)} values of {key} on {value.line} "
-                               f"({value.name})")
-        numbers.append(float(found[0][1]))
+    for line in lines_of(value):
+        for key in value.keys:
+            found = pattern(line, key, value.kind).findall(text)
+            if len(found) != 1:
+                raise MeasureError(f"{value.file}: {len(found)} values of {key} on {line} "
+                                   f"({value.name})")
+            numbers.append(float(found[0][1]))
     if len(set(numbers)) != 1:
-        raise MeasureError(f"{value.file}: {value.line} holds {numbers}, not one value ({value.name})")
+        raise MeasureError(f"{value.file}: {' '.join(lines_of(value))} hold {numbers}, not one "
+                           f"value ({value.name})")
     return numbers[0]
 
 
@@ -126,12 +135,13 @@ def write_values(numbers, circuits, values=VALUES):
     for number, value in zip(numbers, values):
         path = circuits / value.file
         text = path.read_text()
-        for key in value.keys:
-            text, count = pattern(value.line, key, value.kind).subn(
-                lambda found: found.group(1) + shown(number, value), text)
-            if count != 1:
-                raise MeasureError(f"{value.file}: {count} values of {key} on {value.line} "
-                                   f"({value.name})")
+        for line in lines_of(value):
+            for key in value.keys:
+                text, count = pattern(line, key, value.kind).subn(
+                    lambda found: found.group(1) + shown(number, value), text)
+                if count != 1:
+                    raise MeasureError(f"{value.file}: {count} values of {key} on {line} "
+                                       f"({value.name})")
         path.write_text(text)
 
 
@@ -156,7 +166,7 @@ def prepare(worker, layout="", crossings=False, extracted="", version=CASCODE):
     config = folder / f"{version.stem}{worker}.toml"
     corners = corner_blocks(ROOT / "signoff" / version.limits)
     if crossings:
-        corners += corner_blocks(ROOT / "crossings" / "lna_crossings.toml", CROSSINGS)
+        corners += corner_blocks(ROOT / "crossings" / version.crossings_config, version.crossings)
     config.write_text(CONFIG.format(
         corners=corners,
         cell=version.cell,
@@ -205,9 +215,8 @@ def corner_figures(config, corners=CORNERS, cores=CORES, version=CASCODE):
                            "mu": two_port["mu_min"], "s11w": sparam.figures(wires)["s11_max_db"],
                            "nf": noise.figures(noise_txt, CORNER_TEMPS[corner])["nf_max_db"]}
         if version is REUSE:
-            figures[corner]["a1"] = printed(sparam_run / "run.log", "a1_max")
-            figures[corner]["idd"] = printed(sparam_run / "run.log", "idd_op_ma")
-            figures[corner]["y"] = printed(sparam_run / "run.log", "y_swing_est_v")
+            for figure, name in REUSE_PRINTED.items():
+                figures[corner][figure] = printed(sparam_run / "run.log", name)
     return figures
 
 
@@ -257,6 +266,9 @@ def noise_objective(figures):
 
 # Current-reuse version: match_in and match_out take their values on the top level's xin and
 # xout lines, the interstage and Ls on instance lines. Rd is an rppd length at a fixed width.
+# m's damping is searched as the side of Cm's and Cmd's plates, each value shared by the two
+# plates of its pair and capped at the 75 um of MIM.g, and as the width of the two rppd of Rmd
+# at their 0.5 um length, the kit's shortest.
 REUSE_VALUES = (
     *match_values("lna_reuse.spice", "xin", "lna_reuse.spice", "xout"),
     Value("l1", "match_mid.spice", "xl1", ("l",), "coil", 1.0, 8.0),
@@ -264,9 +276,18 @@ REUSE_VALUES = (
     Value("cq", "match_mid.spice", "xcq", ("w", "l"), "mim", 8.0, 60.0),
     Value("rd", "match_mid.spice", "xrd", ("l",), "length", 0.5, 8.0),
     Value("ls", "lna_reuse.spice", "xls", ("l",), "coil", 0.2, 3.0),
+    Value("cm", "lna_reuse_core.spice", ("xcma", "xcmb"), ("w", "l"), "mim", 30.0, 75.0),
+    Value("cmd", "lna_reuse_core.spice", ("xcmda", "xcmdb"), ("w", "l"), "mim", 30.0, 75.0),
+    Value("rmd", "lna_reuse_core.spice", ("xrmda", "xrmdb"), ("w",), "length", 2.0, 20.0),
 )
+
+# All four crossings of the version's crossings configuration
+REUSE_CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs")
 REUSE = Version("reuse", REUSE_VALUES, "lna_reuse_core", "benches/reuse", "lna_reuse.limits.toml",
-                "reuse", "tune_reuse")
+                "reuse", "tune_reuse", "lna_reuse_crossings.toml", REUSE_CROSSINGS)
+
+# Figures that the current-reuse sparam deck prints as "name = value", by their name in the search
+REUSE_PRINTED = {"a1": "a1_max", "idd": "idd_op_ma", "y": "y_swing_est_v", "vds": "m1_vds_v"}
 
 # Targets of the current-reuse search at the worst corner, from the version's budget table
 REUSE_S11_TARGET_DB = -9.0
@@ -274,35 +295,77 @@ REUSE_NF_TARGET_DB = 4.5
 A1_MAX = 6.0
 IDD_MAX_MA = 4.5
 # Peak swing at y estimated from the small-signal gains, where M3 still holds the 5.25 GHz
-# tone's gain within 0.5 dB with the 2.44 GHz tone on (design notes)
+# tone's gain within 0.5 dB with the 2.44 GHz tone on (design notes). It stands in for the
+# desense, whose transient is too long for every evaluation.
 Y_SWING_MAX_V = 0.25
+
+# Targets at the crossings, each with room under its row
+CROSSING_MU_TARGET = 1.05
+REUSE_CROSSING_S21_FLOOR_DB = 11.0
+REUSE_CROSSING_S11_TARGET_DB = -8.5
+REUSE_CROSSING_NF_TARGET_DB = 4.8
+REUSE_CROSSING_WIRES_S11_TARGET_DB = -8.2
+
+# A bound on a figure's worst value over a group of corners: "max" or "min", the limit and the
+# weight of each unit past it, and the group ("corners", "crossings" or one corner's name)
+Bound = namedtuple("Bound", "figure sense limit weight where")
+
+
+def reuse_bounds(s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_TARGET_DB,
+                 wires_target=WIRES_S11_TARGET_DB):
+    """The current-reuse search's bounds. A new one is a named target and one line here; a new
+    figure from the sparam deck's log also takes one entry in REUSE_PRINTED."""
+    return (
+        Bound("s11", "max", s11_target, PENALTY, "corners"),
+        Bound("nf", "max", nf_target, PENALTY, "corners"),
+        Bound("s11w", "max", wires_target, PENALTY, "corners"),
+        Bound("a1", "max", A1_MAX, PENALTY, "corners"),
+        Bound("y", "max", Y_SWING_MAX_V, 20 * PENALTY, "corners"),
+        Bound("mu", "min", MU_TARGET, 10 * PENALTY, "corners"),
+        Bound("idd", "max", IDD_MAX_MA, 10 * PENALTY, "tt"),
+        Bound("s21", "min", REUSE_CROSSING_S21_FLOOR_DB, PENALTY, "crossings"),
+        Bound("s11", "max", REUSE_CROSSING_S11_TARGET_DB, PENALTY, "crossings"),
+        Bound("nf", "max", REUSE_CROSSING_NF_TARGET_DB, PENALTY, "crossings"),
+        Bound("s11w", "max", REUSE_CROSSING_WIRES_S11_TARGET_DB, PENALTY, "crossings"),
+        Bound("a1", "max", A1_MAX, PENALTY, "crossings"),
+        Bound("y", "max", Y_SWING_MAX_V, 20 * PENALTY, "crossings"),
+        Bound("mu", "min", CROSSING_MU_TARGET, 10 * PENALTY, "crossings"),
+    )
+
+
+def bound_penalty(bound, figures):
+    """Weight times the distance of the group's worst value past the limit; nothing when the
+    group has no corner in figures (the crossings of a search without them)."""
+    if bound.where == "crossings":
+        group = [f for name, f in figures.items() if name in REUSE_CROSSINGS]
+    elif bound.where == "corners":
+        group = [f for name, f in figures.items() if name not in REUSE_CROSSINGS]
+    else:
+        if bound.where not in figures:
+            raise MeasureError(f"no {bound.where} corner for the bound on {bound.figure}")
+        group = [figures[bound.where]]
+    if not group:
+        return 0.0
+    values = [f[bound.figure] for f in group]
+    if bound.sense == "max":
+        return bound.weight * max(0.0, max(values) - bound.limit)
+    return bound.weight * max(0.0, bound.limit - min(values))
 
 
 def reuse_objective(figures, s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_TARGET_DB,
                     wires_target=WIRES_S11_TARGET_DB):
-    """Lowest S21 over both bands and the five corners (maximised), less penalties at the worst
-    corner for S11 and the noise figure over both bands with their edges, S11 with doubled route
-    wires, the first stage's gain A1 over 6 and mu under its target from 0.1 to 12 GHz, and the
-    estimated swing at y over its bound.
+    """Lowest S21 over both bands and the five corners (maximised), less the penalties of every
+    bound in reuse_bounds(). The five corners are held to the version's budgets at the worst
+    corner, the crossings to targets just inside their rows.
 
     The supply current at tt follows the bias alone, which the search leaves alone. It bounds
     the objective at 4.5 mA rather than being traded against the gain."""
-    s21 = min(f["s21"] for f in figures.values())
-    s11 = max(f["s11"] for f in figures.values())
-    s11_wires = max(f["s11w"] for f in figures.values())
-    nf = max(f["nf"] for f in figures.values())
-    mu = min(f["mu"] for f in figures.values())
-    a1 = max(f["a1"] for f in figures.values())
-    swing = max(f["y"] for f in figures.values())
-    if "tt" not in figures:
-        raise MeasureError("no tt corner for the supply current")
-    idd = figures["tt"]["idd"]
-    return (-s21 + PENALTY * max(0.0, s11 - s11_target) + PENALTY * max(0.0, nf - nf_target)
-            + PENALTY * max(0.0, s11_wires - wires_target)
-            + PENALTY * max(0.0, a1 - A1_MAX)
-            + 20 * PENALTY * max(0.0, swing - Y_SWING_MAX_V)
-            + 10 * PENALTY * max(0.0, MU_TARGET - mu)
-            + 10 * PENALTY * max(0.0, idd - IDD_MAX_MA))
+    corners = [f for name, f in figures.items() if name not in REUSE_CROSSINGS]
+    if not corners:
+        raise MeasureError("no corner outside the crossings")
+    s21 = min(f["s21"] for f in corners)
+    return -s21 + sum(bound_penalty(bound, figures)
+                      for bound in reuse_bounds(s11_target, nf_target, wires_target))
 
 
 # M1 and M3 at tt, plain model, pre_layout=0, AC at 1 GHz. M1 at vgs 0.584 V and vds 0.62 V
@@ -368,8 +431,18 @@ def reuse_start(circuits=ROOT / "circuits"):
 
 def summary(figures):
     return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}/{f['s11w']:.2f}"
-                     + (f"/{f['a1']:.2f}" if "a1" in f else "")
+                     + (f"/{f['a1']:.2f}/{f['y']:.3f}/{f['vds']:.3f}" if "a1" in f else "")
                      for corner, f in figures.items())
+
+
+def watched(figures):
+    """Current-reuse version: the figures with the least margin, the estimated swing at y that
+    stands in for the desense, and M1's drain-source voltage, each at its worst corner."""
+    swing = max(figures, key=lambda corner: figures[corner]["y"])
+    vds = min(figures, key=lambda corner: figures[corner]["vds"])
+    return (f"swing at y {figures[swing]['y']:.3f} V ({swing}), "
+            f"M1 vds {figures[vds]['vds']:.3f} V ({vds}), "
+            f"idd {figures['tt']['idd']:.3f} mA (tt)")
 
 
 def main(argv):
@@ -381,7 +454,12 @@ def main(argv):
     parser.add_argument("--extracted", default="",
                         help="the project's own extraction of the core, with --layout")
     parser.add_argument("--crossings", action="store_true",
-                        help="add the crossings at 1.08 V, 85 C and bcs passives to the objective")
+                        help="add the crossings to the objective: the two at 1.08 V, 85 C and bcs "
+                        "passives for the cascode version, all four of its crossings configuration "
+                        "for the current-reuse version")
+    parser.add_argument("--only", default="",
+                        help="search only these values, with commas between them; the others keep "
+                        "their start values")
     parser.add_argument("--noise", action="store_true",
                         help="minimise the noise figure with the gain held above its floor")
     parser.add_argument("--from-circuit", action="store_true",
@@ -398,8 +476,10 @@ def main(argv):
                         help="highest S11 with doubled route wires before the search pays, dB")
     args = parser.parse_args(argv)
     version = REUSE if args.version == "reuse" else CASCODE
-    if version is REUSE and (args.layout or args.extracted or args.crossings or args.noise):
-        parser.error("--layout, --extracted, --crossings and --noise belong to the cascode version")
+    if version is REUSE and args.noise:
+        parser.error("--noise belongs to the cascode version")
+    if bool(args.layout) != bool(args.extracted):
+        parser.error("--layout and --extracted go together")
     if version is CASCODE and args.from_circuit:
         parser.error("--from-circuit belongs to the current-reuse version")
     reuse = version is REUSE
@@ -407,8 +487,13 @@ def main(argv):
         REUSE_S11_TARGET_DB if reuse else S11_TARGET_DB)
     nf_target = args.nf_target if args.nf_target is not None else (
         REUSE_NF_TARGET_DB if reuse else NF_TARGET_DB)
-    corners = CORNERS + (CROSSINGS if args.crossings else ())
+    corners = CORNERS + (version.crossings if args.crossings else ())
     values = version.values
+    names = [v.name for v in values]
+    only = [name for name in args.only.split(",") if name]
+    unknown = sorted(set(only) - set(names))
+    if unknown:
+        parser.error(f"--only: no value {', '.join(unknown)} (values: {', '.join(names)})")
 
     # Set up the worker and the start point
     folder, config = prepare(0, args.layout, args.crossings, args.extracted, version)
@@ -421,8 +506,11 @@ def main(argv):
     lower = np.array([v.lower for v in values])
     upper = np.array([v.upper for v in values])
     start = np.clip(start, lower, upper)
-    print(f"tune: {version.name} start {dict(zip((v.name for v in values), start.round(3)))}",
+    print(f"tune: {version.name} start " + " ".join(f"{n}={x:.3f}" for n, x in zip(names, start)),
           flush=True)
+    searched = np.array([not only or name in only for name in names])
+    print(f"tune: searching {', '.join(n for n, s in zip(names, searched) if s)} over "
+          f"{', '.join(corners)}, at most {args.evaluations} evaluations", flush=True)
 
     # Search in values scaled to the start point
     from scipy.optimize import minimize
@@ -430,7 +518,8 @@ def main(argv):
     history = []
 
     def cost(scaled):
-        numbers = np.clip(scaled * start, lower, upper)
+        numbers = start.copy()
+        numbers[searched] = np.clip(scaled * start[searched], lower[searched], upper[searched])
         write_values(numbers, folder / "circuits", values)
         try:
             figures = corner_figures(config, corners, args.cores, version)
@@ -444,14 +533,15 @@ def main(argv):
             print(f"tune: evaluation failed: {err}", flush=True)
             return 1e3
         history.append((value, numbers, figures))
-        supply = f"  idd {figures['tt']['idd']:.3f} mA" if reuse else ""
-        print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}{supply}", flush=True)
+        print(f"tune {len(history):3d}: {value:8.3f}  {summary(figures)}", flush=True)
+        if reuse:
+            print(f"  watched: {watched(figures)}", flush=True)
         if value <= min(entry[0] for entry in history):
             print("  best so far: " + " ".join(f"{v.name}={x:.3f}" for v, x in zip(values, numbers)),
                   flush=True)
         return value
 
-    result = minimize(cost, np.ones(len(start)), method="Nelder-Mead",
+    result = minimize(cost, np.ones(int(searched.sum())), method="Nelder-Mead",
                       options={"maxfev": args.evaluations, "xatol": 2e-3, "fatol": 1e-3,
                                "initial_simplex": None})
     if not history:
@@ -462,13 +552,15 @@ def main(argv):
     # Print what to type into circuits/
     print(f"tune: {result.message} after {len(history)} evaluations, objective {best:.3f}")
     print("tune: per corner S21 / S11 / NF (dB) / mu / S11 with doubled wires (dB)"
-          + (" / A1" if reuse else "") + f": {summary(figures)}")
+          + (" / A1 / estimated swing at y (V) / M1 vds (V)" if reuse else "")
+          + f": {summary(figures)}")
     if reuse:
-        print(f"tune: supply current at tt {figures['tt']['idd']:.3f} mA")
+        print(f"tune: watched {watched(figures)}; check the desense with the tones bench")
     lines = {}
     for number, value in zip(numbers, values):
-        lines.setdefault((value.file, value.line), []).extend(
-            f"{key}={shown(number, value)}" for key in value.keys)
+        for line in lines_of(value):
+            lines.setdefault((value.file, line), []).extend(
+                f"{key}={shown(number, value)}" for key in value.keys)
     for (file, line), settings in lines.items():
         print(f"circuits/{file}: {line} {' '.join(settings)}")
     return 0

@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 from termdualband import MeasureError
-from termdualband.tune import (A1_MAX, IDD_MAX_MA, NF_TARGET_DB, REUSE_NF_TARGET_DB,
-                               REUSE_S11_TARGET_DB, REUSE_VALUES, ROOT, S11_TARGET_DB,
-                               S21_FLOOR_DB, VALUES, Y_SWING_MAX_V, noise_objective, objective, printed,
-                               read_values, reuse_objective, reuse_start, write_values)
+from termdualband.tune import (A1_MAX, CROSSING_MU_TARGET, IDD_MAX_MA, MU_TARGET, NF_TARGET_DB,
+                               REUSE_CROSSING_S11_TARGET_DB, REUSE_CROSSING_S21_FLOOR_DB,
+                               REUSE_NF_TARGET_DB, REUSE_S11_TARGET_DB, REUSE_VALUES, ROOT,
+                               S11_TARGET_DB, S21_FLOOR_DB, VALUES, Y_SWING_MAX_V, Bound,
+                               bound_penalty, noise_objective, objective, printed, read_values,
+                               reuse_objective, reuse_start, watched, write_values)
 
 
 @pytest.fixture
@@ -59,6 +61,35 @@ def test_reuse_search_leaves_the_cascode_defaults(circuits):
                 if l.startswith("xout "))
     assert f"ld={before['ld'] * 1.05:.3f}n" in line
     assert f"rppd w=4u l={before['rd'] * 1.05:.2f}u" in (circuits / "match_mid.spice").read_text()
+
+
+def test_damping_written_on_both_plates_and_resistors(circuits):
+    print("tune: Cm, Cmd and Rmd each written on both halves of their pair")
+    numbers = dict(zip((v.name for v in REUSE_VALUES), read_values(circuits, REUSE_VALUES)))
+    numbers.update(cm=70.0, cmd=52.5, rmd=6.0)
+    write_values(np.array(list(numbers.values())), circuits, REUSE_VALUES)
+    text = (circuits / "lna_reuse_core.spice").read_text()
+    for line in ("xcma m vss cap_cmim w=70.00u l=70.00u", "xcmb m vss cap_cmim w=70.00u l=70.00u",
+                 "xcmda m mda cap_cmim w=52.50u l=52.50u", "xcmdb m mdb cap_cmim w=52.50u l=52.50u",
+                 "xrmda mda vss vss rppd w=6.00u l=0.5u", "xrmdb mdb vss vss rppd w=6.00u l=0.5u"):
+        assert line in text
+    back = dict(zip((v.name for v in REUSE_VALUES), read_values(circuits, REUSE_VALUES)))
+    assert (back["cm"], back["cmd"], back["rmd"]) == (70.0, 52.5, 6.0)
+
+
+def test_unequal_halves_of_a_pair_fail(circuits):
+    path = circuits / "lna_reuse_core.spice"
+    original = path.read_text()
+    path.write_text(original.replace("xrmdb mdb vss vss rppd w=10u", "xrmdb mdb vss vss rppd w=12u"))
+    with pytest.raises(MeasureError, match="rmd"):
+        read_values(circuits, REUSE_VALUES)
+    path.write_text(original.replace("xcmdb m mdb cap_cmim w=60.1u l=60.1u",
+                                     "xcmdb m mdb cap_cmim w=50u l=50u"))
+    with pytest.raises(MeasureError, match="cmd"):
+        read_values(circuits, REUSE_VALUES)
+    path.write_text(original.replace("xcmb m vss", "xcmc m vss"))
+    with pytest.raises(MeasureError, match="0 values of w on xcmb"):
+        read_values(circuits, REUSE_VALUES)
 
 
 def test_missing_value_fails(circuits):
@@ -181,7 +212,7 @@ def test_noise_objective_holds_the_gain_floor():
 def reuse_corner(**changes):
     figures = corner(13.0, REUSE_S11_TARGET_DB - 1.0, REUSE_NF_TARGET_DB - 0.5, 1.2,
                      a1=A1_MAX - 1.0, idd=IDD_MAX_MA - 0.3, y=Y_SWING_MAX_V - 0.05)
-    return {**figures, **changes}
+    return {**figures, "vds": 0.5, **changes}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -213,3 +244,56 @@ def test_reuse_supply_bound_is_at_tt_only():
     assert reuse_objective({"tt": base, "ff_hot": hot}) == pytest.approx(-13.0)
     with pytest.raises(MeasureError, match="tt"):
         reuse_objective({"ff_hot": hot})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reuse_objective_holds_crossings_to_their_own_targets(order):
+    print("tune: crossings judged on their own targets, the gain taken from the five corners")
+    names = ["tt", "ss_hot_bcs", "ff_cold_wcs"][::order]
+    crossing_match = reuse_corner(s21=12.0, s11=REUSE_CROSSING_S11_TARGET_DB + 0.5)
+    crossing_mu = reuse_corner(s21=15.0, mu=CROSSING_MU_TARGET - 0.03)
+    figures = dict(zip(names, [reuse_corner(), crossing_match, crossing_mu][::order]))
+    assert reuse_objective(figures) == pytest.approx(-13.0 + 5.0 * 0.5 + 50.0 * 0.03)
+
+    # mu between the crossings' target and the corners' costs only at a corner
+    between = (CROSSING_MU_TARGET + MU_TARGET) / 2
+    assert reuse_objective({"tt": reuse_corner(), "ff_cold_wcs": reuse_corner(mu=between)}) == \
+        pytest.approx(-13.0)
+    assert reuse_objective({"tt": reuse_corner(mu=between)}) == \
+        pytest.approx(-13.0 + 50.0 * (MU_TARGET - between))
+
+
+def test_reuse_crossing_gain_floor_and_match():
+    floor = reuse_corner(s21=REUSE_CROSSING_S21_FLOOR_DB - 0.5)
+    assert reuse_objective({"tt": reuse_corner(), "ss_hot_bcs": floor}) == pytest.approx(-13.0 + 2.5)
+    # S11 between the corners' target and the crossings' own is free at a crossing
+    match = reuse_corner(s11=(REUSE_S11_TARGET_DB + REUSE_CROSSING_S11_TARGET_DB) / 2)
+    assert reuse_objective({"tt": reuse_corner(), "ss_hot_bcs": match}) == pytest.approx(-13.0)
+    with pytest.raises(MeasureError, match="outside the crossings"):
+        reuse_objective({"ss_hot_bcs": reuse_corner()})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bound_on_a_new_figure(order):
+    print("tune: a bound on one more printed figure, by group and sense")
+    names = ["tt", "ss_cold", "ff_cold_wcs"][::order]
+    drive = dict(zip(names, [{"ratio": r} for r in (1.2, 1.9, 2.4)][::order]))
+    assert bound_penalty(Bound("ratio", "max", 1.5, 2.0, "corners"), drive) == pytest.approx(0.8)
+    assert bound_penalty(Bound("ratio", "max", 1.5, 2.0, "crossings"), drive) == pytest.approx(1.8)
+    assert bound_penalty(Bound("ratio", "min", 1.5, 2.0, "corners"), drive) == pytest.approx(0.6)
+    assert bound_penalty(Bound("ratio", "max", 1.5, 2.0, "tt"), drive) == 0.0
+    corners_only = {name: f for name, f in drive.items() if name != "ff_cold_wcs"}
+    assert bound_penalty(Bound("ratio", "max", 1.5, 2.0, "crossings"), corners_only) == 0.0
+    with pytest.raises(MeasureError, match="ff_hot"):
+        bound_penalty(Bound("ratio", "max", 1.5, 2.0, "ff_hot"), drive)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_watched_figures_at_their_worst_corner(order):
+    names = ["tt", "ss_cold", "ff_hot"][::order]
+    corners = [reuse_corner(y=0.19, vds=0.51, idd=4.27), reuse_corner(y=0.17, vds=0.38),
+               reuse_corner(y=0.24, vds=0.55)]
+    line = watched(dict(zip(names, corners[::order])))
+    assert "swing at y 0.240 V (ff_hot)" in line
+    assert "M1 vds 0.380 V (ss_cold)" in line
+    assert "idd 4.270 mA (tt)" in line

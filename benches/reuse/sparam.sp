@@ -2,13 +2,15 @@
 .include ../../circuits/lna_reuse.spice
 .include ../parts/enabled.inc
 
-* print the reference switch's drop, the stack's middle node and the core's current
+* print the reference switch's drop, the stack's middle node, M1's drain-source voltage and the
+* core's current
 .control
 op
 let ref_switch_drop_mv = (v(vdd) - v(xdut.xcore.ref)) * 1000
 let m_v = v(xdut.m)
+let m1_vds_v = v(xdut.d1) - v(xdut.src)
 let idd_op_ma = -i(vdd) * 1000
-print ref_switch_drop_mv m_v idd_op_ma
+print ref_switch_drop_mv m_v m1_vds_v idd_op_ma
 .endc
 
 .include ../parts/ports.inc
