@@ -465,6 +465,8 @@ def main(argv):
     parser.add_argument("--from-circuit", action="store_true",
                         help="current-reuse version: start from the values in circuits/ rather "
                         "than from the design equations")
+    parser.add_argument("--step", type=float, default=0.05,
+                        help="relative size of the first simplex's steps from the start point")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at once")
     parser.add_argument("--s11-target", type=float,
                         help=f"highest S11 at the worst corner before the gain search pays for it, "
@@ -541,9 +543,11 @@ def main(argv):
                   flush=True)
         return value
 
-    result = minimize(cost, np.ones(int(searched.sum())), method="Nelder-Mead",
+    dimension = int(searched.sum())
+    simplex = np.vstack([np.ones(dimension), np.ones(dimension) + args.step * np.eye(dimension)])
+    result = minimize(cost, np.ones(dimension), method="Nelder-Mead",
                       options={"maxfev": args.evaluations, "xatol": 2e-3, "fatol": 1e-3,
-                               "initial_simplex": None})
+                               "initial_simplex": simplex})
     if not history:
         print("tune: error: no evaluation succeeded", file=sys.stderr)
         return 1
