@@ -7,7 +7,7 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune tune-cascode tune-reuse crossings \
-	montecarlo model sequencer two-tone flow rtl datasheet wakeup-table bench-times
+	montecarlo model sequencer two-tone two-tone-4mhz flow rtl datasheet wakeup-table bench-times
 
 all: test typical
 
@@ -99,6 +99,12 @@ flow: venv
 # Transistor two-tone run at tt in each band against the model, the bench of the IIP3 rows
 two-tone: venv joined
 	signoff sim signoff/lna.toml two_tone --corner tt --samples 0
+
+# Transistor two-tone run of the current-reuse version at tt with tones 4 MHz apart, outside CI.
+# Each record is one 250 ns period of the beat, so the run takes a few minutes.
+two-tone-4mhz: venv
+	signoff sim signoff/lna_reuse.toml two_tone --corner tt --samples 0 --at spacing=4e6 \
+		--out build/two_tone_4mhz
 
 # Datasheet tables and curves from one whole sign-off run, and the Touchstone file of each corner
 # in build/datasheet; an open or failed verdict still leaves a run to document

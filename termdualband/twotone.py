@@ -15,8 +15,15 @@ sweeps of M1 and M2 at the same corner, and prints the transistors' IIP3 at -35 
 model's for the same tone pairs and their distance in each band. The model is of the cascode
 core alone, so on lna_reuse_core (the command's argument) the bench prints the transistors'
 figures only.
+
+The tones are 40 MHz apart as in the model, and each record's window is one period of the beat.
+`--spacing HZ` on the command line, or $SIGNOFF_SPACING from `signoff sim ... --at spacing=HZ`,
+sets another spacing on a core that has no model, with a window of one period of the new beat
+(250 ns at 4 MHz), which must hold a whole number of periods of every tone and product.
 """
+import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -28,12 +35,30 @@ from .wrdata import read
 BENCH = "two_tone"
 RS = 50.0  # source resistance, ohm
 SETTLE = 20e-9  # from the tones' start to the record's window, s
-WINDOW = 25e-9  # end of each record, one whole period of every tone and product, s
 MAX_STEP = 2e-12  # largest time step, s
 LEVELS = (-35.0, -25.0)  # available power of each tone, dBm
-# file: (f1, f2, available power of each tone), with the model's tone pairs
-RECORDS = {f"{band}_m{-p_in:g}.txt": (f1, f1 + modelbench.SPACING, p_in)
-           for band, f1 in modelbench.PAIRS.items() for p_in in LEVELS}
+
+
+def records(spacing=modelbench.SPACING):
+    """file: (f1, f2, available power of each tone) of each record, at the model's lower tones."""
+    return {f"{band}_m{-p_in:g}.txt": (f1, f1 + spacing, p_in)
+            for band, f1 in modelbench.PAIRS.items() for p_in in LEVELS}
+
+
+def window(spacing=modelbench.SPACING):
+    """End of each record: one period of the beat, checked to hold whole periods of every tone
+    and product."""
+    if not 0 < spacing <= 1e9:
+        raise MeasureError(f"tone spacing {spacing:g} Hz is outside 0 to 1 GHz")
+    length = 1 / spacing
+    for name, (f1, f2, _) in records(spacing).items():
+        for freq in (f1, f2, 2 * f1 - f2, 2 * f2 - f1):
+            waves.whole_periods(freq, length, f"{name} at {spacing / 1e6:g} MHz spacing")
+    return length
+
+
+RECORDS = records()
+WINDOW = window()  # 25 ns
 OUTPUTS = (*RECORDS, "two_tone.sp", "two_tone.log", *modelbench.OUTPUTS)
 
 
@@ -58,13 +83,14 @@ def intercept(t, v, f1, f2, p_in, window=WINDOW, what="two tones"):
     return p_in + (p1 - p3) / 2, p1, p3
 
 
-def figures(run):
+def figures(run, spacing=modelbench.SPACING):
     """IIP3 at both levels, the IM3 slope and the gain in each band, from the records in run."""
     run = Path(run)
     found = {}
-    for name, (f1, f2, p_in) in RECORDS.items():
+    length = window(spacing)
+    for name, (f1, f2, p_in) in records(spacing).items():
         cols = read(run / name)
-        found[name] = intercept(cols["time"], cols["v(rfout)"], f1, f2, p_in, what=name)
+        found[name] = intercept(cols["time"], cols["v(rfout)"], f1, f2, p_in, length, what=name)
     result = {}
     low, high = LEVELS
     for band in modelbench.PAIRS:
@@ -89,11 +115,11 @@ def distances(transistors, model):
     return result
 
 
-def deck(run, top="lna"):
+def deck(run, top="lna", spacing=modelbench.SPACING):
     # the record starts a little early, because ngspice's first kept point falls after tstart
-    stop, start = SETTLE + WINDOW, SETTLE - 1e-9
+    stop, start = SETTLE + window(spacing), SETTLE - 1e-9
     runs = []
-    for name, (f1, f2, p_in) in RECORDS.items():
+    for name, (f1, f2, p_in) in records(spacing).items():
         amplitude = emf(p_in)
         runs.append(f"alter vt1 sin = [ 0 {amplitude:.6g} {f1:g} ]\n"
                     f"alter vt2 sin = [ 0 {amplitude:.6g} {f2:g} ]\n"
@@ -126,23 +152,56 @@ set wr_vecnames
 """
 
 
-def transistors_only(run, text, core):
+def transistors_only(run, text, core, spacing=modelbench.SPACING):
     """The records on a core that has no model, and their figures."""
     m1 = classify(transistors(text, core.name), core)["m1"]
     print(f"{BENCH}: M1 of {core.name} in {len(m1)} device(s)", file=sys.stderr)
+    print(f"{BENCH}: tones {spacing / 1e6:g} MHz apart, records of {window(spacing) * 1e9:g} ns",
+          file=sys.stderr)
     (run / ".spiceinit").write_text(spiceinit())
     (run / "buffers.spice").write_text(buffer_cells(environment("PDK_ROOT")))
-    for name in RECORDS:
+    for name in records(spacing):
         (run / name).unlink(missing_ok=True)
-    run_deck(run, "two_tone", deck(run, core.top), BENCH)
-    return figures(run)
+    run_deck(run, "two_tone", deck(run, core.top, spacing), BENCH)
+    return figures(run, spacing)
+
+
+def spacing_of(text):
+    """Tone spacing in Hz from the command line or the environment."""
+    try:
+        spacing = float(text)
+    except ValueError:
+        raise MeasureError(f"tone spacing {text!r} is not a number") from None
+    window(spacing)
+    return spacing
+
+
+def arguments(argv):
+    """(core names, tone spacing) from the command's arguments and $SIGNOFF_SPACING."""
+    parser = argparse.ArgumentParser(prog="termdualband.twotone", exit_on_error=False)
+    parser.add_argument("core", nargs="*")
+    parser.add_argument("--spacing")
+    try:
+        args, extra = parser.parse_known_args(argv)
+    except argparse.ArgumentError as err:
+        raise MeasureError(str(err)) from None
+    if extra:
+        raise MeasureError(f"unknown arguments {' '.join(extra)}")
+    text = args.spacing or os.environ.get("SIGNOFF_SPACING")
+    return args.core, (spacing_of(text) if text else modelbench.SPACING)
 
 
 def measure(argv=()):
-    core = core_of(list(argv))
+    names, spacing = arguments(list(argv))
+    core = core_of(names)
+
+    # check the spacing before the netlist, so that a core with a model fails at once
+    if core.name == CELL and spacing != modelbench.SPACING:
+        raise MeasureError(f"the model of {CELL} takes tones {modelbench.SPACING / 1e6:g} MHz "
+                           f"apart, not {spacing / 1e6:g} MHz")
     run, text = command_netlist(OUTPUTS)
     if core.name != CELL:
-        return transistors_only(run, text, core)
+        return transistors_only(run, text, core, spacing)
     temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
 
     # transistors

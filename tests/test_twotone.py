@@ -9,7 +9,8 @@ import pytest
 
 from signals import CASES
 from termdualband import MeasureError
-from termdualband.twotone import RECORDS, deck, distances, emf, figures, intercept
+from termdualband.twotone import (RECORDS, arguments, deck, distances, emf, figures, intercept,
+                                  records, window)
 
 ROOT = Path(__file__).resolve().parent.parent
 F1, F2 = 2.44e9, 2.48e9
@@ -76,6 +77,71 @@ def test_records_of_a_run(tmp_path):
         figures(tmp_path)
 
 
+def write_records(folder, spacing, k3=-50.0, step=2e-12):
+    for name, (f1, f2, p_in) in records(spacing).items():
+        t = np.arange(0, 20e-9 + window(spacing) + step / 2, step)
+        a = math.sqrt(2 * 50 * 10 ** (p_in / 10) * 1e-3)
+        x = a * (np.sin(2 * np.pi * f1 * t) + np.sin(2 * np.pi * f2 * t))
+        np.savetxt(folder / name, np.column_stack([t, 5.0 * x + k3 * x**3]),
+                   header="time v(rfout)", comments="")
+
+
+def test_window_is_one_period_of_the_beat():
+    assert window() == pytest.approx(25e-9, rel=1e-12)
+    assert window(4e6) == pytest.approx(250e-9, rel=1e-12)
+    for name, (f1, f2, _) in records(4e6).items():
+        assert f2 - f1 == pytest.approx(4e6, rel=1e-9)
+    assert records() == RECORDS
+
+
+@pytest.mark.parametrize("spacing", [3e6, 0.0, -4e6, 2e9])
+def test_spacing_without_whole_periods_fails(spacing):
+    with pytest.raises(MeasureError):
+        window(spacing)
+
+
+def test_records_four_mhz_apart(tmp_path):
+    # a quarter of the cubic gives the intercept 6 dB higher, read from 250 ns windows
+    write_records(tmp_path, 4e6, k3=-12.5)
+    result = figures(tmp_path, 4e6)
+    for band in ("low", "high"):
+        assert result[f"iip3_{band}_dbm"] == pytest.approx(EXPECT + 6.02, abs=0.05)
+        assert result[f"im3_slope_{band}"] == pytest.approx(3.0, abs=0.05)
+
+    # records 40 MHz apart read as 4 MHz apart have no tones at 4 MHz spacing
+    write_records(tmp_path, 40e6)
+    with pytest.raises(MeasureError):
+        figures(tmp_path, 4e6)
+
+
+def test_deck_at_four_mhz(given):
+    text = deck(given, "lna_reuse", 4e6)
+    assert "alter vt2 sin = [ 0 0.0112468 2.444e+09 ]" in text
+    assert "alter vt2 sin = [ 0 0.0112468 5.244e+09 ]" in text
+    assert text.count("\ntran 1p 2.7e-07 1.9e-08 2e-12\n") == 4
+
+
+@pytest.mark.parametrize("argv, env, expect", [
+    (["lna_reuse_core"], None, (["lna_reuse_core"], 40e6)),
+    (["lna_reuse_core", "--spacing", "4e6"], None, (["lna_reuse_core"], 4e6)),
+    (["lna_reuse_core"], "4e6", (["lna_reuse_core"], 4e6)),
+    (["--spacing", "8e6"], "4e6", ([], 8e6)),
+])
+def test_spacing_from_the_command_or_the_environment(monkeypatch, argv, env, expect):
+    monkeypatch.delenv("SIGNOFF_SPACING", raising=False)
+    if env:
+        monkeypatch.setenv("SIGNOFF_SPACING", env)
+    assert arguments(argv) == expect
+
+
+@pytest.mark.parametrize("argv", [["--spacing", "4 MHz"], ["--spacing"], ["--spaced", "4e6"],
+                                  ["--spacing", "3e6"]])
+def test_garbled_spacing_fails(monkeypatch, argv):
+    monkeypatch.delenv("SIGNOFF_SPACING", raising=False)
+    with pytest.raises(MeasureError):
+        arguments(argv)
+
+
 def test_source_amplitude_of_each_level():
     # -35 dBm available from 50 ohm: 11.25 mV open-circuit peak; 10 dB more is 3.162 times that
     assert emf(-35.0) == pytest.approx(11.247e-3, rel=1e-4)
@@ -114,7 +180,7 @@ def test_deck_writes_every_record_at_its_level(given):
     assert text.count("\ntran ") == len(RECORDS) == 4
 
 
-def command(*args, netlist):
+def command(*args, netlist, **extra):
     """Run the bench on a run folder whose netlist is the given text."""
     run = netlist.parent
     (run / "header.spice").write_text("* header\n")
@@ -122,7 +188,7 @@ def command(*args, netlist):
            if not k.startswith("SIGNOFF_") and k != "SPICE_USERINIT_DIR"}
     env.update(SIGNOFF_DIR=str(run), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_TEMP="27",
-               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), **extra)
     return subprocess.run([sys.executable, "-m", "termdualband.twotone", *args], cwd=ROOT,
                           capture_output=True, text=True, env=env)
 
@@ -130,7 +196,9 @@ def command(*args, netlist):
 @pytest.mark.parametrize("args, case, message", [
     (["lna_reuse_core"], "core_schematic.spice", "no subcircuit lna_reuse_core"),
     (["lna_reuse_core"], "reuse_core_schematic.spice", "no device for m3"),
-    (["nocore"], "reuse_core_schematic.spice", "no core 'nocore'")])
+    (["nocore"], "reuse_core_schematic.spice", "no core 'nocore'"),
+    (["--spacing", "4e6"], "core_schematic.spice", "takes tones 40 MHz apart, not 4 MHz"),
+    (["lna_reuse_core", "--spacing", "3e6"], "reuse_core_schematic.spice", "not a whole number")])
 def test_bench_fails_before_simulating(tmp_path, args, case, message):
     text = (CASES / case).read_text()
     if case.startswith("reuse"):
@@ -140,4 +208,13 @@ def test_bench_fails_before_simulating(tmp_path, args, case, message):
     result = command(*args, netlist=netlist)
     assert result.returncode == 1 and result.stdout == ""
     assert message in result.stderr
+    assert not (tmp_path / "two_tone.sp").exists()
+
+
+def test_spacing_from_the_environment_reaches_the_bench(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "core_schematic.spice").read_text())
+    result = command(netlist=netlist, SIGNOFF_SPACING="4e6")
+    assert result.returncode == 1 and result.stdout == ""
+    assert "not 4 MHz" in result.stderr
     assert not (tmp_path / "two_tone.sp").exists()

@@ -21,13 +21,22 @@ alter vp2 acmag = 0
 ac lin 1 2.44e9 2.44e9
 let a1_2g44 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
 let y_2g44 = mag(v(xdut.y))
+let g3_2g44 = mag(v(xdut.xcore.g3))
 print a1_2g44
 ac lin 1 5.25e9 5.25e9
 let a1_5g25 = mag(v(xdut.d1) / (v(xdut.xcore.g1) - v(xdut.src)))
 let y_5g25 = mag(v(xdut.y))
+let g3_5g25 = mag(v(xdut.xcore.g3))
 print a1_5g25
 let a1_max = (ac1.a1_2g44 + a1_5g25 + abs(ac1.a1_2g44 - a1_5g25)) / 2
 print a1_max
+
+* drive on M3's gate of a -35 dBm tone (11.25 mV from the 50 ohm source) at both centres, which
+* sets the stack's IIP3, and the low band's drive over the high band's
+let g3_2g44_mv = 11.2468 * ac1.g3_2g44
+let g3_5g25_mv = 11.2468 * g3_5g25
+let g3_drive_ratio = ac1.g3_2g44 / g3_5g25
+print g3_2g44_mv g3_5g25_mv g3_drive_ratio
 
 * estimate the peak swing at y with two -30 dBm tones: the port's source is 1 V behind 50 ohm
 * and each tone 20 mV, so the swing is 0.02 times the sum of the two gains to y
