@@ -39,11 +39,11 @@ tune-cascode: venv joined
 	$(PY) -m termdualband.tune --layout build/layout/lna_core.gds \
 		--extracted build/extracted/lna_core_joined.spice --crossings
 
-# Current-reuse version over the five corners and its four crossings, from the values in circuits/.
-# It runs the schematic unless REUSE_VIEW names the drawn core, for example
-# REUSE_VIEW="--layout build/layout/lna_reuse_core.gds --extracted build/extracted/lna_reuse_core_joined.spice"
-REUSE_VIEW ?=
-tune-reuse: venv
+# Current-reuse version over the five corners and its four crossings, from the values in circuits/,
+# on the joined extraction of the drawn core, whose own values (Cm, Cmd, Rmd) it then leaves alone.
+# REUSE_VIEW= (empty) runs the schematic and searches those too.
+REUSE_VIEW ?= --layout build/layout/lna_reuse_core.gds --extracted build/extracted/lna_reuse_core_joined.spice
+tune-reuse: venv joined
 	$(PY) -m termdualband.tune --version reuse --crossings --from-circuit $(REUSE_VIEW)
 
 # Crossings of the supply, temperature and passives ranges of both versions, outside CI

@@ -10,14 +10,14 @@
 .subckt lna_reuse rfin rfout pd fc vdd vss wires=1
 
 * input match with this version's values: the Miller capacitance at g1 lowers the loop's series capacitance
-xin rfin gin vss match_in lg=4.211n lnotch=2.711n cnotch=24.17u
+xin rfin gin vss match_in lg=4.309n lnotch=2.721n cnotch=23.96u
 xcore gin src d1 m y pd fc vdd vss lna_reuse_core
 xmid m d1 vss match_mid
 * output match with its supply port at m: the stack's current comes from y through the output coils
-xout y rfout m vss match_out ld=3.405n lo=5.700n co=27.63u lx=1.153n cx=36.18u
+xout y rfout m vss match_out ld=3.501n lo=5.798n co=24.37u lx=1.145n cx=35.78u
 
 * source degeneration; the input's real part is gm Ls Cgs / Cg^2, with the Miller capacitance in Cg
-xls src vss coil l=0.666n
+xls src vss coil l=0.702n
 
 * input damping, holds the input resistance positive below the bands where the interstage is inductive
 xrin rfin vss vss rppd w=2u l=7.2u                      ; 1 kohm

@@ -249,3 +249,61 @@ The release was read as built, with held-out runs of its own circuits and scratc
      - The fc width and the vcas figure are measured in the post step. Where fc never rises the width is 0 and the enable edge is taken as the release.
      - A test of the post step at count 0. The wake-up table against the count.
      - The test passes. At count 0 the table gives 67 to 200 ns of wake-up and about 1 V of vcas at the release over the five corners.
+
+Review of the plan of the current-reuse version drawn and extracted
+-------------------------------------------------------------------
+
+The first cut of the current-reuse version was read as built, with a clean-clone CI run, held-out decks of its circuits at tt and ss_hot, a what-if copy with an ideal 1 nF from m to vss, and its sparam and noise benches at the four crossings from a scratch configuration. The plan to draw its core was then reviewed by reading and numpy arithmetic. R35 and R41 come from the runs, R36 to R40 from the review of the plan. Results are from ``signoff run signoff/lna_reuse.toml`` and ``signoff run signoff/lna_reuse_core.toml`` in the CI run named in the README, with ``lna_reuse_core`` as its joined extraction, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R35
+     - The low band's IIP3 was set partly by the beat at m, not by M3's third-order term alone: -12.78 dBm at tt against the -10 dBm row, and -9.70 dBm with an ideal 1 nF from m to vss. The low band drove g3 about 1.8 times harder than the high band.
+     - high
+     - The shares were separated by what-if copies on the joined extraction: the beat at m is worth 3.2 dB in the low band, M1's drain-source voltage nothing, and the drive on g3 about 1.2 dB of IIP3 for each dB. A rppd of about 420 ohm across the interstage's notch takes gain from the low band only, and the search of the networks bounds the drive on g3 in each band.
+     - The ``two_tone`` rows at tt (``iip3_low_band`` and ``iip3_high_band``, at least -10 dBm). The what-if runs and the three recorded searches in the design notes.
+     - -8.76 dBm in the low band and -6.48 dBm in the high band, with the drive on g3 at 29.3 and 20.2 mV against 38.5 and 20.8 mV before. The -8 dBm aim of the plan is missed by 0.76 dB in the low band after three searches (design notes). The lowest S21 fell from 11.66 to 11.30 dB and the highest S11 rose from -11.38 to -9.05 dB at the worst corner.
+   * - R36
+     - Cm and Cmd were each one 85 by 85 um MIM, and the kit's extra rules allow 5,625 um2 for each MIM device (MIM.g).
+     - medium
+     - Cm is two 5.4 pF MIMs and Cmd two 5.4 pF MIMs, each in series with its own rppd of about 14 ohm, as repeat instances, in the schematic and the layout together.
+     - The kit's DRC and LVS in ``signoff/lna_reuse_core.toml``. sparam at the five corners.
+     - Zero DRC errors and an LVS match. On the schematic at tt the split left S21, S11 and mu as they were (15.14 dB, -13.03 dB, 1.135).
+   * - R37
+     - A capacitance added from m to vss to quiet the beat would fail the power-down row, which reads M3 still charging m in subthreshold 1.6 us after pd rises.
+     - medium
+     - No capacitance is added at m. The IIP3 fix is in the interstage, and the core's area stays inside its goal.
+     - The power-down rows (``powerdown_current`` and ``powerdown_current_range``) at the five corners. The goal on ``lna_reuse_core.area_um2`` (30,000 um2).
+     - 0.58 uA at tt and 0.86 uA at ff_hot, against 2 uA. 27,015 um2.
+   * - R38
+     - A two-tone row at a 40 MHz spacing could pass a fix that does nothing for closer tones, since m sits at about 1/gm3 from DC up and a capacitance at m acts only above a few hundred MHz.
+     - medium
+     - The fix lowers the drive on g3, which acts at any spacing, and is judged at both spacings. The model's IIP3 against the spacing goes with the version's model, which is not built and stays on the pending list.
+     - ``make two-tone-4mhz``, a transistor two-tone run at tt with tones 4 MHz apart and records of 250 ns, outside CI, recorded in the design notes and the README.
+     - -9.02 dBm in the low band and -6.58 dBm in the high band, within 0.3 dB of the 40 MHz figures; before the fix the same run gave -11.90 and -6.84 dBm. The model's figures are not made (pending ``model_lna_reuse``).
+   * - R39
+     - The capacitance-only extraction cannot see the feed of m's plates, whose inductance can make m inductive in the high band.
+     - medium
+     - The four plates meet at one TopMetal1 square at the centre, fed by 53 um of TopMetal1 6 um wide over a Metal5 vss return of the same width. ``termdualband/feed_path.py`` estimates the feed's loop inductance and resistance from the GDS.
+     - Project row ``feed_stability`` (mu at least 1.05) from the ``feed_wiring`` bench at the five corners, with the estimate in series with the four plates. One run at twice the estimate from a scratch configuration, recorded in the design notes.
+     - 9.5 pH and 0.94 ohm at 27 C. Lowest mu 1.133 (ss_hot) with the estimate, the same as without it. Twice the estimate moved mu by at most 0.0001 on the networks before the retune.
+   * - R40
+     - Cc's plates were the other way round in the plan and in the netlist: LVS takes a MIM's first terminal as its top plate.
+     - low
+     - The netlist writes ``xcc g3 d1``, with the bottom plate on d1, and the layout draws it so.
+     - LVS in ``signoff/lna_reuse_core.toml``. The joined netlist's capacitance at g3 against the schematic's.
+     - LVS matches. The joined extraction has 17.2 fF from d1 to vss, the bottom plate's, and 9.7 fF from g3 to vss, where the schematic with estimated wire loads had none; the search of the networks absorbed both.
+   * - R41
+     - On the schematic the version failed two binding rows at the crossings of the specification's ranges: mu 0.975 at ff_cold_wcs and S11 -7.17 dB at ss_hot_bcs.
+     - high
+     - The networks are searched at the five corners and the four crossings together on the joined extraction, with mu held at 1.05 or more at each crossing, and the crossings are rows of the version's own configuration ``crossings/lna_reuse_crossings.toml``.
+     - ``make crossings``, recorded in ``doc/crossings.md``, outside CI.
+     - Every binding row met at the four crossings: mu 1.054 at ff_cold_wcs, S11 -8.49 dB at ss_hot_bcs and at ff_cold_wcs, S21 10.98 dB at ss_hot_bcs, noise figure 4.66 dB at ss_hot_bcs.

@@ -275,6 +275,7 @@ REUSE_VALUES = (
     Value("lq", "match_mid.spice", "xlq", ("l",), "coil", 1.0, 6.0),
     Value("cq", "match_mid.spice", "xcq", ("w", "l"), "mim", 8.0, 60.0),
     Value("rd", "match_mid.spice", "xrd", ("l",), "length", 0.5, 8.0),
+    Value("rq", "match_mid.spice", "xrq", ("l",), "length", 0.5, 20.0),
     Value("ls", "lna_reuse.spice", "xls", ("l",), "coil", 0.2, 3.0),
     Value("cm", "lna_reuse_core.spice", ("xcma", "xcmb"), ("w", "l"), "mim", 30.0, 75.0),
     Value("cmd", "lna_reuse_core.spice", ("xcmda", "xcmdb"), ("w", "l"), "mim", 30.0, 75.0),
@@ -287,7 +288,8 @@ REUSE = Version("reuse", REUSE_VALUES, "lna_reuse_core", "benches/reuse", "lna_r
                 "reuse", "tune_reuse", "lna_reuse_crossings.toml", REUSE_CROSSINGS)
 
 # Figures that the current-reuse sparam deck prints as "name = value", by their name in the search
-REUSE_PRINTED = {"a1": "a1_max", "idd": "idd_op_ma", "y": "y_swing_est_v", "vds": "m1_vds_v"}
+REUSE_PRINTED = {"a1": "a1_max", "idd": "idd_op_ma", "y": "y_swing_est_v", "vds": "m1_vds_v",
+                 "g3lo": "g3_2g44_mv", "g3hi": "g3_5g25_mv"}
 
 # Targets of the current-reuse search at the worst corner, from the version's budget table
 REUSE_S11_TARGET_DB = -9.0
@@ -298,6 +300,16 @@ IDD_MAX_MA = 4.5
 # tone's gain within 0.5 dB with the 2.44 GHz tone on (design notes). It stands in for the
 # desense, whose transient is too long for every evaluation.
 Y_SWING_MAX_V = 0.25
+# Drive on M3's gate of a -35 dBm tone at tt, in each band. M3's third-order term and its mixing
+# with the beat at m set the IIP3, which moves by about 1.2 dB for each dB of this drive (what-if
+# copies in the design notes): on the joined view 38.5 mV gives -11.7 dBm in the low band and
+# 20.8 mV gives -6.75 dBm in the high band, so 27 and 22 mV aim at -8 dBm or better in both.
+G3_LOW_MAX_MV = 27.0
+G3_HIGH_MAX_MV = 22.0
+# Each mV of drive past its bound costs as much as 1 dB of the lowest S21, and the gain is held
+# above the budget at the worst corner, so the search trades the gain above that floor for IIP3.
+DRIVE_WEIGHT = 1.0
+REUSE_S21_FLOOR_DB = 11.3
 
 # Targets at the crossings, each with room under its row
 CROSSING_MU_TARGET = 1.05
@@ -323,6 +335,9 @@ def reuse_bounds(s11_target=REUSE_S11_TARGET_DB, nf_target=REUSE_NF_TARGET_DB,
         Bound("y", "max", Y_SWING_MAX_V, 20 * PENALTY, "corners"),
         Bound("mu", "min", MU_TARGET, 10 * PENALTY, "corners"),
         Bound("idd", "max", IDD_MAX_MA, 10 * PENALTY, "tt"),
+        Bound("g3lo", "max", G3_LOW_MAX_MV, DRIVE_WEIGHT, "tt"),
+        Bound("g3hi", "max", G3_HIGH_MAX_MV, DRIVE_WEIGHT, "tt"),
+        Bound("s21", "min", REUSE_S21_FLOOR_DB, 10 * PENALTY, "corners"),
         Bound("s21", "min", REUSE_CROSSING_S21_FLOOR_DB, PENALTY, "crossings"),
         Bound("s11", "max", REUSE_CROSSING_S11_TARGET_DB, PENALTY, "crossings"),
         Bound("nf", "max", REUSE_CROSSING_NF_TARGET_DB, PENALTY, "crossings"),
@@ -429,6 +444,11 @@ def reuse_start(circuits=ROOT / "circuits"):
     return np.array([values[v.name] for v in REUSE_VALUES]), lines
 
 
+def drawn_values(values, cell):
+    """Names of the values that sit in the core's own netlist, which the extracted view fixes."""
+    return [v.name for v in values if v.file == f"{cell}.spice"]
+
+
 def summary(figures):
     return "  ".join(f"{corner} {f['s21']:.2f}/{f['s11']:.2f}/{f['nf']:.2f}/{f['mu']:.3f}/{f['s11w']:.2f}"
                      + (f"/{f['a1']:.2f}/{f['y']:.3f}/{f['vds']:.3f}" if "a1" in f else "")
@@ -442,7 +462,8 @@ def watched(figures):
     vds = min(figures, key=lambda corner: figures[corner]["vds"])
     return (f"swing at y {figures[swing]['y']:.3f} V ({swing}), "
             f"M1 vds {figures[vds]['vds']:.3f} V ({vds}), "
-            f"idd {figures['tt']['idd']:.3f} mA (tt)")
+            f"idd {figures['tt']['idd']:.3f} mA (tt), "
+            f"drive on g3 {figures['tt']['g3lo']:.1f} / {figures['tt']['g3hi']:.1f} mV (tt)")
 
 
 def main(argv):
@@ -511,6 +532,12 @@ def main(argv):
     print(f"tune: {version.name} start " + " ".join(f"{n}={x:.3f}" for n, x in zip(names, start)),
           flush=True)
     searched = np.array([not only or name in only for name in names])
+    if args.extracted:
+        drawn = drawn_values(values, version.cell)
+        if drawn:
+            print(f"tune: {', '.join(drawn)} are drawn in {version.cell} and keep their values "
+                  "on its extraction", flush=True)
+        searched &= np.array([name not in drawn for name in names])
     print(f"tune: searching {', '.join(n for n, s in zip(names, searched) if s)} over "
           f"{', '.join(corners)}, at most {args.evaluations} evaluations", flush=True)
 

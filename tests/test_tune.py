@@ -5,12 +5,14 @@ import numpy as np
 import pytest
 
 from termdualband import MeasureError
-from termdualband.tune import (A1_MAX, CROSSING_MU_TARGET, IDD_MAX_MA, MU_TARGET, NF_TARGET_DB,
+from termdualband.tune import (A1_MAX, CROSSING_MU_TARGET, G3_HIGH_MAX_MV, G3_LOW_MAX_MV,
+                               IDD_MAX_MA, REUSE_S21_FLOOR_DB, MU_TARGET, NF_TARGET_DB,
                                REUSE_CROSSING_S11_TARGET_DB, REUSE_CROSSING_S21_FLOOR_DB,
                                REUSE_NF_TARGET_DB, REUSE_S11_TARGET_DB, REUSE_VALUES, ROOT,
                                S11_TARGET_DB, S21_FLOOR_DB, VALUES, Y_SWING_MAX_V, Bound,
                                bound_penalty, noise_objective, objective, printed, read_values,
-                               reuse_objective, reuse_start, watched, write_values)
+                               reuse_objective, reuse_start, watched, write_values,
+                               drawn_values)
 
 
 @pytest.fixture
@@ -212,7 +214,8 @@ def test_noise_objective_holds_the_gain_floor():
 def reuse_corner(**changes):
     figures = corner(13.0, REUSE_S11_TARGET_DB - 1.0, REUSE_NF_TARGET_DB - 0.5, 1.2,
                      a1=A1_MAX - 1.0, idd=IDD_MAX_MA - 0.3, y=Y_SWING_MAX_V - 0.05)
-    return {**figures, "vds": 0.5, **changes}
+    return {**figures, "vds": 0.5, "g3lo": G3_LOW_MAX_MV - 2.0, "g3hi": G3_HIGH_MAX_MV - 2.0,
+            **changes}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -233,7 +236,9 @@ def test_reuse_objective_penalises_each_target():
              ({"a1": A1_MAX + 0.5}, 2.5),
              ({"mu": 1.0}, 5.0),
              ({"idd": IDD_MAX_MA + 0.1}, 5.0),
-             ({"y": Y_SWING_MAX_V + 0.1}, 10.0)]
+             ({"y": Y_SWING_MAX_V + 0.1}, 10.0),
+             ({"g3lo": G3_LOW_MAX_MV + 2.0}, 2.0),
+             ({"g3hi": G3_HIGH_MAX_MV + 1.0}, 1.0)]
     for change, penalty in cases:
         assert reuse_objective({"tt": {**base, **change}}) == pytest.approx(-13.0 + penalty), change
 
@@ -297,3 +302,20 @@ def test_watched_figures_at_their_worst_corner(order):
     assert "swing at y 0.240 V (ff_hot)" in line
     assert "M1 vds 0.380 V (ss_cold)" in line
     assert "idd 4.270 mA (tt)" in line
+    assert f"drive on g3 {G3_LOW_MAX_MV - 2.0:.1f} / {G3_HIGH_MAX_MV - 2.0:.1f} mV (tt)" in line
+
+
+def test_reuse_gain_floor_at_the_corners():
+    low = reuse_corner(s21=REUSE_S21_FLOOR_DB - 0.2)
+    assert reuse_objective({"tt": reuse_corner(), "ss_hot": low}) == \
+        pytest.approx(-(REUSE_S21_FLOOR_DB - 0.2) + 50.0 * 0.2)
+
+
+def test_drive_bounds_are_at_tt_only():
+    hot = reuse_corner(g3lo=G3_LOW_MAX_MV + 10.0, g3hi=G3_HIGH_MAX_MV + 10.0)
+    assert reuse_objective({"tt": reuse_corner(), "ff_cold": hot}) == pytest.approx(-13.0)
+
+
+def test_drawn_values_are_the_cores_own():
+    assert drawn_values(REUSE_VALUES, "lna_reuse_core") == ["cm", "cmd", "rmd"]
+    assert drawn_values(VALUES, "lna_core") == []

@@ -105,7 +105,7 @@ The flow is the kit's stock OpenROAD flow run by `flow/run.sh` with its own conf
 
 ## Current-reuse version
 
-`lna_reuse` is a second macro beside `lna`, with the same pins, the same two bands and the same matching technique, at about half the supply current (4.27 mA at tt, against 8.61 mA). Two common-source stages share one current. M1, the NMOS input device with inductive degeneration, keeps the cascode version's 192 um in 48 fingers. M3, a PMOS of the same size with its source at vdd, is stacked on M1's current. The node between them, m, is decoupled to vss by 10.8 pF, with a second 10.8 pF in series with about 7 ohm beside it to damp m against the coils. The interstage `match_mid` loads d1 from m with a coil in series with a notch, resonant with the capacitance at d1 in both bands, and a rppd resistor that holds the first stage's gain near 4.3 at tt. The signal reaches M3's gate through a 1.35 pF MIM. M3 is biased as a diode at DC through a rhigh resistor from m, so it carries what M1 draws and m settles at vdd less M3's source-gate voltage. The output network `match_out` is the cascode version's with this version's values, and its supply port is m. A 1 kohm rppd from rfin to vss keeps the input resistance positive below the low band, where the inductive interstage would otherwise make it negative through M1's gate-drain capacitance.
+`lna_reuse` is a second macro beside `lna`, with the same pins, the same two bands and the same matching technique, at about half the supply current (4.26 mA at tt, against 8.61 mA). Two common-source stages share one current. M1, the NMOS input device with inductive degeneration, keeps the cascode version's 192 um in 48 fingers. M3, a PMOS of the same size with its source at vdd, is stacked on M1's current. The node between them, m, is decoupled to vss by two 5.4 pF MIMs, with two more 5.4 pF MIMs beside them, each in series with its own rppd of about 14 ohm, to damp m against the coils; each plate is 60 by 60 um, under the kit's largest MIM of 75 by 75 um. The interstage `match_mid` loads d1 from m with a coil in series with a notch, resonant with the capacitance at d1 in both bands, a rppd of about 420 ohm across the notch, and a rppd of about 190 ohm from d1 to m that holds the first stage's gain near 4.2 at tt. The notch is near resonance in the low band and capacitive in the high band, so the resistor across it takes gain from the low band only, which balances the drive on M3's gate between the bands (design notes). The signal reaches M3's gate through a 1.35 pF MIM, with its bottom plate on d1. M3 is biased as a diode at DC through a rhigh resistor from m, so it carries what M1 draws and m settles at vdd less M3's source-gate voltage. The output network `match_out` is the cascode version's with this version's values, and its supply port is m. A 1 kohm rppd from rfin to vss keeps the input resistance positive below the low band, where the inductive interstage would otherwise make it negative through M1's gate-drain capacitance.
 
 The mirror, the power-down switches and the fast charge are the cascode version's, with a second transmission gate across M3's gate resistor. M3 needs no power-down switch, since as a diode it passes only M1's leakage.
 
@@ -114,38 +114,45 @@ The mirror, the power-down switches and the fast charge are the cascode version'
                                   |
                                  M3 (PMOS) --- g3 --- RG3 (rhigh) --- m
                                   |             |
-                                  y            Cc
+                                  y            Cc (bottom plate on d1)
                                   |             |
- rfin -+- match_in - gin - Cdc - g1 - M1 ------ d1 --- match_mid --- m --- 10.8 pF, and 10.8 pF + 7 ohm, to vss
-       |                               |
-  1 kohm (rppd)                       src --- Ls --- vss
- y --- match_out (supply port at m) --- rfout
+ rfin -+- match_in - gin - Cdc - g1 - M1 ------ d1 --- match_mid --- m
+       |                               |                              |
+  1 kohm (rppd)                       src --- Ls --- vss              +-- Cma 5.4 pF -- vss
+                                                                      +-- Cmb 5.4 pF -- vss
+ y --- match_out (supply port at m) --- rfout                         +-- Cmda 5.4 pF -- 14 ohm -- vss
+                                                                      +-- Cmdb 5.4 pF -- 14 ohm -- vss
+
+ match_mid:  m --- L1 ---+--- Lq ---+--- d1        and Rd from d1 to m
+                         +--- Cq ---+
+                         +--- Rq ---+
 ```
 
-The pins are those of the cascode version (table above). The core `lna_reuse_core` (`circuits/lna_reuse_core.spice`) has the ports gin, src, d1, m, y, pd, fc, vdd and vss, and is drawn by `layout/lna_reuse_core.py` (plot below), so its benches run its joined extraction, as the cascode version's do. Its configuration is `signoff/lna_reuse.toml`, which runs the cascode version's benches on it from the decks in `benches/reuse/` (they share their sources, ports and sweeps with the cascode decks through `benches/parts/`), and adds a `startup` bench, because M3 is self-biased.
+The pins are those of the cascode version (table above). The core `lna_reuse_core` (`circuits/lna_reuse_core.spice`) has the ports gin, src, d1, m, y, pd, fc, vdd and vss, and is drawn by `layout/lna_reuse_core.py` (plot below), so its benches run its joined extraction, as the cascode version's do. Its configuration is `signoff/lna_reuse.toml`, which runs the cascode version's benches on it from the decks in `benches/reuse/` (they share their sources, ports and sweeps with the cascode decks through `benches/parts/`), and adds a `startup` bench, because M3 is self-biased, and a `feed_wiring` bench for the feed of m's plates.
 
 | Figure | Cascode, tt | Current-reuse, tt | Current-reuse, worst corner | Limit |
 |---|---|---|---|---|
-| Lowest S21 over both bands | 16.44 dB | 15.14 dB | 12.98 dB (ss_hot) | at least 10 dB |
-| S21 at 2.44 and 5.25 GHz | 19.66 and 16.79 dB | 18.82 and 15.35 dB | | |
-| Highest S11 over both bands | -17.37 dB | -13.03 dB | -10.81 dB (ss_hot) | at most -8 dB |
-| S12 at 2.44 and 5.25 GHz | | -46.8 and -32.0 dB | | |
-| Highest noise figure over both bands | 2.84 dB | 3.17 dB | 4.23 dB (ss_hot) | at most 5.0 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.117 | 1.135 | 1.133 (ss_hot) | above 1 |
-| Lowest real part of the input impedance, 0.1 to 12 GHz | | 20.6 ohm | 16.2 ohm (ss_cold) | |
-| First stage's gain A1, higher of 2.44 and 5.25 GHz | | 4.27 | 5.39 (ff_cold) | at most 6 (own row) |
-| Supply current | 8.61 mA | 4.27 mA | 4.58 mA (highest of 20 mismatch samples) | at most 10 mA, and 4.5 mA at tt (own row) |
+| Lowest S21 over both bands | 16.44 dB | 13.58 dB | 11.30 dB (ss_hot) | at least 10 dB |
+| S21 at 2.44 and 5.25 GHz | 19.66 and 16.79 dB | 16.20 and 13.87 dB | | |
+| Highest S11 over both bands | -17.37 dB | -10.52 dB | -9.05 dB (ss_hot) | at most -8 dB |
+| S12 at 2.44 and 5.25 GHz | | -48.0 and -32.8 dB | | |
+| Highest noise figure over both bands | 2.84 dB | 3.27 dB | 4.50 dB (ss_hot) | at most 5.0 dB |
+| Lowest Rollett mu, 0.1 to 12 GHz | 1.117 | 1.135 | 1.133 (ss_hot) | above 1, and 1.05 with m's feed (own row) |
+| Lowest real part of the input impedance, 0.1 to 12 GHz | | 27.5 ohm | 22.6 ohm (ss_hot) | |
+| First stage's gain A1, higher of 2.44 and 5.25 GHz | | 4.15 | 5.11 (ff_cold) | at most 6 (own row) |
+| Drive on M3's gate of a -35 dBm tone, 2.44 and 5.25 GHz | | 29.3 and 20.2 mV | | |
+| Supply current | 8.61 mA | 4.26 mA | 4.61 mA (highest of 20 mismatch samples) | at most 10 mA, and 4.5 mA at tt (own row) |
 | Power-down current, 1.6 us after pd rises | 0.6 nA | 0.58 uA | 0.86 uA (ff_hot) | at most 2 uA |
-| Gain of two -30 dBm tones, lower of the two | 16.55 dB | 14.89 dB | 12.86 dB (ss_hot) | at least 10 dB |
-| Desense of the 5.25 GHz tone by the 2.44 GHz tone | | 0.31 dB | 0.48 dB (ff_hot) | within 0.5 dB (own row) |
-| Peak swing at y with both tones | | 0.19 V | 0.24 V (ff_cold) | |
-| Wake-up, fc pulsed for 2 cycles (62.5 ns) | 63.9 ns | 62.3 ns | 75.4 ns (ss_cold) | at most 1000 ns, and 100 ns (own row) |
-| Stack current 1 us after a 1 us supply ramp, from its final value | | 3e-12 % | 3e-8 % (ss_cold) | at most 1% (own row) |
+| Gain of two -30 dBm tones, lower of the two | 16.55 dB | 13.57 dB | 11.39 dB (ss_hot) | at least 10 dB |
+| Desense of the 5.25 GHz tone by the 2.44 GHz tone | | 0.13 dB | 0.23 dB (ff_hot) | within 0.5 dB (own row) |
+| Wake-up, fc pulsed for 2 cycles (62.5 ns) | 63.9 ns | 62.3 ns | 82.0 ns (ss_cold) | at most 1000 ns, and 100 ns (own row) |
+| M1's drain-source voltage | | 0.51 V | 0.38 V (ss_cold) | |
 | M1's transit frequency | 96.1 GHz | 67.3 GHz | | at least 30 GHz (own row) |
-| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.61 dBm | -12.78 dBm | | at least -10 dBm (own row, missed) |
-| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -8.00 dBm | | at least -10 dBm (own row) |
+| Transistor IIP3, -35 dBm tones at 2.44 and 2.48 GHz | -5.61 dBm | -8.76 dBm | | at least -10 dBm (own row) |
+| Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -6.48 dBm | | at least -10 dBm (own row) |
+| Transistor IIP3, tones 4 MHz apart, low and high band | | -9.02 and -6.58 dBm | | |
 
-The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from the schematic, from `signoff run signoff/lna_reuse.toml` on commit a11a162, whose circuits CI runs unchanged. Every locked row of the version is met at every corner. The low band's IIP3 misses its row by 2.8 dB and stands in `signoff/pending`. So does the version's behavioural model, which is not built. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1 has 0.51 V between drain and source at tt and 0.38 V at ss_cold, under the 0.6 V of the plan (design notes). `make tune-reuse` searches this version's networks on the schematic at the five corners, from the design equations in `termdualband/design.py`.
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every row of its own is met at every corner; what stays pending is the version's behavioural model. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
 
 ### Drawn current-reuse core
 
@@ -170,20 +177,13 @@ The cascode figures are those of the Results section, from the drawn and extract
 
 `signoff run signoff/lna_reuse_core.toml` gives zero DRC errors in the kit's deck, an LVS match, 27,015 um2 against the 30,000 um2 goal, 6.9 um from the farthest N+ point to a substrate tie and no wide-line spacing violation. The core alone leaks 8 nA at tt and 0.51 uA at ff_hot in power-down. Its planted slip draws m's feed 12 um wide, and DRC catches it.
 
-The extraction adds the capacitances that the estimated wire loads left out, most of them at g1 (49 fF, as in the cascode core) and at g3 (51 fF, 23 fF of it to M3's well). On the joined extraction the `sparam` and `noise` benches give these figures at tt:
+The extraction adds the capacitances that the estimated wire loads left out, most of them at g1 (49 fF, as in the cascode core) and at g3 (51 fF, 23 fF of it to M3's well). On the networks of the schematic release the joined extraction took the lowest S21 at tt from 15.14 to 13.96 dB, and the networks were then searched again on the joined view (design notes).
 
-| Figure | Schematic with estimated wires | Joined extraction |
-|---|---|---|
-| Lowest S21 over both bands | 15.14 dB | 13.96 dB |
-| Highest S11 over both bands | -13.03 dB | -13.48 dB |
-| Highest noise figure | 3.17 dB | 3.22 dB |
-| Lowest Rollett mu, 0.1 to 12 GHz | 1.135 | 1.135 |
+`.venv/bin/python -m termdualband.feed_path build/layout/lna_reuse_core.gds --temp 85` prints the loop inductance and resistance of m's feed, from the m pin to the centre square and back on the return, from the GDS and the description that `make layout` writes beside it. The feed has 9.5 pH and 0.94 ohm at 27 C (1.13 ohm at 85 C). The `feed_wiring` bench runs `sparam` at every corner with that estimate in series with the four plates, under the project's row `feed_stability` (mu at least 1.05). The lowest mu is 1.133 (ss_hot) with the estimate and also with twice the estimate, the same as without it, since mu is lowest at 0.1 GHz. The `gate_wiring` bench gives 3.33 ohm at tt and 3.96 ohm at 85 C for M1's gate path, as in the cascode core, and with it a highest noise figure of 4.61 dB and a lowest S21 of 11.14 dB at ss_hot.
 
-At the worst corner the lowest S21 is 11.66 dB (ss_hot) and the highest noise figure 4.23 dB (ss_hot). The networks have not been searched again on the joined view.
-
-`.venv/bin/python -m termdualband.feed_path build/layout/lna_reuse_core.gds --temp 85` prints the loop inductance and resistance of m's feed, from the m pin to the centre square and back on the return, from the GDS and the description that `make layout` writes beside it. The feed has 9.5 pH and 0.94 ohm at 27 C (1.13 ohm at 85 C). The `feed_wiring` bench runs `sparam` at every corner with that estimate in series with the four plates, under the project's row `feed_stability` (mu at least 1.05). The lowest mu is 1.133 (ss_hot) with the estimate and also with twice the estimate, the same as without it, since mu is lowest at 0.1 GHz. The `gate_wiring` bench gives 3.33 ohm at tt and 3.96 ohm at 85 C for M1's gate path, as in the cascode core, and with it a highest noise figure of 4.35 dB and a lowest S21 of 11.49 dB at ss_hot.
-
-![Layout of lna_reuse_core](doc/lna_reuse_core_layout.png)
+| `lna_core`, 8,335 um2 | `lna_reuse_core`, 27,015 um2 |
+|---|---|
+| ![Layout of lna_core](doc/lna_core_layout.png) | ![Layout of lna_reuse_core](doc/lna_reuse_core_layout.png) |
 
 ## Use
 
@@ -207,8 +207,9 @@ These targets run outside CI, and their results are committed:
 
 | Target | What it does |
 |---|---|
-| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs, for the cascode version on the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives (`make tune-cascode`), and for the current-reuse version on the schematic at the five corners (`make tune-reuse`), and prints the values to type into `circuits/` |
-| `make crossings` | runs the shortest benches at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
+| `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs, for the cascode version on the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives (`make tune-cascode`), and for the current-reuse version on the joined extraction at the five corners and its four crossings (`make tune-reuse`), and prints the values to type into `circuits/` |
+| `make crossings` | runs the shortest benches of both versions at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
+| `make two-tone-4mhz` | runs the current-reuse version's two-tone bench at tt with the tones 4 MHz apart, records of 250 ns, into `build/two_tone_4mhz` |
 | `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
 | `make wakeup-table` | runs `wakeup_seq` at counts 0 to 15 at the five corners in one `signoff sim` call and writes `doc/wakeup.md`, the wake-up and the vcas figure at each count and corner with the count it recommends, and `doc/wakeup.json` for the datasheet |
 

@@ -441,3 +441,45 @@ The `feed_wiring` bench was run once at twice the estimate, from a scratch confi
 | ss_hot | 9.5 pH, 1.13 ohm | 1.1331 | 1.1331 | 11.69 dB | 11.72 dB |
 | ff_cold | 9.5 pH, 0.79 ohm | 1.1399 | 1.1399 | 15.60 dB | 15.68 dB |
 | ff_hot | 9.5 pH, 1.13 ohm | 1.1392 | 1.1392 | 15.00 dB | 15.10 dB |
+
+## What sets the low band's IIP3
+
+Three what-if copies of the project, outside it, each with one ideal part in its top level or its joined core netlist, were run with `signoff sim signoff/lna_reuse.toml sparam two_tone --corner tt --samples 0` on the joined extraction of the drawn core, before any retune. The tones were 40 MHz apart at -35 dBm. The drive on g3 is the tone's voltage on M3's gate, which the sparam deck prints for each band.
+
+| Copy | Drive on g3, low / high band | Lowest S21 | IIP3, low band | IIP3, high band |
+|---|---|---|---|---|
+| As built | 38.5 / 20.8 mV | 13.96 dB | -11.69 dBm | -6.75 dBm |
+| Ideal 1 nF from m to vss (the beat at m taken away) | 39.4 / 21.1 mV | 14.03 dB | -8.45 dBm | -4.35 dBm |
+| Ideal 1 pF from g3 to vss (less drive on M3, the same M1) | 17.1 / 8.6 mV | 6.32 dB | -3.18 dBm | +4.67 dBm |
+| Ideal 0.2 V source between m and the interstage (M1's drain-source voltage 0.51 to 0.69 V) | 40.0 / 21.5 mV | 14.64 dB | -11.77 dBm | -6.84 dBm |
+
+The beat at m is worth 3.2 dB in the low band and 2.4 dB in the high band, as on the schematic. M1's drain-source voltage is worth nothing: 0.18 V more moves the IIP3 by less than 0.1 dB, while the current rises to 4.69 mA. Taking 7.1 dB of drive off g3 raises the low band's IIP3 by 8.5 dB, and 7.7 dB raises the high band's by 11.4 dB, so the third-order products are made at and after M3's gate, by M3's own term and by its mixing of the beat with the tones, both of which fall with the drive. M1 adds little of its own. The low band is driven 5.4 dB harder than the high band, because the input loop's voltage gain goes as one over the frequency while the first stage's gain is 4.2 in both bands, and that is the band that misses.
+
+M3's operating point was tried the same way, with M3 narrowed in both the joined netlist and the schematic of a copy. Its source-gate voltage rises and m falls, but the IIP3 gains less than the gain loses:
+
+| M3 | m at tt | M1's drain-source voltage, ss_cold | Lowest S21, tt / ss_hot | Drive on g3, low band | IIP3, low / high band |
+|---|---|---|---|---|---|
+| 48 fingers of 4 um (as built) | 0.54 V | 0.38 V | 13.96 / 11.66 dB | 38.5 mV | -11.69 / -6.75 dBm |
+| 36 fingers | 0.50 V | 0.35 V | 13.50 / 11.10 dB | 41.0 mV | -11.42 / -6.63 dBm |
+| 24 fingers | 0.44 V | 0.31 V | 12.30 / 9.79 dB | 43.3 mV | -10.92 / -6.05 dBm |
+
+M3 stays at 48 fingers.
+
+Fix: the drive on g3 is balanced between the bands by the networks, not by a capacitance at m. The search bounds the drive at tt to 27 mV in the low band and 22 mV in the high band, which at about 1.2 dB of IIP3 for each dB of drive aims at -8 dBm in both. A run with the tones 4 MHz apart (`make two-tone-4mhz`) on the same circuit gave -11.90 and -6.84 dBm, within 0.2 dB of the 40 MHz figures, since m sits at about 1/gm3 at both spacings and Cm acts only above a few hundred MHz.
+
+## The networks searched again on the joined view
+
+The drive on g3 was balanced by three searches of `make tune-reuse` on the joined extraction, over the five corners and the four crossings, each maximising the lowest S21 at the five corners with the bounds of `termdualband/tune.py`, mu held at 1.05 or more at every crossing. Cm, Cmd and Rmd are drawn in the core, so the searches left them as drawn. The figures are from each search's own `signoff sim` runs.
+
+| Attempt | What changed | Evaluations | Drive on g3 at tt, low / high | Lowest S21 | Highest S11, corners / crossings | Lowest mu at a crossing |
+|---|---|---|---|---|---|---|
+| Start | the networks of the schematic release | | 38.5 / 20.8 mV | 11.66 dB (ss_hot) | -11.38 / -8.86 dB | 0.989 (ff_cold_wcs) |
+| 1 | the networks alone, each mV of drive past 27 mV costing as much as 5 dB of S21 | 104, stopped | 27.2 / 19.5 mV | 8.14 dB (ss_hot) | -7.69 / -7.54 dB | 1.126 |
+| 2 | a rppd Rq across the interstage's notch added to the search, each mV costing 1 dB, the lowest S21 held at 11.3 dB | 260 | 29.3 / 20.2 mV | 11.31 dB (ss_hot) | -9.05 / -8.50 dB | 1.052 (ff_cold_wcs) |
+| 3 | attempt 2 again from its best point, first steps of 10% | 108, stopped | no better point | | | |
+
+Attempt 1 bought the drive with the gain: the search cut the lowest S21 below the 10 dB row to reach the drive bound, and none of its values were used. Rq is the fix that attempt 2 found room for. The interstage's notch Lq || Cq is near resonance in the low band (about 240 ohm of reactance at 2.44 GHz) and capacitive in the high band (about 36 ohm at 5.25 GHz), so a few hundred ohm across it adds a real part of about 120 ohm to the low band's loop and about 4 ohm to the high band's. On the networks of the schematic release it took the low band's first-stage gain from 4.2 to 3.1 and the high band's only to 3.75 (what-if runs at tt with Rq of 150 to 400 ohm). Attempt 2's values are kept, with Rq of about 420 ohm.
+
+`signoff run signoff/lna_reuse.toml` on these values meets every row at every corner: the transistor IIP3 at tt is -8.76 dBm in the low band and -6.48 dBm in the high band with tones 40 MHz apart, and `make two-tone-4mhz` gives -9.02 and -6.58 dBm with tones 4 MHz apart. The crossings run meets every binding row (`doc/crossings.md`). The balance cost match and noise margin: the highest S11 went from -13.48 to -10.52 dB at tt and from -11.76 to -9.05 dB at ss_hot, the highest noise figure from 4.23 to 4.50 dB at ss_hot, and the lowest S21 from 11.66 to 11.30 dB at ss_hot. The desense fell from 0.48 to 0.23 dB (ff_hot), since the low band now drives y less.
+
+Three budgets of the plan stay short after the three searches, with these best figures: the low band's IIP3 at -8.76 dBm (40 MHz) and -9.02 dBm (4 MHz) against the -8 dBm aim, though above the -10 dBm row; the highest S11 at tt at -10.52 dB against the -12 dB budget; and M1's drain-source voltage at 0.377 V at ss_cold against 0.4 V, which the networks do not move and which M3's width sets (the M3 what-if above).
