@@ -92,7 +92,6 @@ layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = None
-reach = {net: [] for net in TRACKS}
 
 
 def begin(name):
@@ -178,33 +177,78 @@ def gate_bar(x, y, height, fingers, length=0.13, below=False):
     return metal
 
 
-def track_y(net):
-    return TRACK_Y + TRACK_PITCH * TRACKS.index(net)
+class Channel:
+    """Metal3 tracks of the switches' nets, one above the other, and where each net reaches them"""
+
+    def __init__(self, nets, y0, pitch):
+        self.nets, self.y0, self.pitch = list(nets), y0, pitch
+        self.reach = {net: [] for net in self.nets}
+
+    def track_y(self, net):
+        return self.y0 + self.pitch * self.nets.index(net)
+
+    def drop(self, net, x, y, width=0.2):
+        """Metal2 from (x, y) to the net's track, with a Via2 onto it"""
+        rect("Metal2", x - width / 2, y, x + width / 2, self.track_y(net))
+        via("Metal2", x, self.track_y(net))
+        self.reach[net].append(x)
+
+    def switch(self, kind, x, y, w, length, strips, gate, rail):
+        """MOS with its gate strapped out to the left and its supply strips run down to the rail"""
+        fingers = len(strips) - 1
+        height = w / fingers
+        place(kind, x, y, w=f"{w}u", l=f"{length}u", ng=fingers)
+        bar = gate_bar(x, y, height, fingers, length)
+        rect("Metal1", x - 0.6, bar[0], x + 0.4, bar[1])
+        via("Metal1", x - 0.45, (bar[0] + bar[1]) / 2)
+        self.drop(gate, x - 0.45, (bar[0] + bar[1]) / 2)
+        for k, net in enumerate(strips):
+            centre = x + 0.15 + k * (length + 0.38)
+            if net in ("vss", "vdd"):
+                rect("Metal1", centre - 0.08, rail, centre + 0.08, y + 0.2)
+            else:
+                via("Metal1", centre, y + height / 2)
+                self.drop(net, centre, y + height / 2)
 
 
-def drop(net, x, y, width=0.2):
-    """Metal2 from (x, y) to the net's track, with a Via2 onto it"""
-    rect("Metal2", x - width / 2, y, x + width / 2, track_y(net))
-    via("Metal2", x, track_y(net))
-    reach[net].append(x)
+CHANNEL = Channel(TRACKS, TRACK_Y, TRACK_PITCH)
+track_y, drop, switch, reach = CHANNEL.track_y, CHANNEL.drop, CHANNEL.switch, CHANNEL.reach
 
 
-def switch(kind, x, y, w, length, strips, gate, rail):
-    """MOS with its gate strapped out to the left and its supply strips run down to the rail"""
-    fingers = len(strips) - 1
-    height = w / fingers
-    place(kind, x, y, w=f"{w}u", l=f"{length}u", ng=fingers)
-    bar = gate_bar(x, y, height, fingers, length)
-    rect("Metal1", x - 0.6, bar[0], x + 0.4, bar[1])
-    via("Metal1", x - 0.45, (bar[0] + bar[1]) / 2)
-    drop(gate, x - 0.45, (bar[0] + bar[1]) / 2)
-    for k, net in enumerate(strips):
-        centre = x + 0.15 + k * (length + 0.38)
-        if net in ("vss", "vdd"):
-            rect("Metal1", centre - 0.08, rail, centre + 0.08, y + 0.2)
-        else:
-            via("Metal1", centre, y + height / 2)
-            drop(net, centre, y + height / 2)
+def reference_switch(channel, x, y, rail):
+    """MPREF at (x, y) along the top of the PMOS well: its vdd strip down to the rail, its gate to
+    pd's track at the right end and its drain to ref's track"""
+    place("pmos", x, y, rotation=90, w="40u", l="0.25u", ng=1)
+    rect("GatPoly", x + 0.13, y + 0.315, x + 0.62, y + 0.615)
+    rect("Cont", x + 0.39, y + 0.385, x + 0.55, y + 0.545)
+    rect("Metal1", x + 0.34, y + 0.335, x + 1.05, y + 0.595)
+    via("Metal1", x + 0.9, y + 0.465)
+    channel.drop("pd", x + 0.9, y + 0.465)
+    rect("Metal1", 60.3, rail, 60.6, y + 0.2)
+    rect("Metal1", 46.655, y + 0.675, 46.945, y + 0.885)
+    via("Metal1", 46.8, y + 0.78)
+    channel.drop("ref", 46.8, y + 0.78)
+
+
+def g1_description(cell, edges, stack_box, riser, vias, strap, halves, bottom, bar_top, gate, bar):
+    """g1's path for its resistance estimate, in the order that the current takes: edges are
+    Cdc's plate's right edge, its bottom and the top of the TopMetal1 run to the stack; strap is
+    the gate strap's left and right ends"""
+    right, plate_bottom, top = edges
+    return {"cell": cell, "parts": [
+        {"name": "TopMetal1 from Cdc", "kind": "metal", "flow": "+x",
+         "segments": [{"TopMetal1": box(right, plate_bottom, stack_box[0], top)}]},
+        *({"name": f"{cut} in the stack", "kind": "cuts", "layer": cut, "boxes": [box(*stack_box)]}
+          for cut in ("TopVia1", "Via4", "Via3", "Via2")),
+        {"name": "Metal2 riser", "kind": "metal", "flow": "+x", "segments": [{"Metal2": box(*riser)}]},
+        {"name": "Via1 to the gate strap", "kind": "cuts", "layer": "Via1",
+         "boxes": [box(*area) for area in vias]},
+        {"name": "gate strap", "kind": "line", "flow": "+x", "segments": [
+            {"Metal1": box(strap[0], bottom, halves[0][2], bar_top), "Metal2": box(*halves[0])},
+            {"Metal1": box(halves[0][2], bottom, halves[1][0], bar_top)},
+            {"Metal1": box(halves[1][0], bottom, strap[1], bar_top), "Metal2": box(*halves[1])}]},
+        {"name": "gate", "kind": "fingers", "flow": "+y", "box": box(*gate), "bar": box(*bar)},
+    ]}
 
 
 def tie_ring(kind, x1, y1, x2, y2, width):
@@ -379,17 +423,7 @@ def draw(out):
         switch("pmos", x, PMOS_Y, w, length, strips, gate, rail)
 
     # lay MPREF along the top of the well: vdd strip below, ref above, gate at the right end
-    x, y = MPREF
-    place("pmos", x, y, rotation=90, w="40u", l="0.25u", ng=1)
-    rect("GatPoly", x + 0.13, y + 0.315, x + 0.62, y + 0.615)
-    rect("Cont", x + 0.39, y + 0.385, x + 0.55, y + 0.545)
-    rect("Metal1", x + 0.34, y + 0.335, x + 1.05, y + 0.595)
-    via("Metal1", x + 0.9, y + 0.465)
-    drop("pd", x + 0.9, y + 0.465)
-    rect("Metal1", 60.3, rail, 60.6, y + 0.2)
-    rect("Metal1", 46.655, y + 0.675, 46.945, y + 0.885)
-    via("Metal1", 46.8, y + 0.78)
-    drop("ref", 46.8, y + 0.78)
+    reference_switch(CHANNEL, *MPREF, rail)
 
     # place Cdc: bottom plate on gin, out to a pin under the corner; top plate on g1
     x, y = CDC
@@ -451,24 +485,10 @@ def draw(out):
     # describe g1's path for its resistance estimate, in the order that the current takes
     # It begins at the MIM's edge, because the process specification gives no value for the Vmim cuts
     # between the plate and its TopMetal1.
-    g1_path = {"cell": "lna_core", "parts": [
-        {"name": "TopMetal1 from Cdc", "kind": "metal", "flow": "+x",
-         "segments": [{"TopMetal1": box(mim.right, plate.bottom, G1_STACK[0], g1_top)}]},
-        *({"name": f"{cut} in the stack", "kind": "cuts", "layer": cut, "boxes": [box(*g1_stack)]}
-          for cut in ("TopVia1", "Via4", "Via3", "Via2")),
-        {"name": "Metal2 riser", "kind": "metal", "flow": "+x", "segments": [{"Metal2": box(*g1_riser)}]},
-        {"name": "Via1 to the gate strap", "kind": "cuts", "layer": "Via1",
-         "boxes": [box(*area) for area in g1_vias]},
-        {"name": "gate strap", "kind": "line", "flow": "+x", "segments": [
-            {"Metal1": box(g1_strap[0], g1_bottom, g1_halves[0][2], g1_bar[1]),
-             "Metal2": box(*g1_halves[0])},
-            {"Metal1": box(g1_halves[0][2], g1_bottom, g1_halves[1][0], g1_bar[1])},
-            {"Metal1": box(g1_halves[1][0], g1_bottom, g1_strap[1], g1_bar[1]),
-             "Metal2": box(*g1_halves[1])}]},
-        {"name": "gate", "kind": "fingers", "flow": "+y",
-         "box": box(M1_X, M1_Y, M1_X + width, M1_Y + FINGER),
-         "bar": box(gates[0] - 0.15, M1_Y - 0.62, gates[-1] + 0.15, M1_Y - 0.18)},
-    ]}
+    g1_path = g1_description(
+        "lna_core", (mim.right, plate.bottom, g1_top), g1_stack, g1_riser, g1_vias, g1_strap,
+        g1_halves, g1_bottom, g1_bar[1], (M1_X, M1_Y, M1_X + width, M1_Y + FINGER),
+        (gates[0] - 0.15, M1_Y - 0.62, gates[-1] + 0.15, M1_Y - 0.18))
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
