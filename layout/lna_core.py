@@ -215,6 +215,48 @@ CHANNEL = Channel(TRACKS, TRACK_Y, TRACK_PITCH)
 track_y, drop, switch, reach = CHANNEL.track_y, CHANNEL.drop, CHANNEL.switch, CHANNEL.reach
 
 
+def mirror_row(channel, mb_x, m1_y, ring_left, g1_bar):
+    """MB between two dummies at the end of M1's row, all on vss but MB's drain and gate, MB's
+    gate and drain tied and dropped to vb's track"""
+    for k in range(3):
+        x = mb_x + k * 1.11
+        gate = x + 0.405
+        place("nmos", x, m1_y, w="4u", l="0.13u", ng=1)
+        rect("GatPoly", gate - 0.065, m1_y + 4.10, gate + 0.065, m1_y + 4.30)
+        rect("GatPoly", gate - 0.15, m1_y + 4.26, gate + 0.15, m1_y + 4.56)
+        rect("Cont", gate - 0.08, m1_y + 4.33, gate + 0.08, m1_y + 4.49)
+        if k == 1:
+            rect("Metal1", gate - 0.08, m1_y + 4.28, x + 0.74, m1_y + 4.54)
+            rect("Metal1", x + 0.58, m1_y + 3.9, x + 0.74, m1_y + 4.54)
+            rect("Metal1", x + 0.07, g1_bar[0], x + 0.23, m1_y + 0.1)
+        else:
+            rect("Metal1", x + 0.07, m1_y + 4.28, x + 0.74, m1_y + 4.54)
+            for strip in (0.07, 0.58):
+                rect("Metal1", x + strip, m1_y + 3.9, x + strip + 0.16, m1_y + 4.54)
+                rect("Metal1", x + strip, g1_bar[0], x + strip + 0.16, m1_y + 0.1)
+    rect("Metal1", ring_left, g1_bar[0], mb_x + 2.96, g1_bar[1])
+    via("Metal1", mb_x + 1.77, m1_y + 4.41)
+    channel.drop("vb", mb_x + 1.77, m1_y + 4.41, width=0.3)
+
+
+def dc_block(corner, g1_stack_edges, g1_top):
+    """Cdc with its bottom plate on gin, out to a pin under the corner, and its top plate's
+    TopMetal1 run out to g1's stack. The run leaves from the plate's own lower edge, because a step
+    there would make a TopMetal1 notch beside the taller stack (TM1.b, 1.64 um). Returns the
+    plate's TopMetal1 and MIM extents and the stack's box."""
+    x, y = corner
+    cdc = place("cmim", x, y, w="40u", l="40u")
+    rect("Metal5", 0.0, 0.0, 3.0, y)
+    cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
+    label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
+    plate = extent(cdc, "TopMetal1", x, y)
+    mim = extent(cdc, "MIM", x, y)
+    g1_stack = (g1_stack_edges[0], g1_stack_edges[1], g1_stack_edges[2], g1_top)
+    rect("TopMetal1", mim.right - 1.5, plate.bottom, g1_stack_edges[0], g1_top)
+    stack("Metal2", "TopMetal1", *g1_stack)
+    return plate, mim, g1_stack
+
+
 def reference_switch(channel, x, y, rail):
     """MPREF at (x, y) along the top of the PMOS well: its vdd strip down to the rail, its gate to
     pd's track at the right end and its drain to ref's track"""
@@ -339,25 +381,7 @@ def draw(out):
     drop("g1", G1_X, g1_top, width=0.5)
 
     # place MB between two dummies, all on vss but MB's drain and gate
-    for k in range(3):
-        x = MB_X + k * 1.11
-        gate = x + 0.405
-        place("nmos", x, M1_Y, w="4u", l="0.13u", ng=1)
-        rect("GatPoly", gate - 0.065, M1_Y + 4.10, gate + 0.065, M1_Y + 4.30)
-        rect("GatPoly", gate - 0.15, M1_Y + 4.26, gate + 0.15, M1_Y + 4.56)
-        rect("Cont", gate - 0.08, M1_Y + 4.33, gate + 0.08, M1_Y + 4.49)
-        if k == 1:
-            rect("Metal1", gate - 0.08, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-            rect("Metal1", x + 0.58, M1_Y + 3.9, x + 0.74, M1_Y + 4.54)
-            rect("Metal1", x + 0.07, g1_bar[0], x + 0.23, M1_Y + 0.1)
-        else:
-            rect("Metal1", x + 0.07, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-            for strip in (0.07, 0.58):
-                rect("Metal1", x + strip, M1_Y + 3.9, x + strip + 0.16, M1_Y + 4.54)
-                rect("Metal1", x + strip, g1_bar[0], x + strip + 0.16, M1_Y + 0.1)
-    rect("Metal1", RING[0], g1_bar[0], MB_X + 2.96, g1_bar[1])
-    via("Metal1", MB_X + 1.77, M1_Y + 4.41)
-    drop("vb", MB_X + 1.77, M1_Y + 4.41, width=0.3)
+    mirror_row(CHANNEL, MB_X, M1_Y, RING[0], g1_bar)
 
     # route vcas up to the channel
     vcas_x = M2_X + width - 1.0
@@ -426,20 +450,7 @@ def draw(out):
     reference_switch(CHANNEL, *MPREF, rail)
 
     # place Cdc: bottom plate on gin, out to a pin under the corner; top plate on g1
-    x, y = CDC
-    cdc = place("cmim", x, y, w="40u", l="40u")
-    rect("Metal5", 0.0, 0.0, 3.0, y)
-    cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
-    label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
-
-    # run the top plate's TopMetal1 out to g1's stack
-    # It leaves from the plate's own lower edge, because a step there would make a TopMetal1 notch
-    # beside the taller stack (TM1.b, 1.64 um).
-    plate = extent(cdc, "TopMetal1", x, y)
-    mim = extent(cdc, "MIM", x, y)
-    g1_stack = (G1_STACK[0], G1_STACK[1], G1_STACK[2], g1_top)
-    rect("TopMetal1", mim.right - 1.5, plate.bottom, G1_STACK[0], g1_top)
-    stack("Metal2", "TopMetal1", *g1_stack)
+    plate, mim, g1_stack = dc_block(CDC, G1_STACK, g1_top)
 
     # place Cvb: top plate out into the gap, Metal4 round to vb's track
     x, y = CVB

@@ -5,9 +5,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from lna_core import (Channel, begin, box, cuts, extent, g1_description, gate_bar,  # noqa: E402
-                      label, layout, place, rect, reference_switch, snap, stack, strip_vias,
-                      tie_ring, via)
+from lna_core import (Channel, begin, box, cuts, dc_block, extent, g1_description,  # noqa: E402
+                      gate_bar, label, layout, mirror_row, place, rect, reference_switch, snap,
+                      stack, strip_vias, tie_ring, via)
 
 # sizes that the circuit may still change, as in circuits/lna_reuse_core.spice
 M3_FINGERS = 48
@@ -157,25 +157,7 @@ def draw(out):
     drop("g1", G1_X, g1_top, width=0.5)
 
     # place MB between two dummies, all on vss but MB's drain and gate
-    for k in range(3):
-        x = MB_X + k * 1.11
-        gate = x + 0.405
-        place("nmos", x, M1_Y, w="4u", l="0.13u", ng=1)
-        rect("GatPoly", gate - 0.065, M1_Y + 4.10, gate + 0.065, M1_Y + 4.30)
-        rect("GatPoly", gate - 0.15, M1_Y + 4.26, gate + 0.15, M1_Y + 4.56)
-        rect("Cont", gate - 0.08, M1_Y + 4.33, gate + 0.08, M1_Y + 4.49)
-        if k == 1:
-            rect("Metal1", gate - 0.08, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-            rect("Metal1", x + 0.58, M1_Y + 3.9, x + 0.74, M1_Y + 4.54)
-            rect("Metal1", x + 0.07, g1_bar[0], x + 0.23, M1_Y + 0.1)
-        else:
-            rect("Metal1", x + 0.07, M1_Y + 4.28, x + 0.74, M1_Y + 4.54)
-            for strip in (0.07, 0.58):
-                rect("Metal1", x + strip, M1_Y + 3.9, x + strip + 0.16, M1_Y + 4.54)
-                rect("Metal1", x + strip, g1_bar[0], x + strip + 0.16, M1_Y + 0.1)
-    rect("Metal1", RING[0], g1_bar[0], MB_X + 2.96, g1_bar[1])
-    via("Metal1", MB_X + 1.77, M1_Y + 4.41)
-    drop("vb", MB_X + 1.77, M1_Y + 4.41, width=0.3)
+    mirror_row(CHANNEL, MB_X, M1_Y, RING[0], g1_bar)
 
     # close the tie ring around M1 and MB
     tie_ring("ptap1", *RING, RING_WIDTH)
@@ -192,16 +174,7 @@ def draw(out):
     label("Metal2", "vss", vss_x, 0.0, vss_x + VSS_WIDTH, 1.0)
 
     # place Cdc: bottom plate on gin, out to a pin under the corner; top plate to g1's stack
-    x, y = CDC
-    cdc = place("cmim", x, y, w="40u", l="40u")
-    rect("Metal5", 0.0, 0.0, 3.0, y)
-    cuts("Metal5", 0.0, 0.0, 3.0, 1.8)
-    label("TopMetal1", "gin", 0.0, 0.0, 1.0, 1.8)
-    plate = extent(cdc, "TopMetal1", x, y)
-    mim = extent(cdc, "MIM", x, y)
-    g1_stack = (G1_STACK[0], G1_STACK[1], G1_STACK[2], g1_top)
-    rect("TopMetal1", mim.right - 1.5, plate.bottom, G1_STACK[0], g1_top)
-    stack("Metal2", "TopMetal1", *g1_stack)
+    plate, mim, g1_stack = dc_block(CDC, G1_STACK, g1_top)
 
     # run d1 right over the ring to Cc's bottom plate, and that plate out to the d1 pin
     x, y = CC
