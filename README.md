@@ -152,7 +152,7 @@ The pins are those of the cascode version (table above). The core `lna_reuse_cor
 | Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -6.48 dBm | | at least -10 dBm (own row) |
 | Transistor IIP3, tones 4 MHz apart, low and high band | | -9.02 and -6.58 dBm | | |
 
-The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 6e9e875 named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every row of its own is met at every corner; what stays pending is the version's behavioural model. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 29e660e named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every row of its own is met at every corner; what stays pending is the version's behavioural model. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
 
 ### Drawn current-reuse core
 
@@ -245,7 +245,7 @@ The CPU time of each bench, over every corner and mismatch sample that its rows 
 | lna_reuse | core_leak | 5 s | 2 s |
 | lna_reuse | startup | 6 s | 3 s |
 
-A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 520 s of wall time by its own clock on a clean clone of commit 6e9e875 with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS, the first two with the cascode figures of the Results section unchanged. The current-reuse figures of its section come from that run, and its pending list holds only the current-reuse version's behavioural model. The cascode results, the plot at tt and the datasheet come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later run repeats. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
+A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 517 s of wall time by its own clock on a clean clone of commit 29e660e with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS, the first two with the cascode figures of the Results section unchanged. The current-reuse figures of its section come from that run, and its pending list holds only the current-reuse version's behavioural model. The cascode results, the plot at tt and the datasheet come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later run repeats. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository
 
