@@ -307,3 +307,43 @@ The first cut of the current-reuse version was read as built, with a clean-clone
      - The networks are searched at the five corners and the four crossings together on the joined extraction, with mu held at 1.05 or more at each crossing, and the crossings are rows of the version's own configuration ``crossings/lna_reuse_crossings.toml``.
      - ``make crossings``, recorded in ``doc/crossings.md``, outside CI.
      - Every binding row met at the four crossings: mu 1.054 at ff_cold_wcs, S11 -8.49 dB at ss_hot_bcs and at ff_cold_wcs, S21 10.98 dB at ss_hot_bcs, noise figure 4.66 dB at ss_hot_bcs.
+
+Protected RF pins and strong signals
+------------------------------------
+
+The plan of the release that protects rfin and rfout was read with both built versions, by reading, numpy arithmetic and scratch decks of the kit's models, and power-down decks of both joined extractions with a tone at rfin. The four findings below belong to that release; none is built yet, so each stays on the pending list under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R42
+     - A strong tone at rfin during power-down breaks the 2 uA power-down row in both versions: at ff_hot, 2.44 GHz, 3.1 uA at -10 dBm in the cascode version and 3.2 uA at -12 dBm (4.15 mA at 0 dBm) in the current-reuse version. M1 conducts on the peaks, in both directions.
+     - high
+     - Planned: an NMOS switch from gin to vss driven by pd in each core, its off capacitance absorbed by the network search. Not built.
+     - Planned: a power-down case of ``supply`` with a 0 dBm tone at 2.44 and at 5.25 GHz, under a row of the project's own at every corner, at most 2 uA.
+     - Open (pending ``R42``).
+   * - R43
+     - A 0 dBm blocker overstresses the devices (about 1.9 V gate-source on the cascode version's M1 at ff_hot) and turns on the pad's diode at rfout.
+     - medium
+     - Planned: a rated maximum input found by a level sweep at ff_hot and ff_cold, stated in the datasheet, and the blocker bench at that level. Not built.
+     - Planned: the ``blocker`` bench at the rated level at the five corners, with recovery and peak-voltage rows.
+     - Open (pending ``R43``).
+   * - R44
+     - A blocker record as long as a wake-up transient costs about 2.4 times its CPU time.
+     - low
+     - Planned: the record cut to 50 ns before, 300 ns of blocker and 500 ns after. Not built.
+     - Planned: ``make bench-times`` with ``blocker``, and the CI wall time in the README.
+     - Open (pending ``R44``).
+   * - R45
+     - The model holds a bare 100 fF at each pad, so with ESD parts at the pins it would describe an unprotected macro.
+     - low
+     - Planned: the model reads the ESD block's extracted netlist at each pin, with the diodes at their bias. Not built.
+     - Planned: the model's agreement rows at the five corners with the ESD block in place.
+     - Open (pending ``R45``).
