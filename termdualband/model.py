@@ -37,6 +37,17 @@ phasors A and B at f1 and f2, x^2 holds A B at f1 + f2, A* B at f2 - f1 and A^2 
 x^3 holds (3/4) A^2 B* at 2 f1 - f2. The products are exactly cubic in E, so one solution at
 E = 1 V gives the intercept in closed form.
 
+The same method gives the compression of a tone by its own level and by a tone in the other
+band. With EMFs A at f1 and B at f2, the output line at f1 is
+
+  H1 A + S A |A|^2 + C A |B|^2
+
+where S and C come from the third-order currents at f1 itself, solved once with B = 0 (S alone)
+and once with A = B = 1 V (S + C). The gain at f1 falls by 1 dB where |1 + r E^2| = 10^(-1/20),
+with r = S / H1 and E = |A| for compression, or r = C / H1 and E = |B| for the desense of a weak
+tone at f1. Here the second-order lines include DC, solved at DC_HZ because the coils short and
+the capacitors open the network at 0 Hz.
+
 The devices' charges (Cgs, Cgd and the junctions) are kept linear, the bulk terms beyond gmb are
 not expanded, and the switches, the mirror and every passive element stay linear.
 """
@@ -50,6 +61,7 @@ from . import MeasureError
 K = 1.380649e-23  # Boltzmann constant, J/K
 T0 = 290.0  # reference temperature of the noise figure, K
 RS = 50.0  # port impedance, ohm
+DC_HZ = 1e3  # where the DC line of a second-order current is solved
 GROUND = "0"
 
 
@@ -297,6 +309,81 @@ def convolve(key, *factors):
     return total
 
 
+def lines_of(net, expansions, tones, port_in, port_out, second, third):
+    """Output lines for tones [(f, EMF)], keyed by tuples of each tone's multiple.
+
+    second and third name the lines to solve; a key of zeros is DC and is solved at DC_HZ.
+    Returns ({key: output phasor} of the first- and second-order lines, {key: output phasor} of
+    the third-order lines), apart because a third-order line may fall on a tone."""
+    freqs = [np.asarray(f, float) for f, _ in tones]
+    size, count = len(net.nodes), len(freqs[0])
+    index = {name: k for k, name in enumerate(net.nodes)}
+    ports = (port_in, port_out)
+
+    def solve_at(key, currents):
+        w = 2 * np.pi * sum(m * f for m, f in zip(key, freqs))
+        if not any(key):
+            w = np.full(count, 2 * np.pi * DC_HZ)
+        y, _ = net.matrix(w, ports)
+        found = np.linalg.solve(y, currents[..., None])[..., 0]
+        # a real signal's DC line is real; the part that 1 kHz adds is dropped
+        return found.real.astype(complex) if not any(key) else found
+
+    def inject(device_currents):
+        found = {}
+        for key, currents in device_currents.items():
+            j = np.zeros((count, size), complex)
+            for e, current in zip(expansions, currents):
+                if e.d != GROUND:
+                    j[:, index[e.d]] -= current
+                if e.s != GROUND:
+                    j[:, index[e.s]] += current
+            found[key] = solve_at(key, j)
+        return found
+
+    def controls(lines, e):
+        def node(v, name):
+            return 0 if name == GROUND else v[:, index[name]]
+        x = {k: node(v, e.g) - node(v, e.s) for k, v in lines.items()}
+        y = {k: node(v, e.d) - node(v, e.s) for k, v in lines.items()}
+        return x, y
+
+    # first order: each tone's EMF as a Norton current into the input port
+    first_keys = [tuple(int(i == k) for i in range(len(tones))) for k in range(len(tones))]
+    v1 = {}
+    for key, (_, emf) in zip(first_keys, tones):
+        source = np.zeros((count, size), complex)
+        source[:, index[port_in]] = emf / RS
+        v1[key] = solve_at(key, source) / 2
+    v1 = both_signs(v1)
+
+    # second order
+    first = [controls(v1, e) for e in expansions]
+    currents = {key: [e.k2g * convolve(key, x, x) + e.k11 * convolve(key, x, y)
+                      + e.k2d * convolve(key, y, y) for e, (x, y) in zip(expansions, first)]
+                for key in second}
+    v2 = both_signs(inject(currents))
+
+    # third order
+    lines2 = [controls(v2, e) for e in expansions]
+    currents = {}
+    for key in third:
+        currents[key] = []
+        for e, (x1, y1), (x2, y2) in zip(expansions, first, lines2):
+            currents[key].append(
+                e.k3g * convolve(key, x1, x1, x1) + e.k21 * convolve(key, x1, x1, y1)
+                + e.k12 * convolve(key, x1, y1, y1) + e.k3d * convolve(key, y1, y1, y1)
+                + 2 * e.k2g * convolve(key, x1, x2) + 2 * e.k2d * convolve(key, y1, y2)
+                + e.k11 * (convolve(key, x1, y2) + convolve(key, x2, y1)))
+    v3 = inject(currents)
+
+    # phasors at the output: twice the positive-frequency line, the DC line once
+    o = index[port_out]
+    out = {key: (1 if not any(key) else 2) * v[:, o] for key, v in {**v1, **v2}.items()
+           if key in (*first_keys, *second)}
+    return out, {key: 2 * v[:, o] for key, v in v3.items()}
+
+
 @dataclass
 class Products:
     """Output phasors at rfout for two tones of 1 V EMF each, by (m, n) as in FIRST, SECOND and
@@ -319,65 +406,9 @@ def intermodulation(net, expansions, f1, f2, port_in, port_out):
     second-order parts of x (y). Each current flows from the device's drain to its source, so
     it leaves d and enters s, and Y(w_k) V_k = J_k is solved at every line."""
     f1, f2 = np.asarray(f1, float), np.asarray(f2, float)
-    ports = (port_in, port_out)
-    index = {name: k for k, name in enumerate(net.nodes)}
-    size = len(net.nodes)
-
-    def solve_at(key, currents):
-        w = 2 * np.pi * (key[0] * f1 + key[1] * f2)
-        y, _ = net.matrix(w, ports)
-        return np.linalg.solve(y, currents[..., None])[..., 0]
-
-    def inject(device_currents):
-        """Node currents of the devices' currents {(m, n): [current of each device]}."""
-        found = {}
-        for key, currents in device_currents.items():
-            j = np.zeros((len(f1), size), complex)
-            for e, current in zip(expansions, currents):
-                if e.d != GROUND:
-                    j[:, index[e.d]] -= current
-                if e.s != GROUND:
-                    j[:, index[e.s]] += current
-            found[key] = solve_at(key, j)
-        return found
-
-    def controls(lines, e):
-        def node(v, name):
-            return 0 if name == GROUND else v[:, index[name]]
-        x = {k: node(v, e.g) - node(v, e.s) for k, v in lines.items()}
-        y = {k: node(v, e.d) - node(v, e.s) for k, v in lines.items()}
-        return x, y
-
-    # first order: 1 V of EMF at each tone, a phasor of 1 / Rs into the input port
-    source = np.zeros((len(f1), size), complex)
-    source[:, index[port_in]] = 1 / RS
-    v1 = both_signs({key: solve_at(key, source) / 2 for key in FIRST})
-
-    # second order
-    first = [controls(v1, e) for e in expansions]
-    currents = {key: [e.k2g * convolve(key, x, x) + e.k11 * convolve(key, x, y)
-                      + e.k2d * convolve(key, y, y) for e, (x, y) in zip(expansions, first)]
-                for key in SECOND}
-    v2 = both_signs(inject(currents))
-
-    # third order
-    second = [controls(v2, e) for e in expansions]
-    currents = {}
-    for key in THIRD:
-        currents[key] = []
-        for e, (x1, y1), (x2, y2) in zip(expansions, first, second):
-            currents[key].append(
-                e.k3g * convolve(key, x1, x1, x1) + e.k21 * convolve(key, x1, x1, y1)
-                + e.k12 * convolve(key, x1, y1, y1) + e.k3d * convolve(key, y1, y1, y1)
-                + 2 * e.k2g * convolve(key, x1, x2) + 2 * e.k2d * convolve(key, y1, y2)
-                + e.k11 * (convolve(key, x1, y2) + convolve(key, x2, y1)))
-    v3 = inject(currents)
-
-    # phasors at the output: twice the positive-frequency line
-    o = index[port_out]
-    out = {key: 2 * v[:, o] for key, v in {**v1, **v2, **v3}.items() if key in
-           FIRST + SECOND + THIRD}
-    return Products(f1, f2, out)
+    out, third = lines_of(net, expansions, [(f1, 1.0), (f2, 1.0)], port_in, port_out, SECOND,
+                          THIRD)
+    return Products(f1, f2, {**out, **third})
 
 
 def iip3_dbm(products):
@@ -396,10 +427,43 @@ def iip3_dbm(products):
     return 10 * np.log10(h1 / h3 / (8 * RS) / 1e-3)
 
 
+# Compression by one tone's own level and by another tone's
+
+DB1 = 10 ** (-1 / 20)  # gain ratio of a 1 dB fall
+COMPRESSION_SECOND = ((2, 0), (1, 1), (0, 2), (-1, 1), (0, 0))
+
+
+def gain_terms(net, expansions, f, f_other, port_in, port_out):
+    """(H1, S, C) of the line at f: the fundamental per volt of EMF, the self term per cubic volt
+    of the tone at f, and the cross term per volt at f and squared volt at f_other."""
+    f = np.atleast_1d(np.asarray(f, float))
+    f_other = np.broadcast_to(np.asarray(f_other, float), f.shape)
+    found = {}
+    for emf in (0.0, 1.0):
+        out, third = lines_of(net, expansions, [(f, 1.0), (f_other, emf)], port_in, port_out,
+                              COMPRESSION_SECOND, ((1, 0),))
+        found[emf] = out[1, 0], third[1, 0]
+    (h1, self_term), (_, both) = found[0.0], found[1.0]
+    return h1, self_term, both - self_term
+
+
+def one_db_point(h1, h3):
+    """Available power in dBm of the EMF E at which |1 + (h3 / h1) E^2| = 10^(-1/20), the
+    smallest such E; NaN where the cubic term never lowers the gain by 1 dB."""
+    r = np.asarray(h3, complex) / np.asarray(h1, complex)
+    a, b, c = np.abs(r) ** 2, 2 * r.real, 1 - DB1**2
+    root = b**2 - 4 * a * c
+    with np.errstate(invalid="ignore", divide="ignore"):
+        u = np.where((b < 0) & (root >= 0) & (a > 0), (-b - np.sqrt(np.maximum(root, 0))) / (2 * a),
+                     np.nan)
+        return 10 * np.log10(u / (8 * RS) / 1e-3)
+
+
 # The amplifier in its bench
 
 PAD = 100e-15  # pad and ESD capacitance at rfin and rfout, F
 CORE_NETS = ("gin", "g1", "src", "mid", "drn", "vb", "vcas")  # nets that carry signal, and the decoupled bias nodes
+REUSE_NETS = ("gin", "g1", "src", "d1", "g3", "m", "y", "mda", "mdb", "vb")
 
 
 @dataclass
@@ -447,6 +511,57 @@ def amplifier(temp_k, coils, caps, rsh, core):
     net.branch("out2", GROUND, caps["w_out2"])
 
     # the core: cascode, bias feed, DC block, switches and extracted wiring
+    for a, b, element in core.branches:
+        net.branch(a, b, element)
+    for device in core.devices:
+        net.mos(device)
+    return net
+
+
+def amplifier_reuse(temp_k, coils, caps, resistors, core):
+    """Nodal model of the current-reuse macro between 50 ohm ports with the bench's pads.
+
+    coils: lg, ln (match_in), ls, l1, lq (match_mid), ld, lo, lx (match_out)
+    caps: cn, cq, co, cx, cblk, and the wire estimates w_in1, w_n1, w_out1, w_out2, w_gin, w_src,
+          w_y, w_d1, w_m
+    resistors: rin (input damping), rq and rd (match_mid), rsh (match_out's shunt), ohm
+    """
+    net = Network(temp_k)
+    net.branch("rfin", GROUND, Capacitor(PAD))
+    net.branch("rfout", GROUND, Capacitor(PAD))
+    net.branch("rfin", GROUND, Resistor(resistors["rin"]))
+
+    # match_in
+    net.branch("rfin", "in1", coils["lg"])
+    net.branch("in1", "gin", coils["ln"])
+    net.branch("in1", "gin", caps["cn"])
+    net.branch("in1", GROUND, caps["w_in1"])
+
+    # degeneration and the wires from the core's ports to the coils
+    net.branch("src", GROUND, coils["ls"])
+    for port in ("gin", "src", "y", "d1", "m"):
+        net.branch(port, GROUND, caps[f"w_{port}"])
+
+    # match_mid: L1 from m in series with Lq || Cq || Rq to d1, Rd across the whole
+    net.branch("m", "n1", coils["l1"])
+    net.branch("n1", "d1", coils["lq"])
+    net.branch("n1", "d1", caps["cq"])
+    net.branch("n1", "d1", Resistor(resistors["rq"]))
+    net.branch("d1", "m", Resistor(resistors["rd"]))
+    net.branch("n1", GROUND, caps["w_n1"])
+
+    # match_out with its supply port at m
+    net.branch("m", "out1", coils["ld"])
+    net.branch("out1", "y", coils["lo"])
+    net.branch("out1", "y", caps["co"])
+    net.branch("y", "out2", coils["lx"])
+    net.branch("y", "out2", caps["cx"])
+    net.branch("out2", "rfout", caps["cblk"])
+    net.branch("rfout", GROUND, Resistor(resistors["rsh"]))
+    net.branch("out1", GROUND, caps["w_out1"])
+    net.branch("out2", GROUND, caps["w_out2"])
+
+    # the core: both stages, Cm and its damper, Cc and RG3, bias feed and extracted wiring
     for a, b, element in core.branches:
         net.branch(a, b, element)
     for device in core.devices:

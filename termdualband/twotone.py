@@ -11,14 +11,13 @@ input levels, (P3(b) - P3(a)) / (Pin(b) - Pin(a)), shows whether they do.
 
 At one corner the bench runs the four records on the transistors through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, builds the model of termdualband.model from the operating point and the
-sweeps of M1 and M2 at the same corner, and prints the transistors' IIP3 at -35 dBm, the
-model's for the same tone pairs and their distance in each band. The model is of the cascode
-core alone, so on lna_reuse_core (the command's argument) the bench prints the transistors'
-figures only.
+sweeps of the nonlinear devices at the same corner (M1 and M2 of lna_core, M1 and M3 of
+lna_reuse_core, the command's argument), and prints the transistors' IIP3 at -35 dBm, the
+model's for the same tone pairs and their distance in each band.
 
-The tones are 40 MHz apart as in the model, and each record's window is one period of the beat.
-`--spacing HZ` on the command line, or $SIGNOFF_SPACING from `signoff sim ... --at spacing=HZ`,
-sets another spacing on a core that has no model, with a window of one period of the new beat
+The tones are 40 MHz apart, and each record's window is one period of the beat. `--spacing HZ`
+on the command line, or $SIGNOFF_SPACING from `signoff sim ... --at spacing=HZ`, sets another
+spacing for the records and the model alike, with a window of one period of the new beat
 (250 ns at 4 MHz), which must hold a whole number of periods of every tone and product.
 """
 import argparse
@@ -28,8 +27,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, modelbench, print_figures, waves
-from .devices import (CELL, DRIVERS, buffer_cells, classify, command_netlist, core_of,
-                      environment, includes, run_deck, spiceinit, transistors)
+from .devices import DRIVERS, command_netlist, core_of, environment, includes, run_deck
 from .wrdata import read
 
 BENCH = "two_tone"
@@ -152,20 +150,6 @@ set wr_vecnames
 """
 
 
-def transistors_only(run, text, core, spacing=modelbench.SPACING):
-    """The records on a core that has no model, and their figures."""
-    m1 = classify(transistors(text, core.name), core)["m1"]
-    print(f"{BENCH}: M1 of {core.name} in {len(m1)} device(s)", file=sys.stderr)
-    print(f"{BENCH}: tones {spacing / 1e6:g} MHz apart, records of {window(spacing) * 1e9:g} ns",
-          file=sys.stderr)
-    (run / ".spiceinit").write_text(spiceinit())
-    (run / "buffers.spice").write_text(buffer_cells(environment("PDK_ROOT")))
-    for name in records(spacing):
-        (run / name).unlink(missing_ok=True)
-    run_deck(run, "two_tone", deck(run, core.top, spacing), BENCH)
-    return figures(run, spacing)
-
-
 def spacing_of(text):
     """Tone spacing in Hz from the command line or the environment."""
     try:
@@ -194,30 +178,27 @@ def arguments(argv):
 def measure(argv=()):
     names, spacing = arguments(list(argv))
     core = core_of(names)
-
-    # check the spacing before the netlist, so that a core with a model fails at once
-    if core.name == CELL and spacing != modelbench.SPACING:
-        raise MeasureError(f"the model of {CELL} takes tones {modelbench.SPACING / 1e6:g} MHz "
-                           f"apart, not {spacing / 1e6:g} MHz")
+    version = modelbench.VERSIONS[core.name]
     run, text = command_netlist(OUTPUTS)
-    if core.name != CELL:
-        return transistors_only(run, text, core, spacing)
     temp_k = float(environment("SIGNOFF_TEMP")) + 273.15
 
     # transistors
-    devices, passives = modelbench.prepare(run, text, BENCH)
-    for name in RECORDS:
+    devices, passives = modelbench.prepare(run, text, BENCH, version)
+    print(f"{BENCH}: tones {spacing / 1e6:g} MHz apart, records of {window(spacing) * 1e9:g} ns",
+          file=sys.stderr)
+    for name in records(spacing):
         (run / name).unlink(missing_ok=True)
-    run_deck(run, "two_tone", deck(run), BENCH)
-    result = figures(run)
+    run_deck(run, "two_tone", deck(run, core.top, spacing), BENCH)
+    result = figures(run, spacing)
 
-    # the model at the same corner
-    cols = modelbench.operating_point(run, devices, passives, BENCH, sparam=False)
-    network, core, _ = modelbench.build(cols, devices, passives, temp_k)
-    found, _ = modelbench.expansions(run, text, cols, devices, core.devices, BENCH)
-    model = {f"iip3_model_{band}_dbm": float(modelbench.iip3_curve(network, found, f1)[0])
+    # the model at the same corner and spacing
+    cols = modelbench.operating_point(run, devices, passives, BENCH, False, version)
+    network, model_core, _ = modelbench.build(cols, devices, passives, temp_k, version)
+    found, _ = modelbench.expansions(run, text, cols, devices, model_core.devices, BENCH, version)
+    model = {f"iip3_model_{band}_dbm": float(modelbench.iip3_curve(network, found, f1,
+                                                                    spacing)[0])
              for band, f1 in modelbench.PAIRS.items()}
-    return {**result, **model, **distances(result, model)}
+    return {**result, **model, **distances(result, model), "spacing_mhz": spacing / 1e6}
 
 
 def main(argv=None):

@@ -6,8 +6,9 @@ import pytest
 from signals import CASES
 from termdualband import MeasureError, model
 from termdualband.devices import Device
-from termdualband.modelbench import (OPVARS, compare, core_elements, finger_line, mos_probe,
-                                     select, M1, M2, small_signal, terminals, voltage_probe)
+from termdualband.modelbench import (OPVARS, REUSE, compare, core_elements, finger_line,
+                                     mos_probe, select, M1, M2, small_signal, terminals,
+                                     voltage_probe)
 
 EXTRACTED = (CASES / "core_extracted.spice").read_text()
 SCHEMATIC = (CASES / "core_schematic.spice").read_text()
@@ -292,6 +293,62 @@ def test_no_intercept_without_third_order():
         model.iip3_dbm(flat)
 
 
+# Compression and desense against circuits with a closed form
+
+def test_self_and_cross_terms_of_a_degenerated_cubic():
+    """Memoryless, so the line at f1 is a1 A + (3/4) a3 A |A|^2 + (3/2) a3 A |B|^2 with a1 and a3
+    as above; the DC and 2 f lines of the second-order current take part in a3."""
+    g1, g2, g3, r = 0.05, 0.2, -0.3, 20.0
+    d = 1 + g1 * r
+    a1, a3 = g1 / d, (g3 * d - 2 * g2**2 * r) / d**5
+    net, devices = degenerated(g1, g2, g3)
+    h1, self_term, cross = model.gain_terms(net, devices, F1, F2, "in", "out")
+    assert self_term[0] / h1[0] == pytest.approx(0.75 * a3 / a1, rel=1e-6)
+    assert cross[0] / h1[0] == pytest.approx(1.5 * a3 / a1, rel=1e-6)
+
+
+def test_compression_of_a_coil_degenerated_cubic_weighs_dc_and_the_harmonic():
+    """Z(w) = R + j w L: the self term is
+      (3/4) V(w)^2 V(w)* [g3 - (2/3) g2^2 (2 Z(0) / D(0) + Z(2 w) / D(2 w))] / D(w)
+    per cubic volt, so DC, where the coil is a short, counts twice the harmonic."""
+    g1, g2, g3, r, inductance = 0.05, 0.2, -0.3, 5.0, 2e-9
+    coil = model.Coil(l=inductance, rs=r, rp=1e15)
+
+    def z(f):
+        return r + 2j * math.pi * f * inductance
+
+    def dd(f):
+        return 1 + g1 * z(f)
+
+    net, devices = degenerated(g1, g2, g3, coil)
+    h1, self_term, _ = model.gain_terms(net, devices, F1, F2, "in", "out")
+    load = -1 / (1e6 + 1 / model.RS)
+    dc = model.DC_HZ
+    bracket = g3 - 2 / 3 * g2**2 * (2 * z(dc) / dd(dc) + z(2 * F1) / dd(2 * F1))
+    expected = 0.75 * abs(1 / dd(F1)) ** 2 / dd(F1) * bracket / dd(F1) * load
+    assert self_term[0] == pytest.approx(expected, rel=1e-4)
+    assert h1[0] == pytest.approx(g1 / dd(F1) * load, rel=1e-6)
+
+
+@pytest.mark.parametrize("k3, finite", [(-0.3, True), (0.3, False)])
+def test_one_db_point_of_a_cubic(k3, finite):
+    """i = k1 v + k3 v^3: the gain falls 1 dB at E^2 = (1 - 10^(-1/20)) / ((3/4) |k3| / k1),
+    and a tone in the other band does it at half that power; a growing cubic gives none."""
+    k1 = 0.05
+    net = model.Network(model.T0)
+    fed_node(net)
+    net.vccs("out", model.GROUND, "in", model.GROUND, k1)
+    devices = [model.Expansion("m", "out", "in", model.GROUND, gm=k1, gds=0.0, k3g=k3)]
+    h1, self_term, cross = model.gain_terms(net, devices, F1, F2, "in", "out")
+    p1db, desense = model.one_db_point(h1, self_term)[0], model.one_db_point(h1, cross)[0]
+    if not finite:
+        assert math.isnan(p1db) and math.isnan(desense)
+        return
+    e2 = (1 - 10 ** (-1 / 20)) / (0.75 * abs(k3) / k1)
+    assert p1db == pytest.approx(10 * math.log10(e2 / (8 * model.RS) / 1e-3), abs=1e-6)
+    assert desense == pytest.approx(p1db - 10 * math.log10(2), abs=1e-6)
+
+
 # The bench's reading of the core
 
 def test_core_elements_of_the_extracted_core():
@@ -311,6 +368,18 @@ def test_core_elements_of_the_schematic():
     devices, passives = core_elements(SCHEMATIC)
     assert [d.name for d in select(devices, M1)] == ["xm1"]
     assert any(kind == "cap_cmim" and {a, b} == {"gin", "g1"} for kind, _, a, b, _ in passives)
+
+
+def test_core_elements_of_the_current_reuse_core():
+    devices, passives = core_elements((CASES / "reuse_core_schematic.spice").read_text(), REUSE)
+    assert [d.name for d in select(devices, REUSE.nonlinear["m1"])] == ["xm1"]
+    assert [d.name for d in select(devices, REUSE.nonlinear["m3"])] == ["xm3"]
+    kinds = {(kind, a, b) for kind, _, a, b, _ in passives}
+    assert {("cap_cmim", "d1", "g3"), ("rhigh", "m", "g3"), ("rppd", "ref", "vb"),
+            ("cap_cmim", "m", "vss")} <= kinds
+    with pytest.raises(MeasureError, match="no M3"):
+        core_elements((CASES / "reuse_core_schematic.spice").read_text()
+                      .replace("xm3 y g3 vdd vdd", "xm3 y g1 vdd vdd"), REUSE)
 
 
 def test_an_element_without_a_law_fails():
@@ -348,9 +417,23 @@ def test_terminals_take_the_higher_net_as_drain(order):
             voltage_probe("g1"): np.array([0.7])}
     names, bias = terminals(fingers, cols)
     assert names == {"mid": "d", "g1": "g", "src": "s", "vss": "b"}
-    assert bias == {"d": 0.4, "g": 0.7, "s": 0.02}
+    assert bias == {"d": 0.4, "g": 0.7, "s": 0.02, "b": 0.0}
     cols[voltage_probe("src")] = np.array([0.5])
     assert terminals(fingers, cols)[0]["src"] == "d"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_terminals_take_the_lower_net_as_a_pmos_drain(order):
+    fingers = [Device("x0", "sg13_lv_pmos", "vdd", "g3", "y", "vdd", 4e-6, 1, 1),
+               Device("x1", "sg13_lv_pmos", "y", "g3", "vdd", "vdd", 4e-6, 1, 1)][::order]
+    cols = {voltage_probe("y", REUSE): np.array([0.55]), "v(vdd)": np.array([1.2]),
+            voltage_probe("g3", REUSE): np.array([0.54])}
+    names, bias = terminals(fingers, cols, REUSE)
+    assert names == {"y": "d", "g3": "g", "vdd": "s"}
+    assert bias == {"d": 0.55, "g": 0.54, "s": 1.2, "b": 1.2}
+    with pytest.raises(MeasureError, match="bulk at vdd"):
+        terminals([Device("x0", "sg13_lv_pmos", "vdd", "g3", "y", "vss", 4e-6, 1, 1)], cols,
+                  REUSE)
 
 
 def test_terminals_of_fingers_on_other_nets_fail():

@@ -195,9 +195,9 @@ def command(*args, netlist, **extra):
 
 @pytest.mark.parametrize("args, case, message", [
     (["lna_reuse_core"], "core_schematic.spice", "no subcircuit lna_reuse_core"),
-    (["lna_reuse_core"], "reuse_core_schematic.spice", "no device for m3"),
+    (["lna_reuse_core"], "reuse_core_schematic.spice", "no M3 in lna_reuse_core"),
     (["nocore"], "reuse_core_schematic.spice", "no core 'nocore'"),
-    (["--spacing", "4e6"], "core_schematic.spice", "takes tones 40 MHz apart, not 4 MHz"),
+    (["--spacing", "0"], "core_schematic.spice", "outside 0 to 1 GHz"),
     (["lna_reuse_core", "--spacing", "3e6"], "reuse_core_schematic.spice", "not a whole number")])
 def test_bench_fails_before_simulating(tmp_path, args, case, message):
     text = (CASES / case).read_text()
@@ -214,7 +214,7 @@ def test_bench_fails_before_simulating(tmp_path, args, case, message):
 def test_spacing_from_the_environment_reaches_the_bench(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "core_schematic.spice").read_text())
-    result = command(netlist=netlist, SIGNOFF_SPACING="4e6")
+    result = command(netlist=netlist, SIGNOFF_SPACING="3e6")
     assert result.returncode == 1 and result.stdout == ""
-    assert "not 4 MHz" in result.stderr
+    assert "at 3 MHz spacing" in result.stderr
     assert not (tmp_path / "two_tone.sp").exists()

@@ -483,3 +483,11 @@ Attempt 1 bought the drive with the gain: the search cut the lowest S21 below th
 `signoff run signoff/lna_reuse.toml` on these values meets every row at every corner: the transistor IIP3 at tt is -8.76 dBm in the low band and -6.48 dBm in the high band with tones 40 MHz apart, and `make two-tone-4mhz` gives -9.02 and -6.58 dBm with tones 4 MHz apart. The crossings run meets every binding row (`doc/crossings.md`). The balance cost match and noise margin: the highest S11 went from -13.48 to -10.52 dB at tt and from -11.76 to -9.05 dB at ss_hot, the highest noise figure from 4.23 to 4.50 dB at ss_hot, and the lowest S21 from 11.66 to 11.30 dB at ss_hot. The desense fell from 0.48 to 0.23 dB (ff_hot), since the low band now drives y less.
 
 Three budgets of the plan stay short after the three searches, with these best figures: the low band's IIP3 at -8.76 dBm (40 MHz) and -9.02 dBm (4 MHz) against the -8 dBm aim, though above the -10 dBm row; the highest S11 at tt at -10.52 dB against the -12 dB budget; and M1's drain-source voltage at 0.377 V at ss_cold against 0.4 V, which the networks do not move and which M3's width sets (the M3 what-if above).
+
+## The model of the current-reuse version
+
+### M1's sweep did not fit at the default tolerance
+
+The first model bench run on the current-reuse core stopped at M1's sweep: the polynomial fit left 0.57 uA rms against a spread of 5.3 mA, just over the bench's bound of 1e-4 of the spread, and fits over smaller windows gave M1's third-order gate coefficient anywhere from +114 to -224 mA/V3. A sweep of the same device in 1 mV gate steps gave 108.6 mA/V3 from every window and degree. Newton's iteration at each point of a DC sweep stops within reltol of the current, about 0.5 uA at 5 mA, which is the size of the third-order terms inside the window. The coarse sweep started each point from a farther guess and stopped at a different place within that band.
+
+Fix: the sweep decks of both versions set reltol to 1e-6, abstol to 1e-14 A and vntol to 1e-9 V. The coarse sweep then gives 108.6 mA/V3 and fits within the bound. The cascode version's model IIP3 at tt moved by less than 0.01 dB (-4.57 and -1.21 dBm).
