@@ -16,9 +16,19 @@ FIGURES = ("iip3_low_dbm", "iip3_high_dbm", "iip3_model_low_dbm", "iip3_model_hi
 VERSIONS = ("lna", "lna_reuse")
 
 
+def corner_folder(run):
+    """The run's one folder of the typical corner; signoff names it after the corner and, for a
+    run with --at, the values set (tt_spacing_4000000.0)."""
+    folders = sorted(path.name for path in (Path(run) / "spec" / BENCH).glob(f"{CORNER}*")
+                     if path.name == CORNER or path.name.startswith(f"{CORNER}_spacing_"))
+    if len(folders) != 1:
+        raise MeasureError(f"{run}: {len(folders)} {BENCH} runs at {CORNER}, not one")
+    return folders[0]
+
+
 def record(run, spacing_mhz=SPACING_MHZ):
     """The two-tone figures of one run at the typical corner, checked to be at the spacing."""
-    found = bench_figures(run, BENCH, CORNER)
+    found = bench_figures(run, BENCH, corner_folder(run))
     missing = [name for name in ("spacing_mhz", *FIGURES) if name not in found]
     if missing:
         raise MeasureError(f"{run}: the {BENCH} run printed no {', '.join(missing)}")

@@ -10,8 +10,8 @@ VALUES = {"iip3_low_dbm": -8.95, "iip3_high_dbm": -6.61, "iip3_model_low_dbm": -
           "iip3_model_error_high_db": 0.53, "im3_slope_low": 3.05, "im3_slope_high": 3.02}
 
 
-def run_folder(root, spacing=4.0, drop=None, garble=None):
-    folder = root / "spec" / "two_tone" / "tt"
+def run_folder(root, spacing=4.0, drop=None, garble=None, name="tt_spacing_4000000.0"):
+    folder = root / "spec" / "two_tone" / name
     folder.mkdir(parents=True)
     lines = [f"{name} = {value}" for name, value in {**VALUES, "spacing_mhz": spacing}.items()
              if name != drop]
@@ -26,6 +26,14 @@ def test_record_keeps_every_figure_and_the_view(tmp_path):
     assert {name: found[name] for name in FIGURES} == VALUES
     assert found["spacing_hz"] == 4e6
     assert found["view"] == "joined extraction" and found["corner"] == "tt"
+
+
+def test_a_plain_tt_folder_is_read_and_two_runs_fail(tmp_path):
+    assert record(run_folder(tmp_path, name="tt"))["iip3_low_dbm"] == -8.95
+    run_folder(tmp_path / "two", name="tt")
+    run_folder(tmp_path / "two", name="tt_spacing_4000000.0")
+    with pytest.raises(MeasureError, match="2 two_tone runs"):
+        record(tmp_path / "two")
 
 
 def test_a_run_at_another_spacing_fails(tmp_path):
