@@ -286,9 +286,9 @@ The first cut of the current-reuse version was read as built, with a clean-clone
    * - R38
      - A two-tone row at a 40 MHz spacing could pass a fix that does nothing for closer tones, since m sits at about 1/gm3 from DC up and a capacitance at m acts only above a few hundred MHz.
      - medium
-     - The fix lowers the drive on g3, which acts at any spacing, and is judged at both spacings. The model's IIP3 against the spacing goes with the version's model, which is not built and stays on the pending list.
-     - ``make two-tone-4mhz``, a transistor two-tone run at tt with tones 4 MHz apart and records of 250 ns, outside CI, recorded in the design notes and the README.
-     - -9.02 dBm in the low band and -6.58 dBm in the high band, within 0.3 dB of the 40 MHz figures; before the fix the same run gave -11.90 and -6.84 dBm. The model's figures are not made (pending ``model_lna_reuse``).
+     - The fix lowers the drive on g3, which acts at any spacing, and is judged at both spacings. The model of both versions solves the network at m at the tones' spacing, and its IIP3 is written against the spacing from 1 to 40 MHz.
+     - ``make two-tone-4mhz``, transistor two-tone runs of both versions at tt with tones 4 MHz apart and records of 250 ns, each beside the model at the same spacing, outside CI, kept in ``doc/two_tone_4mhz.json``. The ``model`` bench writes the model's IIP3 against the spacing at every corner.
+     - Current-reuse version: -9.02 dBm in the low band and -6.58 dBm in the high band, within 0.3 dB of the 40 MHz figures; before the fix the same run gave -11.90 and -6.84 dBm. The model gives -8.54 and -6.08 dBm at 4 MHz (0.48 and 0.51 dB above the transistors) and -8.21 and -5.92 dBm at 40 MHz (0.56 dB above), and moves by 0.37 dB from 1 to 40 MHz. Cascode version: -5.71 and -2.27 dBm at 4 MHz, the model -4.58 and -1.26 dBm.
    * - R39
      - The capacitance-only extraction cannot see the feed of m's plates, whose inductance can make m inductive in the high band.
      - medium
