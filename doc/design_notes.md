@@ -491,3 +491,16 @@ Three budgets of the plan stay short after the three searches, with these best f
 The first model bench run on the current-reuse core stopped at M1's sweep: the polynomial fit left 0.57 uA rms against a spread of 5.3 mA, just over the bench's bound of 1e-4 of the spread, and fits over smaller windows gave M1's third-order gate coefficient anywhere from +114 to -224 mA/V3. A sweep of the same device in 1 mV gate steps gave 108.6 mA/V3 from every window and degree. Newton's iteration at each point of a DC sweep stops within reltol of the current, about 0.5 uA at 5 mA, which is the size of the third-order terms inside the window. The coarse sweep started each point from a farther guess and stopped at a different place within that band.
 
 Fix: the sweep decks of both versions set reltol to 1e-6, abstol to 1e-14 A and vntol to 1e-9 V. The coarse sweep then gives 108.6 mA/V3 and fits within the bound. The cascode version's model IIP3 at tt moved by less than 0.01 dB (-4.57 and -1.21 dBm).
+
+### The stretch IIP3 of the current-reuse version at the fast corners
+
+The model bench of `signoff/lna_reuse.toml` at the five corners meets the S21 agreement row everywhere (0.31 dB at most, ff_cold), but its stretch row on the model's IIP3 misses at ff_cold (-10.28 dBm) and ff_hot (-10.54 dBm), both in the low band. The model was split device by device at tt and ff_hot from the bench's own sweeps, with the other device's nonlinear terms set to zero:
+
+| Model at tt / ff_hot | Low band | High band |
+|---|---|---|
+| M1 and M3 | -8.21 / -10.19 dBm | -5.92 / -6.87 dBm |
+| M3's terms alone | -9.40 / -10.42 dBm | -6.32 / -6.93 dBm |
+| M1's terms alone | -0.62 / +0.64 dBm | +6.55 / +8.32 dBm |
+| no second-order terms | -4.76 / -8.93 dBm | -2.78 / -6.37 dBm |
+
+M3 sets the intercept at every corner. Its third-order gate coefficient grows from -8.4 mA/V3 at tt to -18.0 mA/V3 at ff_hot, so at the fast corners its own cubic term dominates, while at tt the second-order terms mixed through the network at m weigh as much. The three recorded searches of the networks (The networks searched again on the joined view, above) balanced the drive on g3 at tt. No circuit was changed for the stretch row in this release, so it stays on the pending list with the figures above.
