@@ -7,7 +7,8 @@ SIM := build/signoff
 TYPICAL := build/typical
 
 .PHONY: all venv test typical signoff pending clean tune tune-cascode tune-reuse crossings \
-	montecarlo model sequencer two-tone two-tone-4mhz flow rtl datasheet wakeup-table bench-times
+	montecarlo model sequencer two-tone two-tone-4mhz compression flow rtl datasheet wakeup-table \
+	bench-times
 
 all: test typical
 
@@ -55,11 +56,14 @@ crossings: venv joined
 		build/signoff/lna_reuse_crossings/spec/values.csv crossings/lna_reuse_crossings.toml \
 		doc/crossings.md
 
-# Mismatch yield over 200 fixed-seed samples at tt, outside CI
+# Mismatch yield of both versions over 200 fixed-seed samples at tt, outside CI
 montecarlo: venv joined
 	signoff run montecarlo/lna_montecarlo.toml || true
-	$(PY) -m termdualband.tables montecarlo build/signoff/lna_montecarlo/spec/values.csv \
-		montecarlo/lna_montecarlo.toml doc/montecarlo.md
+	signoff run montecarlo/lna_reuse_montecarlo.toml || true
+	$(PY) -m termdualband.tables montecarlo \
+		build/signoff/lna_montecarlo/spec/values.csv montecarlo/lna_montecarlo.toml \
+		build/signoff/lna_reuse_montecarlo/spec/values.csv montecarlo/lna_reuse_montecarlo.toml \
+		doc/montecarlo.md
 
 # Drawn cores: GDS from the kit's PCells with the description of g1's path beside each
 # (NAME_g1.json, read by termdualband.gate_path), m's feed beside the current-reuse core
@@ -90,9 +94,11 @@ layout-png: layout
 	klayout -zz -r layout/lna_core_plot.py -rd width=600 -rd height=980 \
 		-rd gds=build/layout/lna_reuse_core.gds -rd png=doc/lna_reuse_core_layout.png
 
-# Behavioural model against the transistors at the five corners; curves in each run folder
+# Behavioural model of both versions against the transistors at the five corners; curves and
+# the IIP3 against the tone spacing in each run folder
 model: venv joined
-	signoff sim signoff/lna.toml model --samples 0
+	signoff sim signoff/lna.toml model --samples 0 --out build/model/lna
+	signoff sim signoff/lna_reuse.toml model --samples 0 --out build/model/lna_reuse
 
 # Wake-up sequencer compiled for d_cosim in the wakeup_seq bench (Icarus through ivlng)
 rtl: build/rtl/wake_sequencer.vvp
@@ -113,20 +119,46 @@ flow: venv
 two-tone: venv joined
 	signoff sim signoff/lna.toml two_tone --corner tt --samples 0
 
-# Transistor two-tone run of the current-reuse version at tt with tones 4 MHz apart, outside CI.
-# Each record is one 250 ns period of the beat, so the run takes a few minutes.
-two-tone-4mhz: venv
+# Transistor two-tone runs of both versions at tt with tones 4 MHz apart, with the model at the
+# same spacing, outside CI; doc/two_tone_4mhz.json keeps their figures for the datasheet.
+# Each record is one 250 ns period of the beat, so each run takes a few minutes.
+two-tone-4mhz: venv joined
+	signoff sim signoff/lna.toml two_tone --corner tt --samples 0 --at spacing=4e6 \
+		--out build/two_tone_4mhz/lna
 	signoff sim signoff/lna_reuse.toml two_tone --corner tt --samples 0 --at spacing=4e6 \
-		--out build/two_tone_4mhz
+		--out build/two_tone_4mhz/lna_reuse
+	$(PY) -m termdualband.spacing doc/two_tone_4mhz.json \
+		lna=build/two_tone_4mhz/lna lna_reuse=build/two_tone_4mhz/lna_reuse
 
-# Datasheet tables and curves from one whole sign-off run, and the Touchstone file of each corner
-# in build/datasheet; an open or failed verdict still leaves a run to document
+# Input 1 dB compression and cross-band desense of both versions at tt on the joined extractions,
+# beside the model bench's estimates, outside CI; it writes doc/compression.md and
+# doc/compression.json. The two transistor runs go side by side and take about 20 minutes.
+# A model row missed at tt must not stop the page, and a model run without figures fails it.
+compression: venv
+	signoff sim compression/lna_compression.toml compression --corner tt --samples 0 \
+		--out build/compression/lna & cascode=$$!; \
+	signoff sim compression/lna_reuse_compression.toml compression --corner tt --samples 0 \
+		--out build/compression/lna_reuse & reuse=$$!; \
+	wait $$cascode; first=$$?; wait $$reuse && test $$first -eq 0
+	signoff sim signoff/lna.toml model --corner tt --samples 0 \
+		--out build/compression/lna_model || true
+	signoff sim signoff/lna_reuse.toml model --corner tt --samples 0 \
+		--out build/compression/lna_reuse_model || true
+	$(PY) -m termdualband.compression document build/compression doc
+
+# Datasheet of both macros from one whole sign-off run of each and the tables that make compression,
+# make two-tone-4mhz and make wakeup-table left in doc, with the Touchstone file of each macro and
+# corner in build/datasheet; an open or failed verdict still leaves a run to document
 datasheet: venv joined rtl
 	signoff run signoff/lna.toml || true
-	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml doc
+	signoff run signoff/lna_reuse.toml || true
+	$(PY) -m termdualband.datasheet $(SIM)/lna signoff/lna.toml \
+		$(SIM)/lna_reuse signoff/lna_reuse.toml --doc doc --touchstone build/datasheet
 
-# Wake-up and cascode gate against the sequencer's count, 0 to 15 at the five corners, outside CI.
-# It writes doc/wakeup.md and doc/wakeup.json, the data of the datasheet's table.
+# Wake-up against the sequencer's count, 0 to 15 at the five corners, of both versions, outside CI.
+# It writes doc/wakeup.md and the data of the datasheet's tables, doc/wakeup.json for the cascode
+# version and doc/wakeup_reuse.json for the current-reuse version. To run one version and keep the
+# other's data, call the module with --only lna or --only lna_reuse.
 wakeup-table: venv joined rtl
 	$(PY) -m termdualband.wakeup_table
 

@@ -2,7 +2,7 @@ import pytest
 
 from termdualband import MeasureError
 from termdualband.tables import (cells_of, crossing_table, main, mismatch_yield, read_values,
-                                 rows_of, write_crossings)
+                                 rows_of, supply_limits, write_crossings, write_montecarlo)
 
 ROWS = {"gain": {"name": "gain", "min": 10, "unit": "dB"},
         "input_match": {"name": "input_match", "max": -8, "unit": "dB"}}
@@ -167,3 +167,127 @@ def test_missing_or_garbled_input_fails(write, tmp_path):
         rows_of(write("config.toml", 'kind = "models"\n'))
     assert main(["montecarlo", str(tmp_path / "absent.csv"), str(tmp_path / "c.toml"),
                  str(tmp_path / "out.md")]) == 1
+
+
+# Mismatch sections of both versions
+
+SUPPLY_ROW = """
+[[spec]]
+name = "supply_current"
+figure = "supply.idd_ma"
+max = 10
+unit = "mA"
+about = "Supply current, enabled"
+"""
+
+BUDGET_ROW = """
+[[spec]]
+name = "supply_current_reuse"
+figure = "supply.idd_ma"
+max = 4.5
+unit = "mA"
+about = "Supply current, enabled, against the version's own budget"
+"""
+
+
+def montecarlo_run(write, name, cell, supply, budget=True):
+    """values.csv and configuration of a mismatch run with gain and supply rows; supply holds
+    the samples' currents."""
+    records = [("gain", f"tt sample {n}", 12.0 + n) for n in range(1, len(supply) + 1)]
+    rows = ["supply_current"] + (["supply_current_reuse"] if budget else [])
+    records += [(row, f"tt sample {n}", value) for row in rows
+                for n, value in enumerate(supply, start=1)]
+    gain = CONFIG_ROWS.split("[[spec]]\nname = \"input_match\"")[0]
+    config = config_text(cell, extracted=True).replace(
+        CONFIG_ROWS, gain + SUPPLY_ROW + (BUDGET_ROW if budget else ""))
+    return write(f"{name}.csv", values_csv(records)), write(f"{name}.toml", config)
+
+
+def supply_line(section, row):
+    found = [line for line in section.splitlines() if f"| {row} |" in line and "sigma |" in line
+             and line.startswith(("| Row of", "| Budget of"))]
+    assert len(found) == 1
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_montecarlo_sections_give_supply_against_their_limits(write, tmp_path, order):
+    print("tables: mismatch sections of two versions, supply mean to 10 mA and to 4.5 mA")
+    # cascode 8.0, 8.5, 9.0, 8.5: mean 8.5, sigma sqrt(0.5 / 3); reuse 4.0 to 4.6: mean 4.3,
+    # sigma sqrt(0.2 / 3)
+    cascode = montecarlo_run(write, "cascode", "lna_core", [8.0, 8.5, 9.0, 8.5], budget=False)
+    reuse = montecarlo_run(write, "reuse", "lna_reuse_core", [4.0, 4.2, 4.4, 4.6])
+    runs = [cascode, reuse][::order]
+    out = tmp_path / "montecarlo.md"
+    write_montecarlo(runs, out)
+    text = out.read_text()
+    assert text.startswith("# Mismatch yield at tt\n")
+    sections = text.split("\n## ")[1:]
+    titles = [section.splitlines()[0] for section in sections]
+    assert titles == ["Cascode version", "Current-reuse version"][::order]
+    by_title = dict(zip(titles, sections))
+    cascode_text, reuse_text = by_title["Cascode version"], by_title["Current-reuse version"]
+    assert f"the run of `signoff run {cascode[1]}`" in cascode_text
+    assert f"From `{reuse[0]}`, the run of `signoff run {reuse[1]}`" in reuse_text
+    assert "`build/extracted/lna_reuse_core_joined.spice`" in reuse_text
+    assert "mean of 8.5 mA and a sigma of 0.408 mA" in cascode_text
+    assert "mean of 4.3 mA and a sigma of 0.258 mA" in reuse_text
+    assert supply_line(cascode_text, "supply_current")[-1] == f"{1.5 / (0.5 / 3) ** 0.5:.2f} sigma"
+    # the 4.5 mA budget is a row of the current-reuse version only
+    assert "| supply_current_reuse |" not in cascode_text
+    assert supply_line(reuse_text, "supply_current")[-1] == f"{5.7 / (0.2 / 3) ** 0.5:.2f} sigma"
+    assert supply_line(reuse_text, "supply_current_reuse")[1:] == \
+        ["supply_current_reuse", "at most 4.5 mA", f"{0.2 / (0.2 / 3) ** 0.5:.2f} sigma"]
+    budget_row = next(line for line in reuse_text.splitlines()
+                      if line.startswith("| Supply current, enabled, against"))
+    assert "| 4 | 3 | 75.0% | 4.6 | tt sample 4 |" in budget_row
+    assert "Every sample meets every row." in cascode_text
+    assert "The rows missed are supply_current_reuse in 1 of 4 samples" in reuse_text
+    assert main(["montecarlo", *map(str, runs[0]), *map(str, runs[1]), str(out)]) == 0
+    assert out.read_text().split("\n", 3)[3] == text.split("\n", 3)[3]
+
+
+def test_montecarlo_reports_the_samples_that_miss(write, tmp_path):
+    reuse = montecarlo_run(write, "reuse", "lna_reuse_core", [4.0, 4.7, 4.4, 4.6])
+    out = tmp_path / "montecarlo.md"
+    write_montecarlo([reuse], out)
+    budget_row = next(line for line in out.read_text().splitlines()
+                      if line.startswith("| Supply current, enabled, against"))
+    assert "| 4 | 2 | 50.0% | 4.7 | tt sample 2 |" in budget_row
+    assert ("The rows missed are supply_current_reuse in 2 of 4 samples (worst 4.7 mA at "
+            "tt sample 2).") in out.read_text()
+    assert "Every sample meets" not in out.read_text()
+
+
+def test_montecarlo_without_a_supply_limit_fails(write, tmp_path):
+    cascode = montecarlo_run(write, "cascode", "lna_core", [8.0, 8.5, 9.0], budget=False)
+    out = tmp_path / "montecarlo.md"
+    with pytest.raises(MeasureError, match="supply row supply_current_reuse"):
+        write_montecarlo([cascode], out)
+    assert main(["montecarlo", *map(str, cascode), str(out)]) == 1
+    assert main(["montecarlo", str(cascode[0]), str(out)]) == 2
+    assert not out.exists()
+    with pytest.raises(MeasureError, match="no mismatch run"):
+        write_montecarlo([], out)
+
+
+def test_supply_limits_must_agree_and_bound_the_supply(write):
+    reuse = montecarlo_run(write, "reuse", "lna_reuse_core", [4.0, 4.2])[1]
+    other = write("other.toml", reuse.read_text().replace("max = 4.5", "max = 5"))
+    with pytest.raises(MeasureError, match="limits 4.5 and 5"):
+        supply_limits([reuse, other])
+    moved = write("moved.toml", reuse.read_text().replace(
+        'figure = "supply.idd_ma"\nmax = 4.5', 'figure = "supply.ipd_ua"\nmax = 4.5'))
+    with pytest.raises(MeasureError, match="not an upper bound on supply.idd_ma"):
+        supply_limits([moved])
+    assert [row["max"] for row in supply_limits([reuse, reuse])] == [10, 4.5]
+
+
+def test_montecarlo_section_without_supply_row_fails(write, tmp_path):
+    reuse = montecarlo_run(write, "reuse", "lna_reuse_core", [4.0, 4.2])
+    bare = montecarlo_run(write, "bare", "lna_core", [8.0, 8.5], budget=False)
+    bare_config = write("bare.toml", bare[1].read_text().replace(SUPPLY_ROW, ""))
+    bare_csv = write("bare.csv", values_csv([("gain", "tt sample 1", 12.0),
+                                             ("gain", "tt sample 2", 13.0)]))
+    with pytest.raises(MeasureError, match="no row judges supply.idd_ma"):
+        write_montecarlo([reuse, (bare_csv, bare_config)], tmp_path / "montecarlo.md")
