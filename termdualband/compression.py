@@ -11,7 +11,7 @@ from .bands import F1, F2
 from .devices import (DRIVERS, buffer_cells, classify, command_netlist, core_of, environment,
                       includes, run_deck, spiceinit, transistors)
 from .runs import bench_figures, commit
-from .twotone import dbm, emf
+from .twotone import dbm, emf, ports
 from .wrdata import read
 
 BENCH = "compression"
@@ -180,13 +180,7 @@ def deck(run, top, tones, settle, name):
 {DRIVERS}
 * tones from 50 ohm
 {chr(10).join(sources)}
-rsrc sig rfin 50
-rload rfout 0 50
-cpadi rfin 0 100f
-cpado rfout 0 100f
-
-xdut rfin rfout pd fc vdd 0 {top}
-
+{ports(top)}
 * trapezoidal rule at a 2 ps step, as in the two-tone bench
 .options method=trap reltol=1e-5
 

@@ -487,11 +487,7 @@ def amplifier(temp_k, coils, caps, rsh, core):
     net.branch("rfin", GROUND, Capacitor(PAD))
     net.branch("rfout", GROUND, Capacitor(PAD))
 
-    # match_in: gate coil to in1, notch Ln || Cn from in1 to gin
-    net.branch("rfin", "in1", coils["lg"])
-    net.branch("in1", "gin", coils["ln"])
-    net.branch("in1", "gin", caps["cn"])
-    net.branch("in1", GROUND, caps["w_in1"])
+    match_in(net, coils, caps)
 
     # degeneration, gate-source trim and the wires from the core's ports to the coils
     net.branch("src", GROUND, coils["ls"])
@@ -499,23 +495,42 @@ def amplifier(temp_k, coils, caps, rsh, core):
     for port in ("gin", "src", "drn"):
         net.branch(port, GROUND, caps[f"w_{port}"])
 
-    # match_out: Ld from vdd in series with Lo || Co to drn; notch Lx || Cx to out2; DC block
-    net.branch(GROUND, "out1", coils["ld"])
-    net.branch("out1", "drn", coils["lo"])
-    net.branch("out1", "drn", caps["co"])
-    net.branch("drn", "out2", coils["lx"])
-    net.branch("drn", "out2", caps["cx"])
+    # match_out with its supply port at vdd, an AC ground
+    match_out(net, GROUND, "drn", coils, caps, rsh)
+
+    # the core: cascode, bias feed, DC block, switches and extracted wiring
+    core_into(net, core)
+    return net
+
+
+def match_in(net, coils, caps):
+    """match_in: gate coil from rfin to in1, notch Ln || Cn from in1 to gin."""
+    net.branch("rfin", "in1", coils["lg"])
+    net.branch("in1", "gin", coils["ln"])
+    net.branch("in1", "gin", caps["cn"])
+    net.branch("in1", GROUND, caps["w_in1"])
+
+
+def match_out(net, supply, drain, coils, caps, rsh):
+    """match_out: Ld from the supply port in series with Lo || Co to the drain; notch Lx || Cx
+    to out2; DC block to rfout and the shunt resistor rsh there."""
+    net.branch(supply, "out1", coils["ld"])
+    net.branch("out1", drain, coils["lo"])
+    net.branch("out1", drain, caps["co"])
+    net.branch(drain, "out2", coils["lx"])
+    net.branch(drain, "out2", caps["cx"])
     net.branch("out2", "rfout", caps["cblk"])
     net.branch("rfout", GROUND, Resistor(rsh))
     net.branch("out1", GROUND, caps["w_out1"])
     net.branch("out2", GROUND, caps["w_out2"])
 
-    # the core: cascode, bias feed, DC block, switches and extracted wiring
+
+def core_into(net, core):
+    """The core's passive branches and devices."""
     for a, b, element in core.branches:
         net.branch(a, b, element)
     for device in core.devices:
         net.mos(device)
-    return net
 
 
 def amplifier_reuse(temp_k, coils, caps, resistors, core):
@@ -531,11 +546,7 @@ def amplifier_reuse(temp_k, coils, caps, resistors, core):
     net.branch("rfout", GROUND, Capacitor(PAD))
     net.branch("rfin", GROUND, Resistor(resistors["rin"]))
 
-    # match_in
-    net.branch("rfin", "in1", coils["lg"])
-    net.branch("in1", "gin", coils["ln"])
-    net.branch("in1", "gin", caps["cn"])
-    net.branch("in1", GROUND, caps["w_in1"])
+    match_in(net, coils, caps)
 
     # degeneration and the wires from the core's ports to the coils
     net.branch("src", GROUND, coils["ls"])
@@ -551,19 +562,8 @@ def amplifier_reuse(temp_k, coils, caps, resistors, core):
     net.branch("n1", GROUND, caps["w_n1"])
 
     # match_out with its supply port at m
-    net.branch("m", "out1", coils["ld"])
-    net.branch("out1", "y", coils["lo"])
-    net.branch("out1", "y", caps["co"])
-    net.branch("y", "out2", coils["lx"])
-    net.branch("y", "out2", caps["cx"])
-    net.branch("out2", "rfout", caps["cblk"])
-    net.branch("rfout", GROUND, Resistor(resistors["rsh"]))
-    net.branch("out1", GROUND, caps["w_out1"])
-    net.branch("out2", GROUND, caps["w_out2"])
+    match_out(net, "m", "y", coils, caps, resistors["rsh"])
 
     # the core: both stages, Cm and its damper, Cc and RG3, bias feed and extracted wiring
-    for a, b, element in core.branches:
-        net.branch(a, b, element)
-    for device in core.devices:
-        net.mos(device)
+    core_into(net, core)
     return net

@@ -113,6 +113,18 @@ def distances(transistors, model):
     return result
 
 
+def ports(top):
+    """Source and load of 50 ohm with the bench's pads, and the amplifier between them; the
+    tones drive node sig."""
+    return f"""rsrc sig rfin 50
+rload rfout 0 50
+cpadi rfin 0 100f
+cpado rfout 0 100f
+
+xdut rfin rfout pd fc vdd 0 {top}
+"""
+
+
 def deck(run, top="lna", spacing=modelbench.SPACING):
     # the record starts a little early, because ngspice's first kept point falls after tstart
     stop, start = SETTLE + window(spacing), SETTLE - 1e-9
@@ -130,13 +142,7 @@ def deck(run, top="lna", spacing=modelbench.SPACING):
 * two tones from 50 ohm, set by each run below
 vt1 sig tone 0 sin(0 0 1g)
 vt2 tone 0 0 sin(0 0 1g)
-rsrc sig rfin 50
-rload rfout 0 50
-cpadi rfin 0 100f
-cpado rfout 0 100f
-
-xdut rfin rfout pd fc vdd 0 {top}
-
+{ports(top)}
 * trapezoidal rule, because Gear's damping at this step reads the high band's IIP3 0.4 dB high
 .options method=trap reltol=1e-5
 

@@ -154,7 +154,7 @@ The model's IIP3 at 4 and 40 MHz at every corner:
 
 ### Compression and desense
 
-The input P1dB is the available power of a single tone at the band centre at which the gain has fallen 1 dB below its small-signal value. The desense figure is the available power of a tone at one band centre at which the small-signal gain at the other centre falls by 1 dB. A figure that is not reached within a sweep is given as above the sweep's top.
+The input P1dB is the available power of a single tone at the band centre at which the gain has fallen 1 dB below its small-signal value. The desense figure is the available power of a tone at one band centre at which the small-signal gain at the other centre falls by 1 dB. A figure that is not reached within a sweep is given as above the sweep's top. The model holds the drain currents to third order, so its figures are those of a cubic. The gain of `lna` falls faster than a cubic as it nears its P1dB, so for `lna` the model's figures read high and the transistor figures are the ones to plan with (design notes, "Compression and desense of both versions").
 
 {{compression}}
 

@@ -504,3 +504,13 @@ The model bench of `signoff/lna_reuse.toml` at the five corners meets the S21 ag
 | no second-order terms | -4.76 / -8.93 dBm | -2.78 / -6.37 dBm |
 
 M3 sets the intercept at every corner. Its third-order gate coefficient grows from -8.4 mA/V3 at tt to -18.0 mA/V3 at ff_hot, so at the fast corners its own cubic term dominates, while at tt the second-order terms mixed through the network at m weigh as much. The three recorded searches of the networks (The networks searched again on the joined view, above) balanced the drive on g3 at tt. No circuit was changed for the stretch row in this release, so it stays on the pending list with the figures above.
+
+## Compression and desense of both versions
+
+### The cascode model's compression figures sit 2 to 4 dB above the transistors
+
+`make compression` at tt (joined extraction, the rest of the amplifier as its schematic; `doc/compression.md`) gives the current-reuse version's four figures within 0.66 to 1.23 dB of its model, but the cascode version's 2.23 to 4.12 dB below its model: an input P1dB of -16.43 dBm against -14.20 dBm at 2.44 GHz and -14.91 dBm against -10.80 dBm at 5.25 GHz.
+
+Cause: the model holds the drain currents to third order, so its figures are those of a cubic. The run's own gain table shows that the cascode's gain falls faster than a cubic as the tone grows. The fall at -34 dBm (0.0096 dB at 2.44 GHz, 0.0042 dB at 5.25 GHz), taken as a cubic, reaches 1 dB at -14.1 and -10.5 dBm, within 0.3 dB of the model; the same estimate for the desense gives -18.8 and -14.3 dBm, within 1.5 dB of it. At -16 dBm the fall at 2.44 GHz is 1.13 dB where the cubic from -34 dBm gives 0.61 dB, so fifth and higher orders set the 1 dB points. They were not split further; at its P1dB at 2.44 GHz the cascode puts +2.2 dBm into the 50 ohm load, 5.9 dB more than the current-reuse version at its own (-3.7 dBm), and the drain's swing is the likely source, which no run here has measured at that level. The current-reuse version's cubic estimates from -34 dBm (-17.4, -14.9, -21.4 and -18.5 dBm) lie within 1.5 dB of its transistors.
+
+Fix: none in the circuit, since no row bounds compression. The datasheet gives the transistor figures and the model's beside them with the distance, and the model's compression figures read as an upper estimate for the cascode version.
