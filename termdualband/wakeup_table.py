@@ -263,8 +263,11 @@ def write_doc(tables, path, command="make wakeup-table"):
     files = ", ".join(f"`{data_path}`" for _, _, data_path in tables)
     lines = ["# Wake-up against the sequencer's count", "",
              f"The sequencer holds fc high for `count` cycles of its {CLOCK_NS:g} ns clock from "
-             "the enable edge. While fc is high, the gain sits below its final value, so the "
-             "wake-up ends no earlier than the fall of fc. The tables give the wake-up of each "
+             "the enable edge. While fc is high, the gain sits below its final value. Where it "
+             f"sits more than {wakeup.BAND_DB:g} dB below, the wake-up ends no earlier than the "
+             "fall of fc, and a wake-up shorter than the fast charge marks a corner where the "
+             f"gain with fc high is already within {wakeup.BAND_DB:g} dB of its final value. "
+             "The tables give the wake-up of each "
              f"version at each count and corner, from its `{BENCH}` bench with the sequencer in "
              "d_cosim and the amplifier on the joined extraction of its core.", "",
              "The wake-up is counted from the fall of the core's pd pin until the 2.44 GHz output "

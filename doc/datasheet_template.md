@@ -106,7 +106,7 @@ The spread of the supply current and of the power-down current over the mismatch
 
 Assert pd to power the amplifier down. The current falls to the power-down rows above. To wake the amplifier, release pd and hold fc high while the bias settles, so the bias nodes charge through the transmission gates instead of the feed resistors. In `lna` these gates bypass the feed resistors of the input gate and the cascode gate (vcas). In `lna_reuse` a second gate bypasses the resistor that biases the PMOS stage. With the sequencer, raise wake. pd falls one clock after the synchronised wake rises, which is two to three clock cycles after wake, and fc is held for `count` cycles from that edge. When wake falls, pd rises, fc falls and the count is cleared, so every wake-up gets the full fast charge.
 
-While fc is high, the gain sits below its settled value, because the transmission gates bypass the feed resistors that isolate the gates from their decoupling. The wake-up therefore ends no earlier than the fall of fc. If fc falls before the bias has charged, the rest of the charge goes through the feed resistors, and the gain settles later.
+While fc is high, the gain sits below its settled value, because the transmission gates bypass the feed resistors that isolate the gates from their decoupling. Where the gain with fc high sits more than 1 dB below its settled value, the wake-up ends no earlier than the fall of fc. In `lna_reuse` at the slow corners it sits within 1 dB, and from count 3 on the wake-up there ends while fc is still high (`doc/wakeup.md`). If fc falls before the bias has charged, the rest of the charge goes through the feed resistors, and the gain settles later.
 
 The table gives the wake-up with the sequencer in the loop at the count of the sign-off runs. The settle time is measured from the fall of the core's own pd pin until the 2.44 GHz output tone stays within 1 dB of its mean amplitude from 1.5 to 2 us. The vcas figure of `lna` is the larger distance of vcas from its final value, averaged over whole periods of the tone just before fc falls and again from 2 ns after it has fallen. `lna_reuse` has no cascode gate.
 
