@@ -72,7 +72,7 @@ The wake-up and the vcas figure at every count of the sequencer from 0 to 15 and
 
 The first plot is made by `make typical` on the extracted core at tt, and the layout plot by `make layout-png` from the GDS that `make layout` builds.
 
-The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and curves at every corner. `make datasheet` writes it from one sign-off run and the count table that `make wakeup-table` left in `doc/wakeup.json`, with the Touchstone file of each corner under `build/datasheet/`.
+The datasheet for an RF integrator is `doc/datasheet.md`, which sets both macros side by side with their tables and curves at every corner and a section on which to choose. `make datasheet` writes it from one sign-off run of each version and the tables that `make compression`, `make two-tone-4mhz` and `make wakeup-table` left in `doc/`, with the Touchstone file of each macro at each corner under `build/datasheet/`.
 
 ### Behavioural model
 
@@ -84,6 +84,28 @@ The datasheet for an RF integrator is `doc/datasheet.md`, with its tables and cu
 | high | 5.24 and 5.28 GHz | -2.21 dBm | -3.72 dBm | 3.29 | -1.20 dBm |
 
 The table comes from the `two_tone` bench at tt in the CI run below, on the extracted core and the model at the same corner. The model stays about 1 dB above the transistors in both bands.
+
+The model of the current-reuse version (`amplifier_reuse` in the same file) holds M1 and M3, every capacitance at gin, g1, d1, g3, m and y from the operating point and the joined netlist, and the network at m (its four MIMs with the dampers, RG3, Cc and M3) solved at the tones' spacing as well as at the tones, so that the second-order products at the difference frequency mix back through m. M3's drain current is expanded to third order from DC sweeps at each corner, as M1's and M2's are. The `model` bench of `signoff/lna_reuse.toml` holds the model's S21 within 0.31 dB of the transistors at the five corners (ff_cold), and the `two_tone` bench its IIP3 within 0.56 dB in both bands at tt. Both versions' model benches write the IIP3 of each band against the tone spacing from 1 to 40 MHz (`iip3_spacing.txt` in each corner's run folder); `make model` runs both at the five corners.
+
+| Version | Band | Transistors, 40 MHz | Model, 40 MHz | Transistors, 4 MHz | Model, 4 MHz |
+|---|---|---|---|---|---|
+| cascode | low | -5.61 dBm | -4.57 dBm | -5.71 dBm | -4.58 dBm |
+| cascode | high | -2.21 dBm | -1.21 dBm | -2.27 dBm | -1.26 dBm |
+| current-reuse | low | -8.76 dBm | -8.21 dBm | -9.02 dBm | -8.54 dBm |
+| current-reuse | high | -6.48 dBm | -5.92 dBm | -6.58 dBm | -6.08 dBm |
+
+The 40 MHz figures come from the `two_tone` benches at tt of the sign-off runs that the datasheet names, and the 4 MHz figures from `make two-tone-4mhz` (`doc/two_tone_4mhz.json`), all on the joined extraction with the model at the same corner and spacing. The current-reuse model's IIP3 moves by 0.37 dB from 1 to 40 MHz. Its stretch row on the model's IIP3 misses at ff_cold (-10.28 dBm) and ff_hot (-10.54 dBm) in the low band, and stays on the pending list (design notes).
+
+`make compression` (outside CI) sweeps a single tone at 2.44 and 5.25 GHz, and a strong tone in one band beside a -40 dBm probe in the other, on the joined extraction at tt, and writes `doc/compression.md`:
+
+| Figure | Cascode, transistors | Cascode, model | Current-reuse, transistors | Current-reuse, model |
+|---|---|---|---|---|
+| Input 1 dB compression at 2.44 GHz | -16.43 dBm | -14.20 dBm | -18.86 dBm | -18.21 dBm |
+| Input 1 dB compression at 5.25 GHz | -14.91 dBm | -10.80 dBm | -16.38 dBm | -15.68 dBm |
+| 2.44 GHz tone that takes 1 dB off the 5.25 GHz gain | -20.05 dBm | -17.69 dBm | -21.85 dBm | -20.62 dBm |
+| 5.25 GHz tone that takes 1 dB off the 2.44 GHz gain | -16.57 dBm | -12.76 dBm | -18.92 dBm | -17.86 dBm |
+
+The model's figures are those of its third-order terms. They lie within 1.23 dB of the current-reuse version's transistors, but 2.2 to 4.1 dB above the cascode's, whose gain falls faster than a cubic near its P1dB (design notes).
 
 ### Wake-up sequencer
 
@@ -152,7 +174,7 @@ The pins are those of the cascode version (table above). The core `lna_reuse_cor
 | Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -6.48 dBm | | at least -10 dBm (own row) |
 | Transistor IIP3, tones 4 MHz apart, low and high band | | -9.02 and -6.58 dBm | | |
 
-The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 29e660e named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every row of its own is met at every corner; what stays pending is the version's behavioural model. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 29e660e named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every gating row of its own is met at every corner. Its pending list holds the stretch row on the model's IIP3 at the fast corners (section "Behavioural model"). Over 200 fixed-seed mismatch samples at tt (`make montecarlo`, `doc/montecarlo.md`) the supply current has a mean of 4.26 mA and a sigma of 0.18 mA, 32.3 sigma under the 10 mA row and 1.38 sigma under the version's 4.5 mA budget, which 20 of the 200 samples exceed (the highest 4.69 mA); every other row is met in every sample. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
 
 ### Drawn current-reuse core
 
@@ -201,7 +223,7 @@ Run the tests of the measurement code:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off and writes `doc/datasheet.md` and its plots. The drawn cores are built by `make layout` (`build/layout/lna_core.gds` and `build/layout/lna_reuse_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_reuse_core.toml`. `make joined` extracts them and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice` and `build/extracted/lna_reuse_core_joined.spice`, the cores that every bench of the two versions simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it. The same command on `build/layout/lna_reuse_core.gds` prints the current-reuse core's.
+`make signoff` runs the whole sign-off of the amplifier, every bench at every corner with the mismatch samples and the planted faults, and builds the drawn core, its extraction and the compiled sequencer first. `make model`, `make sequencer` and `make flow` run the model bench of both versions at the five corners, the sequencer's testbenches and the sequencer's flow on their own. `make datasheet` runs the sign-off of both versions and writes `doc/datasheet.md` and its plots. The drawn cores are built by `make layout` (`build/layout/lna_core.gds` and `build/layout/lna_reuse_core.gds`, never committed) and signed off by `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_reuse_core.toml`. `make joined` extracts them and joins the fingers of each drawn transistor back into one device, which gives `build/extracted/lna_core_joined.spice` and `build/extracted/lna_reuse_core_joined.spice`, the cores that every bench of the two versions simulates. `.venv/bin/python -m termdualband.gate_path build/layout/lna_core.gds --temp 85` prints the resistance of g1 from Cdc's plate through M1's gate poly, part by part, from the GDS and the description of the path that `make layout` writes beside it. The same command on `build/layout/lna_reuse_core.gds` prints the current-reuse core's.
 
 These targets run outside CI, and their results are committed:
 
@@ -209,11 +231,12 @@ These targets run outside CI, and their results are committed:
 |---|---|
 | `make tune` | searches the coils and MIMs of both networks with scipy on `signoff sim` runs, for the cascode version on the extracted core at the five corners and the two hot crossings at 1.08 V with bcs passives (`make tune-cascode`), and for the current-reuse version on the joined extraction at the five corners and its four crossings (`make tune-reuse`), and prints the values to type into `circuits/` |
 | `make crossings` | runs the shortest benches of both versions at four crossings of the supply, temperature and passives ranges and writes `doc/crossings.md` |
-| `make two-tone-4mhz` | runs the current-reuse version's two-tone bench at tt with the tones 4 MHz apart, records of 250 ns, into `build/two_tone_4mhz` |
-| `make montecarlo` | runs 200 fixed-seed mismatch samples at tt on gain, input match, noise figure and supply current and writes `doc/montecarlo.md` |
-| `make wakeup-table` | runs `wakeup_seq` at counts 0 to 15 at the five corners in one `signoff sim` call and writes `doc/wakeup.md`, the wake-up and the vcas figure at each count and corner with the count it recommends, and `doc/wakeup.json` for the datasheet |
+| `make two-tone-4mhz` | runs the two-tone bench of both versions at tt with the tones 4 MHz apart, records of 250 ns, into `build/two_tone_4mhz`, and writes `doc/two_tone_4mhz.json` with the model at the same spacing |
+| `make compression` | sweeps one tone in each band, and a strong tone in one band beside a small probe in the other, on both versions at tt and writes `doc/compression.md` and `doc/compression.json` with the model's estimates beside the transistors |
+| `make montecarlo` | runs 200 fixed-seed mismatch samples of each version at tt on gain, input match, noise figure and supply current (and the current-reuse version's first-stage gain and 4.5 mA budget) and writes `doc/montecarlo.md` |
+| `make wakeup-table` | runs `wakeup_seq` of both versions at counts 0 to 15 at the five corners, one `signoff sim` call a version, and writes `doc/wakeup.md`, the wake-up (and the cascode version's vcas figure) at each count and corner with the count it recommends, and `doc/wakeup.json` and `doc/wakeup_reuse.json` for the datasheet |
 
-`make wakeup-table` runs 80 transients of 2 to 4 minutes each. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
+`make wakeup-table` runs 80 transients of 2 to 4 minutes each for each version. `--only lna` or `--only lna_reuse` runs one version and takes the other's table from its data file. To run part of the table, call `python -m termdualband.wakeup_table` with, for example, `--counts 0,2 --corners tt,ss_cold`, and set the number of simulations at a time with `-j`.
 
 The CPU time of each bench, over every corner and mismatch sample that its rows ask for, was measured by `make bench-times` (outside CI), which runs `signoff sim` on each bench of both configurations with 8 simulations at a time on the 8-core machine, on the circuits of commit a11a162. The wall times were taken while other simulations were running on the same machine, so only the CPU times compare. The two wake-up transients of each version take about three quarters of the whole.
 
@@ -259,7 +282,7 @@ A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their
 | `layout/` | the scripts that draw `lna_core` and `lna_reuse_core`, their plot and the project's own rule measures |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
-| `crossings/`, `montecarlo/` | configurations of the runs kept out of CI |
+| `crossings/`, `montecarlo/`, `compression/` | configurations of the runs kept out of CI |
 | `doc/` | the datasheet and its template, the design review, the design notes and the plots |
 
 The design review and what covers each of its findings are in `doc/design_review.rst`. Every design failure met so far, with its cause and fix, is in `doc/design_notes.md`.
