@@ -71,7 +71,7 @@ The recommended count is 2 (62.5 ns of fast charge). It gives the shortest wake-
 
 ## Current-reuse version
 
-The data come from `python -m termdualband.wakeup_table --only lna_reuse --read` in the run folder `build/wakeup_table_reuse` of `signoff/lna_reuse.toml` at commit 5378cef with uncommitted changes.
+The data come from `python -m termdualband.wakeup_table --only lna_reuse --read` in the run folder `build/wakeup_table_reuse` of `signoff/lna_reuse.toml` at commit d62d000.
 
 This version has no cascode gate, so only its wake-up rows judge the count.
 
