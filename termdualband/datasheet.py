@@ -919,6 +919,51 @@ def plot_noise(macros, out):
     save(figure, out)
 
 
+def plot_model(macros, out, corner="tt"):
+    """S21 of the model (solid) against the transistors (dotted) at every corner, and the model's
+    IIP3 against frequency with the transistor figures of the two_tone bench at corner."""
+    plt = pyplot()
+    figure, axes = plt.subplots(2, len(macros), figsize=(8, 5.6), sharex=True, sharey="row")
+    for column, macro in enumerate(macros):
+        top, bottom = axes[0][column], axes[1][column]
+        colours = {}
+        for name in macro.corners:
+            folder = macro.run / "spec" / "model" / name
+            table = np.loadtxt(folder / "model.txt", skiprows=1, ndmin=2)
+            if table.shape[1] != 7:
+                raise MeasureError(f"{folder / 'model.txt'}: {table.shape[1]} columns, not 7")
+            line, = top.plot(table[:, 0] / 1e9, table[:, 1], linewidth=0.8, label=name)
+            colours[name] = line.get_color()
+            f_tr, s_tr = sparam.read(folder / "tr.s2p")
+            top.plot(f_tr / 1e9, sparam.db(s_tr[:, 1, 0]), linestyle=":", linewidth=1.2,
+                     color=line.get_color())
+            bottom.plot(table[:, 0] / 1e9, table[:, 6], linewidth=0.8, color=line.get_color())
+        measured = bench_figures(macro.run, "two_tone", corner)
+        for band, f1 in PAIRS.items():
+            name = f"iip3_{band}_dbm"
+            if name not in measured:
+                raise MeasureError(f"{macro.run}: two_tone at {corner} printed no {name}")
+            bottom.plot(f1 / 1e9, measured[name], marker="o", linestyle="none",
+                        color=colours.get(corner, "k"),
+                        label=f"{corner} transistors" if band == "low" else None)
+        for axis in (top, bottom):
+            shade(axis)
+            axis.grid(True, linewidth=0.3)
+        top.set_ylim(-40, 25)
+        top.set_title(f"{macro.name} ({macro.kind})", fontsize=9)
+        bottom.axhline(-10, color="k", linewidth=0.6, linestyle="--")
+        bottom.set_xlabel("Frequency (GHz)")
+        bottom.legend(fontsize=7)
+    axes[0][0].set_ylabel("S21 (dB)")
+    axes[1][0].set_ylabel("Model IIP3 (dBm)")
+    axes[0][0].legend(ncol=2, fontsize=7)
+    figure.suptitle("Model (solid) against the transistors on the joined extraction (dotted), and "
+                    f"the model's IIP3 with the transistors at {corner} (points)\n"
+                    f"{run_names(macros)}", fontsize=8)
+    figure.tight_layout()
+    save(figure, out)
+
+
 def plot_spacing(macros, curves, near, out, corner="tt"):
     """The model's IIP3 against the tone spacing at tt, the corners' spread shaded, and the
     transistors at 4 and 40 MHz."""
@@ -1015,8 +1060,8 @@ def plot_counts(macros, counts, out):
         axis.set_xlabel("Count (cycles of 31.25 ns)")
         axis.set_ylim(bottom=0)
         axis.grid(True, linewidth=0.3)
-        axis.set_title(f"{macro.name}: {data['command']}\nrun {data['run']} at {data['source']}",
-                       fontsize=7)
+        # the command is in the datasheet's text; the title names the run folder and commit
+        axis.set_title(f"{macro.name}: run {data['run']}\nat {data['source']}", fontsize=7)
     axes[0].set_ylabel("Wake-up (ns)")
     axes[0].legend(ncol=2, fontsize=7)
     title = f"Wake-up against the sequencer's count, {EXTRACTED} with the RTL in d_cosim"
@@ -1091,7 +1136,8 @@ def build(pairs, doc, out, touchstone):
     plot_spacing(macros, curves, near, out / "datasheet_iip3.png")
     plot_wakeup(macros, out / "datasheet_wakeup.png")
     plot_counts(macros, counts, out / "datasheet_wakeup_count.png")
-    print(f"datasheet: drew 5 plots in {out}", file=sys.stderr)
+    plot_model(macros, out / "datasheet_model.png")
+    print(f"datasheet: drew 6 plots in {out}", file=sys.stderr)
 
     compared = comparisons(macros, counts, compression, sizes)
     sparam_columns = [

@@ -74,7 +74,8 @@ def test_template_names_both_macros_and_the_plots():
     assert {"locked_rows", "own_rows", "choosing", "compression", "iip3_spacing",
             "wakeup_count_table", "supply_spread", "layout"} <= names
     for plot in ("datasheet_sparams.png", "datasheet_noise.png", "datasheet_iip3.png",
-                 "datasheet_wakeup.png", "datasheet_wakeup_count.png", "lna_core_layout.png",
+                 "datasheet_wakeup.png", "datasheet_wakeup_count.png", "datasheet_model.png",
+                 "lna_core_layout.png",
                  "lna_reuse_core_layout.png"):
         assert f"]({plot})" in text
     assert "## Choosing a macro" in text

@@ -174,6 +174,10 @@ The model's four figures at every corner:
 
 {{model_source}}
 
+![Model against the transistors, and the model's IIP3 against frequency](datasheet_model.png)
+
+The model's IIP3 is that of two tones 40 MHz apart with the lower tone at each frequency, and the points are the transistor two-tone figures with the lower tone at 2.44 and 5.24 GHz.
+
 ## Layout
 
 {{layout}}
