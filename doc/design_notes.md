@@ -505,6 +505,34 @@ The model bench of `signoff/lna_reuse.toml` at the five corners meets the S21 ag
 
 M3 sets the intercept at every corner. Its third-order gate coefficient grows from -8.4 mA/V3 at tt to -18.0 mA/V3 at ff_hot, so at the fast corners its own cubic term dominates, while at tt the second-order terms mixed through the network at m weigh as much. The three recorded searches of the networks (The networks searched again on the joined view, above) balanced the drive on g3 at tt. No circuit was changed for the stretch row in this release, so it stays on the pending list with the figures above.
 
+### Attempts at the stretch IIP3 at the fast corners
+
+Attempt 1, Rq across the interstage's notch. Rq takes the low band's share of the drive on g3 (The networks searched again on the joined view, above), so a lower Rq should raise the low band's IIP3 at every corner. What-if runs on a scratch copy with only Rq changed, `model` bench at tt, ss_hot, ff_cold and ff_hot, and `sparam` and `noise` at the five corners for 1.2 um (joined extraction, the rest as its schematic); the kept row's lowest S21, S11 and NF come from the sign-off run of the datasheet.
+
+Rq is a rppd 2 um wide; the ohms below are the kept value's 420 ohm scaled by length, contacts left out.
+
+| Rq length | Rq | Lowest model IIP3, ff_hot / ff_cold | S21 at 2.44 GHz, ss_hot | Lowest S21, ss_hot | Highest S11, ss_hot | Highest NF, ss_hot |
+|---|---|---|---|---|---|---|
+| 2.98 um (kept) | 420 ohm | -10.54 / -10.28 dBm | 11.93 dB | 11.30 dB | -9.05 dB | 4.50 dB |
+| 2.5 um | 360 ohm | -10.40 / -10.14 dBm | 11.86 dB | | | |
+| 2.0 um | 290 ohm | -10.21 / -9.95 dBm | 11.76 dB | | | |
+| 1.4 um | 200 ohm | -9.86 / -9.61 dBm | 11.59 dB | | | |
+| 1.2 um | 170 ohm | -9.68 / -9.43 dBm | 11.52 dB | 10.97 dB | -8.82 dB | 4.60 dB |
+| 1.0 um | 140 ohm | -9.48 / -9.24 dBm | 11.43 dB | | | |
+
+The row is met from about 1.65 um (230 ohm) down, and 1.2 um gives it 0.32 dB of margin, but every step costs the binding rows at ss_hot, where their margins are smallest: at 1.2 um the lowest S21 falls from 11.30 to 10.97 dB, the highest S11 rises from -9.05 to -8.82 dB and the noise figure from 4.50 to 4.60 dB. The networks are shared by the corners, so a drive that suits ff_hot, 6.7 dB above ss_hot in gain at 2.44 GHz, is paid for at ss_hot. Attempts 2 and 3 took the drive on g3 down in both bands, on the same scratch copy with one value changed at a time and the interstage not searched again: Rd, which sets the first stage's gain, and Cc, which passes d1 to g3. Cc was changed in the schematic and in the joined netlist together, since the bench refuses an extraction whose devices differ from the schematic's.
+
+| Change | Lowest model IIP3, ff_hot / ff_cold | Lowest S21, ss_hot | Highest S11, ss_hot | Highest NF, ss_hot |
+|---|---|---|---|---|
+| none (kept) | -10.54 / -10.28 dBm | 11.30 dB | -9.05 dB | 4.50 dB |
+| Rq 1.2 um long (attempt 1) | -9.68 / -9.43 dBm | 10.97 dB | -8.82 dB | 4.60 dB |
+| Rd 2.2 um long, from 2.63 um (attempt 2) | -9.93 / -9.65 dBm | 10.84 dB | -8.82 dB | 4.55 dB |
+| Rd 1.8 um long (attempt 2) | -9.12 / -8.83 dBm | 10.26 dB | -8.52 dB | 4.63 dB |
+| Cc 24 by 24 um, from 30 by 30 um (attempt 3) | -9.73 / -9.44 dBm | 10.74 dB | -9.15 dB | 4.57 dB |
+| Cc 20 by 20 um (attempt 3) | -8.85 / -8.51 dBm | 10.09 dB | -9.27 dB | 4.65 dB |
+
+Each of the three meets the stretch row only by taking 0.3 to 0.6 dB off the lowest S21 at ss_hot, where its margin is 1.30 dB, and Rq and Rd also take 0.23 dB off the S11 margin of 1.05 dB. The analysis is the same for all three: the model's split (above) puts the intercept at the fast corners on M3's own cubic term, whose coefficient doubles from tt to ff_hot, so the only levers in the networks lower the drive on g3, and the networks are shared by the corners, so the drive that suits ff_hot (6.7 dB more gain at 2.44 GHz than ss_hot) is paid for at ss_hot. The circuit stays as it was, since margin on the binding rows at the worst corner weighs more than a stretch row that gates nothing, and the row stays on the pending list with its best figure. Not tried: a search of the networks with the stretch row as a bound (`make tune-reuse` has none), and a lever that acts only at the fast corners, such as a bias for M3 that tracks the MOS corner.
+
 ## Compression and desense of both versions
 
 ### The cascode model's compression figures sit 2 to 4 dB above the transistors
