@@ -268,7 +268,7 @@ The CPU time of each bench, over every corner and mismatch sample that its rows 
 | lna_reuse | core_leak | 5 s | 2 s |
 | lna_reuse | startup | 6 s | 3 s |
 
-A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 517 s of wall time by its own clock on a clean clone of commit 29e660e with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS, the first two with the cascode figures of the Results section unchanged. The current-reuse figures of its section come from that run, and its pending list holds only the current-reuse version's behavioural model. The cascode results, the plot at tt and the datasheet come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later run repeats. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
+A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 557 s of wall time by its own clock on a clean clone of commit 49f90a1 with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS. The values of `signoff/lna.toml` and `signoff/lna_reuse.toml` in that run are the same, line for line, as those of the two sign-off runs that `doc/datasheet.md` names, and the cascode and current-reuse figures of the sections above repeat them. The pending list that CI printed holds the current-reuse version's stretch IIP3 on the model at the fast corners, and the ESD block of rfin and rfout with the four review findings R42 to R45 that belong to it, none of them built yet. The cascode plot at tt comes from the CI run of commit 3abc423, whose figures the later runs repeat. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository
 
