@@ -9,7 +9,7 @@ import pytest
 from termdualband import MeasureError
 from termdualband.datasheet import (Compared, Level, Macro, build, choosing, choosing_text,
                                     compression_table, count_table, count_text, fill, main,
-                                    plot_counts, read_compression, read_counts, read_near_tones,
+                                    plot_counts, plot_model, read_compression, read_counts, read_near_tones,
                                     read_spacing, recommend, rows_table, spacing_at,
                                     spacing_table, spread_table, supply_table, verdict_of)
 from termdualband.runs import bench_figures, printed
@@ -553,3 +553,36 @@ def test_verdict_is_read(write):
 def test_garbled_report_fails(write, text):
     with pytest.raises(MeasureError):
         verdict_of(write("report.json", text))
+
+
+# Model plot
+
+def model_run(tmp_path, name, columns=7, iip3=True):
+    """A run folder with the model bench's curves at each corner and the two_tone figures at tt;
+    the transistor S-parameters are the reader's test network."""
+    run = tmp_path / name
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        rows = ["frequency s21_db s11_db s22_db s12_db nf_db iip3_dbm"]
+        for f in (2e9, 4e9, 6e9):
+            rows.append(" ".join([f"{f:e}"] + ["1.0"] * (columns - 1)))
+        (folder / "model.txt").write_text("\n".join(rows) + "\n")
+        shutil.copyfile(CASES / "twoport.s2p", folder / "tr.s2p")
+    figures = {"iip3_low_dbm": -8.5, "iip3_high_dbm": -6.5} if iip3 else {"iip3_low_dbm": -8.5}
+    figures_file(run / "spec" / "two_tone" / "tt", "command.log", figures)
+    return macro(name, run)
+
+
+def test_model_plot_of_both_macros(tmp_path):
+    out = tmp_path / "datasheet_model.png"
+    plot_model([model_run(tmp_path, "lna"), model_run(tmp_path, "lna_reuse")], out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and out.stat().st_size < 150e3
+
+
+@pytest.mark.parametrize("columns, iip3, message", [(6, True, "6 columns, not 7"),
+                                                     (7, False, "printed no iip3_high_dbm")])
+def test_model_plot_of_a_garbled_run_fails(tmp_path, columns, iip3, message):
+    bad = model_run(tmp_path, "lna_reuse", columns, iip3)
+    with pytest.raises(MeasureError, match=message):
+        plot_model([model_run(tmp_path, "lna"), bad], tmp_path / "datasheet_model.png")
