@@ -9,8 +9,8 @@ import pytest
 from termdualband import MeasureError
 from termdualband.datasheet import (Compared, Level, Macro, build, choosing, choosing_text,
                                     compression_table, count_table, count_text, fill, main,
-                                    plot_counts, plot_model, read_compression, read_counts, read_near_tones,
-                                    read_spacing, recommend, rows_table, spacing_at,
+                                    plot_counts, plot_model, read_compression, read_counts,
+                                    read_near_tones, read_spacing, recommend, rows_table, spacing_at,
                                     spacing_table, spread_table, supply_table, verdict_of)
 from termdualband.runs import bench_figures, printed
 from signals import CASES
