@@ -174,7 +174,7 @@ The pins are those of the cascode version (table above). The core `lna_reuse_cor
 | Transistor IIP3, -35 dBm tones at 5.24 and 5.28 GHz | -2.21 dBm | -6.48 dBm | | at least -10 dBm (own row) |
 | Transistor IIP3, tones 4 MHz apart, low and high band | | -9.02 and -6.58 dBm | | |
 
-The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 49f90a1 named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every gating row of its own is met at every corner. Its pending list holds the stretch row on the model's IIP3 at the fast corners (section "Behavioural model"), which three recorded attempts met only by taking gain margin at ss_hot (design notes). Over 200 fixed-seed mismatch samples at tt (`make montecarlo`, `doc/montecarlo.md`) the supply current has a mean of 4.26 mA and a sigma of 0.18 mA, 32.3 sigma under the 10 mA row and 1.38 sigma under the version's 4.5 mA budget, which 20 of the 200 samples exceed (the highest 4.69 mA); every other row is met in every sample. The wake-up table of this version (`make wakeup-table`, `doc/wakeup.md`) also recommends count 2, which wakes within 77.05 ns (ss_cold) with the sequencer, while count 1 takes 142.6 ns at ss_cold. At the slow corners its gain with fc high is already within 1 dB of its final value, so from count 3 on it wakes there before fc falls. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
+The cascode figures are those of the Results section, from the drawn and extracted core. The current-reuse figures come from `signoff run signoff/lna_reuse.toml` with `lna_reuse_core` as its joined extraction and the rest of the amplifier as its schematic, in the CI run of commit 5f189ab named under Use; the tool marks these rows "met on the schematic" and names the kit's buffer that drives pd in the benches as simulated from its SPICE netlist. The 4 MHz row comes from `make two-tone-4mhz` on the same circuits and view, outside CI. Every locked row of the version and every gating row of its own is met at every corner. Its pending list holds the stretch row on the model's IIP3 at the fast corners (section "Behavioural model"), which three recorded attempts met only by taking gain margin at ss_hot (design notes). Over 200 fixed-seed mismatch samples at tt (`make montecarlo`, `doc/montecarlo.md`) the supply current has a mean of 4.26 mA and a sigma of 0.18 mA, 32.3 sigma under the 10 mA row and 1.38 sigma under the version's 4.5 mA budget, which 20 of the 200 samples exceed (the highest 4.69 mA); every other row is met in every sample. The wake-up table of this version (`make wakeup-table`, `doc/wakeup.md`) also recommends count 2, which wakes within 77.05 ns (ss_cold) with the sequencer, while count 1 takes 142.6 ns at ss_cold. At the slow corners its gain with fc high is already within 1 dB of its final value, so from count 3 on it wakes there before fc falls. The power-down current reads high because M3 is still charging m through its diode 1.6 us after pd rises; the core alone with its nodes held at vdd leaks 8 nA at tt and 0.51 uA at ff_hot. M1's drain-source voltage at ss_cold and the highest S11 at tt stay short of the plan's budgets of 0.4 V and -12 dB, and the low band's IIP3 short of the -8 dBm it aimed for (design notes). `make tune-reuse` searches this version's networks on the joined extraction at the five corners and its four crossings, and `make crossings` runs both versions at the crossings into `doc/crossings.md`, where this version meets every binding row.
 
 ### Drawn current-reuse core
 
@@ -268,7 +268,7 @@ The CPU time of each bench, over every corner and mismatch sample that its rows 
 | lna_reuse | core_leak | 5 s | 2 s |
 | lna_reuse | startup | 6 s | 3 s |
 
-A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 557 s of wall time by its own clock on a clean clone of commit 49f90a1 with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS. The values of `signoff/lna.toml` and `signoff/lna_reuse.toml` in that run are the same, line for line, as those of the two sign-off runs that `doc/datasheet.md` names, and the cascode and current-reuse figures of the sections above repeat them. The pending list that CI printed holds the current-reuse version's stretch IIP3 on the model at the fast corners, and the ESD block of rfin and rfout with the four review findings R42 to R45 that belong to it, none of them built yet. The cascode results and the plot at tt come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later runs repeat. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
+A whole CI run (`.ci/run`: the README's two commands, both drawn cores and their joined extractions, the compiled sequencer and the four sign-off configurations) took 552 s of wall time by its own clock on a clean clone of commit 5f189ab with an empty HOME on an 8-core machine. `signoff/lna.toml`, `signoff/lna_core.toml`, `signoff/lna_reuse.toml` and `signoff/lna_reuse_core.toml` all ended in SIGNOFF PASS. The values of `signoff/lna.toml` and `signoff/lna_reuse.toml` in that run are the same, line for line, as those of the two sign-off runs that `doc/datasheet.md` names, and the cascode and current-reuse figures of the sections above repeat them. The pending list that CI printed holds the current-reuse version's stretch IIP3 on the model at the fast corners, and the ESD block of rfin and rfout with the four review findings R42 to R45 that belong to it, none of them built yet. The cascode results and the plot at tt come from the CI run of commit 3abc423 (378 s, before the current-reuse version), whose figures the later runs repeat. The wake-up transients take 2 to 3 minutes each on the joined extraction, and the two-tone bench about a minute.
 
 ## Layout of the repository
 
