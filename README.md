@@ -29,8 +29,8 @@ The bias is a plain current mirror with an rppd reference (MB is one of M1's 48 
 | rfout | output | RF output into 50 ohm, AC coupled |
 | pd | input | power-down, asserted high; its falling edge is the enable edge |
 | fc | input | fast charge, asserted high; bypasses the bias feed resistors while the bias settles |
-| vdd | supply | 1.2 V (1.08 to 1.32 V) |
-| vss | ground | |
+| vdd | supply | 1.2 V (1.08 to 1.32 V), decoupled to vss at the macro |
+| vss | ground | ground, and the return of the RF source and load |
 
 ## Results
 

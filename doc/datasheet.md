@@ -48,8 +48,8 @@ Both macros have the same pins.
 | rfout | output | RF output into 50 ohm, AC coupled |
 | pd | input | power-down, asserted high; its falling edge is the enable edge |
 | fc | input | fast charge, asserted high; bypasses the bias feed resistors while the bias settles |
-| vdd | supply | 1.2 V |
-| vss | ground | |
+| vdd | supply | 1.2 V (1.08 to 1.32 V), decoupled to vss at the macro |
+| vss | ground | ground, and the return of the RF source and load |
 
 The sequencer's pins:
 
@@ -70,6 +70,8 @@ The sequencer's pins:
 | Temperature | -20 | 27 | 85 | C |
 | Source and load impedance | | 50 | | ohm |
 | Sequencer clock | | 32 | | MHz |
+
+Every figure holds with vdd and vss ideal at the macro's pins and the 50 ohm source and load returned to vss. Neither macro decouples vdd, so decouple vdd to vss beside the macro, because the second stage of `lna_reuse` returns its signal current through vdd, and keep the inductance from vss to the return of the source and load as small as the package allows, because it adds to the source coil of `lna`. Without that decoupling a bonded vdd can take the gain of `lna_reuse` below 10 dB, and a fraction of a nanohenry in the ground can take the S11 of `lna` above -8 dB.
 
 Both configurations are signed off at the same five corners. The passives are the kit's worst-case (wcs) or best-case (bcs) resistors, MIMs and HBTs. The coils are lumped models with a Q of 10 outside the core, and every MOS uses the kit's plain model.
 
